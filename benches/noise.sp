@@ -1,0 +1,26 @@
+NOAR noise figure at 2.44 GHz from a noiseless 50 ohm source into a noiseless 50 ohm load
+.include $ROOT/circuits/noar_core.sp
+.include $ROOT/circuits/noar_lna.sp
+
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
+Venable enable_drive 0 {vdd}
+Renable enable_drive en 1k
+
+Xdut rfin rfout en vdd 0 noar_lna
+
+* source and load are noiseless, the reduction adds 4kT0Rs at 290 K
+Vsource source 0 dc 0 ac 1
+Rsource source port1 50 noisy=0
+Cblock port1 rfin 1n
+Rload rfout 0 50 noisy=0
+
+.control
+set num_threads=1
+op
+let istack_ma = 1e3*(v(xdut.xld.mid)-v(xdut.ld))/(1.50796e9*6.5e-9)
+echo "istack_ma = $&istack_ma"
+noise v(rfout) Vsource lin 1 2.44e9 2.44e9
+write noise.raw
+.endc
+.end

@@ -1,0 +1,12 @@
+* noar active core, coils outside
+.subckt noar_core RFIN RFOUT EN L1A L1B LD VDD VSS
+Xinput RFIN L1A VG1 VSS noar_input_stage
+Xgain L1A L1B LD VG2 VSS noar_gain_stage
+Xoutput LD RFOUT VSS noar_output_match
+Xbias VDD VSS EN ENB VG1 VG2 noar_bias
+Xpowerdown EN ENB VG1 VG2 VDD VSS noar_powerdown
+
+* bias routes across the core
+XCP1 VG1 VSS cparasitic c=10f
+XCP2 VG2 VSS cparasitic c=10f
+.ends noar_core

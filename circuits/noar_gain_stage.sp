@@ -1,0 +1,19 @@
+* current-reused common-source stage on node x
+.subckt noar_gain_stage L1A L1B LD VG2 VSS
+
+* 110 um keeps Cgd2 near 35 fF, so feedback between the l1 and ld tanks leaves K above 1
+XM2 LD g2 L1B VSS sg13_lv_nmos w=110u l=0.13u ng=22 as=22.4p ad=20.9p ps=129.0u pd=118.4u
+
+* 2.85 pF couples L1A to g2 and resonates with l1 and the stage's own capacitance
+XC4 L1A g2 cap_cmim w=43.5u l=43.5u
+
+* 10 pF at x, 6.5 ohm at 2.44 GHz against the l1 coil
+XC3 L1B VSS cap_cmim w=81.6u l=81.6u
+
+* 1.7 kohm gate feed also damps the interstage tank for stability
+XRG2 VG2 g2 VSS rppd w=1u l=6.3u b=0
+
+* wire loads
+XCP1 g2 VSS cparasitic c=10f
+XCP2 L1B VSS cparasitic c=15f
+.ends noar_gain_stage

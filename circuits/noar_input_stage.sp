@@ -1,0 +1,18 @@
+* common-gate input stage with shunt c1 beside ls
+.subckt noar_input_stage RFIN L1A VG1 VSS
+
+* 790 um in 5 um fingers runs 1 mA near gm/Id of 22, and gm1 + gmb1 with the l1 tank sets Rin near 50 ohm
+XM1 L1A g1 RFIN VSS sg13_lv_nmos w=790u l=0.13u ng=158 as=151.6p ad=150.1p ps=860.6u pd=850.0u
+
+* 1 pF with ls and Cgs1 tunes the source to 2.44 GHz, a larger ls with less c1 lowers the coil loss noise
+XC1 RFIN VSS cap_cmim w=25.8u l=25.8u
+
+* 10 pF grounds the gate at rf, 5 kohm feed keeps RG1*CG1 at 50 ns for settling
+XCG1 g1 VSS cap_cmim w=81.6u l=81.6u
+XRG1 VG1 g1 VSS rppd w=0.5u l=9.6u b=0
+
+* wire loads
+XCP1 RFIN VSS cparasitic c=20f
+XCP2 L1A VSS cparasitic c=15f
+XCP3 VG1 VSS cparasitic c=5f
+.ends noar_input_stage

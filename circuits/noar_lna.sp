@@ -1,0 +1,13 @@
+* noar with its three coils
+.subckt noar_lna RFIN RFOUT EN VDD VSS
+Xcore RFIN RFOUT EN L1A L1B LD VDD VSS noar_core
+
+* source coil, shunt at the input with c1
+Xls RFIN VSS noar_coil l=2.5n
+
+* interstage coil carries the stack current from x to the m1 drain
+Xl1 L1B L1A noar_coil l=7.6n
+
+* drain coil from the supply
+Xld VDD LD noar_coil l=6.5n
+.ends noar_lna

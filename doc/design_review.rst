@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was read against the NOAR specification by readers who had no part in it, each hunting one kind of fault. The table keeps every fault they could show, with its failing case, the fix now in the design and the test or run that covers it. Rows P1 to P10 are from the first round of readings, rows S1 and S2 from a second round that read the plan and the specification again. No finding was taken on trust: the last column names what was run, and says so where nothing covers the finding yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - VG2 has no headroom at 1.08 V when X is made by an I·R drop of the constant-gm current, because that drop rises with temperature and puts X near 0.55 V at ss_hot.
+     - high
+     - X is set by the replica stack to about 0.3 V with a reference that does not follow the constant-gm current.
+     - The startup bench prints X and the headroom of M1, M2 and the VG1 and VG2 feeds at every corner.
+   * - P2
+     - A diode replica of M1 has Vds = Vgs1 while M1 has Vds = X, so with DIBL and LS's dc drop the stack runs 21 to 38% low at ss_cold.
+     - high
+     - The M1 replica sits under an M2 replica, has M1's Vds and carries a scaled copy of LS's dc drop.
+     - The startup bench prints the stack current at every corner, and the mismatch rows run at ss_cold as well as tt.
+   * - P3
+     - M1's input resistance rises with its load, Rin = (ro1 + Z_L1)/(1 + (gm1 + gmb1)·ro1), so a 1 to 2 kohm interstage tank leaves S11 near -7 dB.
+     - high
+     - M1 is 790 um wide at 1 mA and the interstage tank is damped by RG2, which holds Rin near 50 ohm.
+     - The sp bench at every corner (s11_band).
+   * - P4
+     - A bench resistor given temp=16.85 in ngspice-45 makes the noise of 317 K, and the load's noise is counted in the output.
+     - medium
+     - Source and load resistors are noiseless (noisy=0) and the reduction adds 4kT0Rs with T0 = 290 K.
+     - A matched 3 dB pad reads 3.09 dB at 27 C and 3.49 dB at 85 C through the same reduction (measurement tests).
+   * - P5
+     - C1 beside LS cannot raise the source resistance seen by M1 above 50 ohm in parallel with LS's loss.
+     - medium
+     - C1 sets the source susceptance with LS and lets LS shrink to 1.91 nH. The topology is kept.
+     - NF and S11 against C1 and LS, recorded as a longer sweep (make sweep).
+   * - P6
+     - A start-up that fires only on an EN edge passes a settling check judged against its own final value, because leakage is flat.
+     - high
+     - Settling is judged against the corner's design current within 20%, timed from the ramp start, and a record that never settles reads its whole length. RG1·CG1 is 50 ns.
+     - Measurement tests with a dead record and a still-rising record, both failing. The function row fails a dead bias.
+   * - P7
+     - A control deck that ends in quit exits 0, and an aborted transient still closes its raw file, so a short record gives a figure.
+     - medium
+     - Every reduction requires the record to reach its requested stop.
+     - A measurement test with a cleanly closed short raw file, which must fail.
+   * - P8
+     - A model that grounds X misses 0.7 to 3 dB of gain and 1.5 to 3% of f0.
+     - high
+     - X is to be a node of the model.
+     - Not built yet. The model and its model_s21 row stand in signoff/pending.
+   * - P9
+     - Tones of -30 dBm compress M2, so the 3:1 extrapolation fails.
+     - medium
+     - Tones at -40 dBm with a second run at -45 dBm, and the IM3 slope is printed.
+     - The twotone bench prints iip3_dbm and im3_slope.
+   * - P10
+     - A two-tone run at 2 ps after a 0.5 us power-up takes 300,000 steps, and the extracted core is hundreds of fingers.
+     - medium
+     - twotone starts from the operating point, with a 20 ns settle and a 100 ns window at 5 ps. startup and function set no global tmax.
+     - CI wall time in the README. The extracted run is timed once the core is drawn.
+   * - S1
+     - Only S21 is sure to be judged on the extracted core, so a layout that adds 50 fF from g2 to LD can drop K below 1 unseen while the schematic K row passes.
+     - high
+     - Once the core is drawn, the benches instantiate its extracted netlist and fail when it is missing, so NF, S11, K, delta and settling are all judged on it.
+     - Not built yet. The drawn core stands in signoff/pending with this rule.
+   * - S2
+     - A power figure averaged over the whole startup record includes the off interval, and a settling time over the whole record is always after the second enable.
+     - high
+     - settle_us and power_mw are taken between the ramp and EN's fall, power only while enabled and settled. The second enable is timed on its own and the worse settling time is printed.
+     - Measurement tests: a diluted power record, a block that stays dead after re-enable, and both orders of the two settling times.

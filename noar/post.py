@@ -1,0 +1,156 @@
+import argparse
+import csv
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import noise, sparam, transient
+from .raw import RawError, find_plot, read_raw, require_stop
+
+
+class UsageError(ValueError):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UsageError(message)
+
+
+def signoff_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise UsageError("SIGNOFF_DIR is not set")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise UsageError(f"SIGNOFF_DIR {folder} is not a folder")
+    return folder
+
+
+def load(name):
+    path = signoff_dir() / name
+    if not path.is_file():
+        raise RawError(f"{path}: no such file")
+    return read_raw(path)
+
+
+def design_current(table, corner):
+    path = Path(table)
+    if not path.is_file():
+        raise UsageError(f"{path}: no such file")
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    if not rows or "corner" not in rows[0] or "stack_ma" not in rows[0]:
+        raise UsageError(f"{path}: expected the columns corner,stack_ma")
+    matches = [row for row in rows if row["corner"].strip() == corner]
+    if len(matches) != 1:
+        raise UsageError(f"{path}: {len(matches)} rows for corner '{corner}'")
+    try:
+        return float(matches[0]["stack_ma"]) * 1e-3
+    except (TypeError, ValueError) as error:
+        raise UsageError(f"{path}: bad stack_ma for corner '{corner}'") from error
+
+
+def transient_record(name, stop, *vectors):
+    plot = find_plot(load(name), *vectors, scale="time")
+    time = plot.scale_vector
+    require_stop(time, stop)
+    return time, [plot.vector(vector) for vector in vectors]
+
+
+def run_sp(options):
+    wide = sparam.s_parameters(load(options.file))
+    require_stop(wide[0], sparam.STABILITY_RANGE[1])
+    sweeps = [wide]
+
+    # a dense sweep across the band, judged together with the wide one
+    if options.band_file:
+        band = sparam.s_parameters(load(options.band_file))
+        require_stop(band[0], sparam.BAND[1])
+        sweeps.append(band)
+
+    joined = [np.concatenate(parts) for parts in zip(*sweeps)]
+    order = np.argsort(joined[0], kind="stable")
+    return sparam.band_figures(*(part[order] for part in joined))
+
+
+def run_noise(options):
+    frequency, inoise = noise.noise_spectrum(load(options.file))
+    return {"nf_db": noise.nf_db(frequency, inoise)}
+
+
+def run_startup(options):
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise UsageError("SIGNOFF_CORNER is not set")
+    current = design_current(options.design_table, corner)
+    time, vectors = transient_record(options.file, options.stop, "istack", "isupply", "vdd", "en")
+    return transient.startup_figures(time, *vectors, current)
+
+
+def run_function(options):
+    time, (vsrc, vout) = transient_record(options.file, options.stop, "vsrc", "vout")
+    return {"gain_db": transient.gain_db(time, vsrc, vout)}
+
+
+def run_twotone(options):
+    levels = []
+    for name in (options.low, options.high):
+        time, (vsrc, vout) = transient_record(name, options.stop, "vsrc", "vout")
+        levels.append(transient.two_tone_levels(time, vsrc, vout))
+    return transient.iip3_figures(*levels)
+
+
+def build_parser():
+    parser = Parser(prog="python3 -m noar.post")
+    benches = parser.add_subparsers(dest="bench", required=True, parser_class=Parser)
+
+    bench = benches.add_parser("sp")
+    bench.add_argument("--file", required=True)
+    bench.add_argument("--band-file")
+    bench.set_defaults(run=run_sp)
+
+    bench = benches.add_parser("noise")
+    bench.add_argument("--file", required=True)
+    bench.set_defaults(run=run_noise)
+
+    bench = benches.add_parser("startup")
+    bench.add_argument("--file", required=True)
+    bench.add_argument("--stop", type=float, required=True)
+    bench.add_argument("--design-table", required=True)
+    bench.set_defaults(run=run_startup)
+
+    bench = benches.add_parser("function")
+    bench.add_argument("--file", required=True)
+    bench.add_argument("--stop", type=float, required=True)
+    bench.set_defaults(run=run_function)
+
+    bench = benches.add_parser("twotone")
+    bench.add_argument("--low", required=True)
+    bench.add_argument("--high", required=True)
+    bench.add_argument("--stop", type=float, required=True)
+    bench.set_defaults(run=run_twotone)
+
+    return parser
+
+
+def main(argv=None):
+    try:
+        options = build_parser().parse_args(argv)
+        figures = options.run(options)
+        for name, value in figures.items():
+            if math.isnan(value):
+                raise RawError(f"{name} is not a number")
+    except (ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {float(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

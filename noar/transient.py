@@ -1,0 +1,172 @@
+import numpy as np
+
+from .raw import RawError
+
+LOAD = 50.0
+CENTRE = 2.44e9
+TONES = (2.43e9, 2.45e9)
+IM3_PRODUCTS = (2.41e9, 2.47e9)
+WINDOW = 100e-9
+
+TAIL = 0.1
+SETTLE_BAND = 0.01
+DESIGN_BAND = 0.2
+
+
+def _check_record(time, *signals):
+    time = np.asarray(time, dtype=float)
+    if time.size < 2:
+        raise RawError("record holds fewer than two points")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise RawError("time is not monotonic")
+    arrays = []
+    for signal in signals:
+        signal = np.asarray(signal)
+        if signal.shape != time.shape:
+            raise RawError(f"vector of {signal.size} points against {time.size} time points")
+        if not np.all(np.isfinite(signal)):
+            raise RawError("record holds values that are not finite")
+        arrays.append(signal)
+    return time, arrays
+
+
+def _window(time, values, start, stop):
+    inner = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inner], [stop]))
+    return grid, np.interp(grid, time, values)
+
+
+def window_mean(time, values, start, stop):
+    if not stop > start:
+        raise RawError(f"empty averaging window {start:g} to {stop:g} s")
+    grid, samples = _window(time, values, start, stop)
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def crossings(time, signal, level):
+    high = signal > level
+    edges = np.flatnonzero(high[1:] != high[:-1])
+    found = []
+    for index in edges:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = signal[index], signal[index + 1]
+        at = t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+        found.append((float(at), 1 if high[index + 1] else -1))
+    return found
+
+
+def _settle(time, current, start, stop, design_current, record_length):
+    tail_start = stop - TAIL * (stop - start)
+    final = window_mean(time, current, tail_start, stop)
+    _, tail = _window(time, current, tail_start, stop)
+    wander = np.max(np.abs(tail - final))
+    if abs(final - design_current) > DESIGN_BAND * design_current or wander > SETTLE_BAND * abs(final):
+        return {"settled": False, "time": record_length, "final": final, "point": tail_start}
+
+    band = SETTLE_BAND * abs(final)
+    grid, samples = _window(time, current, start, stop)
+    deviation = samples - final
+    outside = np.flatnonzero(np.abs(deviation) > band)
+    if outside.size == 0:
+        point = start
+    else:
+        # the tail lies inside the band, so the last excursion has a following point
+        last = outside[-1]
+        d0, d1 = deviation[last], deviation[last + 1]
+        edge = np.sign(d0) * band
+        point = grid[last] + (grid[last + 1] - grid[last]) * (d0 - edge) / (d0 - d1)
+    return {"settled": True, "time": float(point - start), "final": final, "point": float(point)}
+
+
+def startup_figures(time, istack, isupply, vdd, en, design_current):
+    time, (istack, isupply, vdd, en) = _check_record(time, istack, isupply, vdd, en)
+    istack, isupply, vdd, en = (np.real(vector) for vector in (istack, isupply, vdd, en))
+    if not design_current > 0:
+        raise RawError(f"design current {design_current:g} A must be positive")
+    record_length = float(time[-1] - time[0])
+
+    # enable edges
+    edges = crossings(time, en, vdd[-1] / 2)
+    falls = [at for at, direction in edges if direction < 0]
+    if not falls:
+        raise RawError("en never falls")
+    fall = falls[0]
+    rises = [at for at, direction in edges if direction > 0 and at > fall]
+    if not rises:
+        raise RawError("en does not rise again after its fall")
+    rise = rises[0]
+
+    # settling per phase
+    first = _settle(time, istack, float(time[0]), fall, design_current, record_length)
+    second = _settle(time, istack, rise, float(time[-1]), design_current, record_length)
+
+    # power while enabled and settled
+    power = window_mean(time, vdd * isupply, first["point"], fall)
+    off = window_mean(time, isupply, rise - TAIL * (rise - fall), rise)
+
+    return {
+        "settle_us": max(first["time"], second["time"]) * 1e6,
+        "settle1_us": first["time"] * 1e6,
+        "settle2_us": second["time"] * 1e6,
+        "power_mw": power * 1e3,
+        "istack_ma": first["final"] * 1e3,
+        "off_ua": off * 1e6,
+    }
+
+
+def tone_amplitudes(time, signal, freqs, window):
+    time, (signal,) = _check_record(time, signal)
+    signal = np.real(signal)
+    freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+    if time[-1] - time[0] < window * (1 - 1e-9):
+        raise RawError(f"record spans {time[-1] - time[0]:g} s, shorter than the {window:g} s window")
+
+    # ngspice steps are not uniform, so resample onto a grid fine enough for the highest tone
+    start = time[-1] - window
+    points = max(int(np.count_nonzero(time >= start)), int(np.ceil(64 * freqs.max() * window)))
+    offsets = window * np.arange(points) / points
+    samples = np.interp(start + offsets, time, signal)
+
+    amplitudes = [2 * abs(np.dot(samples, np.exp(-2j * np.pi * freq * offsets))) / points for freq in freqs]
+    return np.array(amplitudes)
+
+
+def dbm(power):
+    power = np.asarray(power, dtype=float)
+    if np.any(power <= 0):
+        raise RawError("zero signal power, cannot take its level in dBm")
+    return 10 * np.log10(power / 1e-3)
+
+
+def gain_db(time, vsrc, vout, freq=CENTRE, window=WINDOW, load=LOAD):
+    (source,) = tone_amplitudes(time, vsrc, [freq], window)
+    (output,) = tone_amplitudes(time, vout, [freq], window)
+    available = source**2 / (8 * load)
+    delivered = output**2 / (2 * load)
+    return float(dbm(delivered) - dbm(available))
+
+
+def two_tone_levels(time, vsrc, vout, tones=TONES, products=IM3_PRODUCTS, window=WINDOW, load=LOAD):
+    source = tone_amplitudes(time, vsrc, tones, window)
+    output = tone_amplitudes(time, vout, list(tones) + list(products), window)
+    pin = float(np.mean(dbm(source**2 / (8 * load))))
+    fundamental = float(np.mean(dbm(output[: len(tones)] ** 2 / (2 * load))))
+    im3 = float(np.mean(dbm(output[len(tones) :] ** 2 / (2 * load))))
+    return {
+        "pin_dbm": pin,
+        "pfund_dbm": fundamental,
+        "pim3_dbm": im3,
+        "iip3_dbm": pin + (fundamental - im3) / 2,
+    }
+
+
+def iip3_figures(first, second):
+    low, high = sorted((first, second), key=lambda levels: levels["pin_dbm"])
+    step = high["pin_dbm"] - low["pin_dbm"]
+    if step < 0.1:
+        raise RawError(f"two-tone inputs differ by {step:.3g} dB, too little for an IM3 slope")
+    return {
+        "iip3_dbm": low["iip3_dbm"],
+        "iip3_high_dbm": high["iip3_dbm"],
+        "im3_slope": (high["pim3_dbm"] - low["pim3_dbm"]) / step,
+    }
