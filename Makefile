@@ -1,33 +1,40 @@
-PYTHON := .venv/bin/python
-export PATH := $(CURDIR)/.venv/bin:$(PATH)
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all tt test pytest signoff sweep plots clean
+.PHONY: all tt test sweep clean
 
-all:
-	@echo "netlists are hand-written SPICE and need no build; the model and layout are not built yet"
+all: $(VENV)/installed
+	@echo "the netlists are hand-written SPICE and need no build; the model and the layout are not built yet"
 
-# main benches at the typical corner
-tt:
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# main benches at the typical corner, figures as each bench prints them
+tt: all
 	for bench in sp noise startup function twotone; do \
-	    signoff sim signoff/noar.toml $$bench --corner tt --samples 0 || exit 1; \
+	    signoff sim signoff/noar.toml $$bench --corner tt --samples 0 | grep -v '^row ' || exit 1; \
 	done
 
-pytest:
-	$(PYTHON) -m pytest -q tests
+# sign-off, the open items, then the measurement tests; pending is printed whatever the verdict
+test: all
+	status=0; \
+	signoff run signoff/noar.toml || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	exit $$status
 
-signoff:
-	signoff run signoff/noar.toml
-	@echo "signoff/pending:"
-	@cat signoff/pending
+# noise figure and input match against C1 and LS, recorded in doc/sweeps
+SWEEP_RUN := build/signoff/noar.sim.sweep_c1_ls/spec/sweep_c1_ls/tt
 
-test: all signoff pytest
-
-# noise figure and input match against C1 and LS
-sweep:
-	$(PYTHON) doc/sweeps/c1_ls_sweep.py
-
-plots:
-	$(PYTHON) doc/plots.py
+sweep: all
+	signoff sim signoff/noar.toml sweep_c1_ls --corner tt --samples 0 || true
+	$(PYTHON) -m noar.sweep $(SWEEP_RUN) --table doc/sweeps/c1_ls.csv --plot doc/sweeps/c1_ls.png \
+	    --title "NF and S11 against C1 and LS, schematic at tt (make sweep)"
 
 clean:
 	rm -rf build

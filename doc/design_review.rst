@@ -25,7 +25,7 @@ The plan was read against the NOAR specification by readers who had no part in i
    * - P3
      - M1's input resistance rises with its load, Rin = (ro1 + Z_L1)/(1 + (gm1 + gmb1)·ro1), so a 1 to 2 kohm interstage tank leaves S11 near -7 dB.
      - high
-     - M1 is 790 um wide at 1 mA and the interstage tank is damped by RG2, which holds Rin near 50 ohm.
+     - M1 is 790 um wide at 0.9 mA and the interstage tank is damped by RG2 (1.7 kohm), which holds Rin near 50 ohm.
      - The sp bench at every corner (s11_band).
    * - P4
      - A bench resistor given temp=16.85 in ngspice-45 makes the noise of 317 K, and the load's noise is counted in the output.
@@ -35,7 +35,7 @@ The plan was read against the NOAR specification by readers who had no part in i
    * - P5
      - C1 beside LS cannot raise the source resistance seen by M1 above 50 ohm in parallel with LS's loss.
      - medium
-     - C1 sets the source susceptance with LS and lets LS shrink to 1.91 nH. The topology is kept.
+     - C1 sets the source susceptance with LS and lets LS shrink to 2.5 nH. The topology is kept.
      - NF and S11 against C1 and LS, recorded as a longer sweep (make sweep).
    * - P6
      - A start-up that fires only on an EN edge passes a settling check judged against its own final value, because leakage is flat.

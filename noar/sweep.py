@@ -43,8 +43,10 @@ def sweep_points(folder):
     return points
 
 
-def write_table(points, path):
+def write_table(points, path, note=""):
     with open(path, "w", newline="") as stream:
+        if note:
+            stream.write(f"# {note}\n")
         writer = csv.DictWriter(stream, fieldnames=list(points[0]))
         writer.writeheader()
         for point in points:
@@ -86,7 +88,7 @@ def main(argv=None):
     except (ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    write_table(points, options.table)
+    write_table(points, options.table, f"made by python3 -m noar.sweep from {options.folder}: {options.title}")
     if options.plot:
         plot(points, options.plot, options.title)
     return 0
