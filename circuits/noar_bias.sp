@@ -43,8 +43,8 @@ xmreplica_m2 VG2 VG2 replica_x VSS sg13_lv_nmos w=6u l=0.13u ng=2
 * m1 scaled down by 20, with the 5 um fingers of m1
 xmreplica_m1 replica_x VG1 replica_source VSS sg13_lv_nmos w=40u l=0.13u ng=8
 + as=9.1p ad=7.6p ps=53.64u pd=43.04u
-* 54 ohm, twenty times the dc resistance of ls
-xrreplica_ls replica_source VSS VSS rppd w=10u l=1.8u b=0
+* 75 ohm, twenty times the dc resistance of ls (3.77 ohm)
+xrreplica_ls replica_source VSS VSS rppd w=10u l=2.63u b=0
 
 * x reference
 * four equal legs of about 73 kohm give vdd/4 at 4 uA

@@ -1,8 +1,8 @@
 * current-reused common-source stage on node x
 .subckt noar_gain_stage L1A L1B LD VG2 VSS
 
-* 110 um keeps Cgd2 near 35 fF, so feedback between the l1 and ld tanks leaves K above 1
-XM2 LD g2 L1B VSS sg13_lv_nmos w=110u l=0.13u ng=22 as=22.4p ad=20.9p ps=129.0u pd=118.4u
+* 120 um, twenty times its replica, keeps Cgd2 near 40 fF, so feedback between the l1 and ld tanks leaves K above 1
+XM2 LD g2 L1B VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u
 
 * 2.85 pF couples L1A to g2 and resonates with l1 and the stage's own capacitance
 XC4 L1A g2 cap_cmim w=43.5u l=43.5u

@@ -1,8 +1,8 @@
 * common-gate input stage with shunt c1 beside ls
 .subckt noar_input_stage RFIN L1A VG1 VSS
 
-* 790 um in 5 um fingers runs 1 mA near gm/Id of 22, and gm1 + gmb1 with the l1 tank sets Rin near 50 ohm
-XM1 L1A g1 RFIN VSS sg13_lv_nmos w=790u l=0.13u ng=158 as=151.6p ad=150.1p ps=860.6u pd=850.0u
+* 800 um in 5 um fingers, twenty times its replica, runs 0.9 mA near gm/Id of 22 so gm1 + gmb1 with the l1 tank sets Rin near 50 ohm
+XM1 L1A g1 RFIN VSS sg13_lv_nmos w=800u l=0.13u ng=160 as=153.5p ad=152.0p ps=871.4u pd=860.8u
 
 * 1 pF with ls and Cgs1 tunes the source to 2.44 GHz, a larger ls with less c1 lowers the coil loss noise
 XC1 RFIN VSS cap_cmim w=25.8u l=25.8u

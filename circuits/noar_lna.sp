@@ -6,7 +6,7 @@ Xcore RFIN RFOUT EN L1A L1B LD VDD VSS noar_core
 Xls RFIN VSS noar_coil l=2.5n
 
 * interstage coil carries the stack current from x to the m1 drain
-Xl1 L1B L1A noar_coil l=7.6n
+Xl1 L1B L1A noar_coil l=7.3n
 
 * drain coil from the supply
 Xld VDD LD noar_coil l=6.5n

@@ -11,7 +11,7 @@ The first cut had M1 and M2 both 600 um wide, with the gates biased from fixed v
 Noise figure of the first cut
 -----------------------------
 
-The same first cut read 4.6 dB. The narrow first-stage load gave little gain ahead of M2, so M2 and RG2 added as much noise as M1. L1 was raised to 7.6 nH and M1 widened to 790 um, which took the figure to 3.6 dB with the transistor bias (``signoff sim signoff/noar.toml noise --corner tt``).
+The same first cut read 4.6 dB. The narrow first-stage load gave little gain ahead of M2, so M2 and RG2 added as much noise as M1. L1 was raised to 7.6 nH and M1 widened to 790 um (later 7.3 nH and 800 um, to centre the gain on the band and hold the replica ratio at 20), which took the figure to 3.6 dB with the transistor bias (``signoff sim signoff/noar.toml noise --corner tt``).
 
 Noise figure above its 3.0 dB budget
 ------------------------------------
@@ -29,8 +29,12 @@ The budget at tt on the schematic is 3.0 dB. The limit of the NOAR specification
      - C1 from 1.5 pF to 1.0 pF and LS from 1.91 nH to 2.5 nH, chosen from the C1 and LS sweep (``make sweep``)
      - 3.59 to 3.42 dB
      - 4.12 to 3.93 dB
+   * - 2
+     - M1 to 800 um and M2 to 120 um, which holds the replica ratio at exactly 20 and brings the stack to 0.95 mA, and L1 to 7.3 nH to centre the gain on the band
+     - 3.42 to 3.35 dB
+     - 3.93 to 3.86 dB
 
-A noise breakdown of ``noise`` at tt shows where the excess comes from: M1's channel and induced gate noise make about 55% of F - 1, the Q = 10 coils LS and L1 about 15% each, and RG2 and M2 the rest. The 3.0 dB budget needs about 30% more stack current, which the 1.14 mW power budget does not allow.
+The second change was made for the replica ratio and the band centre, not for noise. A noise breakdown of the first-cut deck at tt (M1 790 um with fixed gate voltages, LS 1.91 nH) shows where the excess comes from: M1's channel and induced gate noise make about 55% of F - 1, the Q = 10 coils LS and L1 about 15% each, and RG2 and M2 the rest. The 3.0 dB budget means taking F - 1 from 1.16 to 1.0, mostly out of M1, whose noise falls only as its gm rises with the stack current that the 1.14 mW power budget holds. No run at higher current was made.
 
 Transient gain short of S21
 ---------------------------

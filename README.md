@@ -45,21 +45,21 @@ Every figure below is from the schematic (no layout is drawn yet), from one run 
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 in band, worst (dB) | at least 10 | 14.8 | 13.8 | 12.2 | 15.5 |
-| S11 in band, worst (dB) | at most -8 | -14.3 | -13.3 | -13.9 | -14.6 |
-| NF at 2.44 GHz (dB) | at most 5.0 (stretch 3.5 at tt) | 3.42 | 3.93 | 3.39 | 2.85 |
-| Rollett K, 0.1 to 10 GHz, lowest | above 1 | 2.16 | 2.35 | 2.90 | 2.05 |
-| Magnitude of delta, highest | below 1 | 0.86 | 0.87 | 0.86 | 0.86 |
+| S21 in band, worst (dB) | at least 10 | 15.0 | 14.1 | 12.5 | 15.8 |
+| S11 in band, worst (dB) | at most -8 | -14.6 | -13.4 | -14.2 | -14.9 |
+| NF at 2.44 GHz (dB) | at most 5.0 (stretch 3.5 at tt) | 3.35 | 3.86 | 3.32 | 2.80 |
+| Rollett K, 0.1 to 10 GHz, lowest | above 1 | 1.86 | 2.03 | 2.47 | 1.77 |
+| Magnitude of delta, highest | below 1 | 0.86 | 0.87 | 0.87 | 0.86 |
 | Settling after the supply ramp (us) | at most 2 | 1.12 | 1.36 | 1.49 | 1.06 |
-| Transient gain, -40 dBm tone (dB) | at least 10 | 15.2 | 14.2 | 12.6 | 16.0 |
-| Supply power (mW) | at most 2.4 at tt | 1.18 | | | |
-| IIP3 (dBm), IM3 slope 3.30 | stretch, at least -15 | -9.3 | | | |
-| Stack current (mA) | | 0.91 | 0.90 | 0.53 | 0.87 |
-| Node X (V) | 0.30 within 80 mV | 0.33 | 0.29 | 0.29 | 0.36 |
+| Transient gain, -40 dBm tone (dB) | at least 10 | 15.5 | 14.5 | 13.0 | 16.3 |
+| Supply power (mW) | at most 2.4 at tt | 1.22 | | | |
+| IIP3 (dBm), IM3 slope 3.26 | stretch, at least -15 | -9.6 | | | |
+| Stack current (mA) | | 0.95 | 0.93 | 0.55 | 0.91 |
+| Node X (V) | 0.30 within 80 mV | 0.33 | 0.30 | 0.29 | 0.36 |
 
-Over 20 fixed-seed mismatch samples the worst figures are S21 11.4 dB (ss_cold), S11 -13.0 dB (ss_cold), NF 4.07 dB (ss_hot) and power 1.31 mW (tt). The stack current spreads by about 10% (one sigma) over mismatch at tt, mostly from the kit's absolute length offset in M1, M2 and their replicas.
+Over 20 fixed-seed mismatch samples the worst figures are S21 11.7 dB (ss_cold), S11 -13.3 dB (ss_cold), NF 3.99 dB (ss_hot) and power 1.36 mW (tt). The stack current spreads by about 10% (one sigma) over mismatch at tt, mostly from the kit's absolute length offset in M1, M2 and their replicas.
 
-Against the budgets at tt the schematic misses three: NF is 3.42 dB against 3.0 dB, power 1.18 mW against 1.14 mW, and settling 1.1 us against 0.5 us. The causes are in doc/failures.rst. Every limit of the NOAR specification that has a bench is met at every corner. The figures still open are listed in signoff/pending.
+Against the budgets at tt the schematic misses three: NF is 3.35 dB against 3.0 dB, power 1.22 mW against 1.14 mW, and settling 1.1 us against 0.5 us. The causes are in doc/failures.rst. Every limit of the NOAR specification that has a bench is met at every corner. The figures still open are listed in signoff/pending.
 
 NF and S11 against C1 and LS are recorded in doc/sweeps (`make sweep`, schematic at tt).
 
