@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the NOAR specification by readers who had no part in it, each hunting one kind of fault. The table keeps every fault they could show, with its failing case, the fix now in the design and the test or run that covers it. Rows P1 to P10 are from the first round of readings, rows S1 and S2 from a second round that read the plan and the specification again. No finding was taken on trust: the last column names what was run, and says so where nothing covers the finding yet.
+The plan was read against the NOAR specification in independent readings, each hunting one kind of fault. The table keeps every fault that a reading could show, with its failing case, the fix now in the design and the test or run that covers it. Rows P1 to P10 are from the first round of readings, rows S1 and S2 from a second round that read the plan and the specification again. The last column names what covers each finding, and says so where nothing does yet.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was read against the NOAR specification by readers who had no part in i
      - VG2 has no headroom at 1.08 V when X is made by an I·R drop of the constant-gm current, because that drop rises with temperature and puts X near 0.55 V at ss_hot.
      - high
      - X is set by the replica stack to about 0.3 V with a reference that does not follow the constant-gm current.
-     - The startup bench prints X and the headroom of M1, M2 and the VG1 and VG2 feeds at every corner.
+     - The startup bench prints X and the headroom of M1, M2 and the VG1 and VG2 feeds at every corner, and was run at the crossings with low rppd (Crossings document).
    * - P2
      - A diode replica of M1 has Vds = Vgs1 while M1 has Vds = X, so with DIBL and LS's dc drop the stack runs 21 to 38% low at ss_cold.
      - high

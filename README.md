@@ -59,9 +59,9 @@ Every figure below is from the schematic (no layout is drawn yet), from one run 
 
 Over 20 fixed-seed mismatch samples the worst figures are S21 11.7 dB (ss_cold), S11 -13.3 dB (ss_cold), NF 3.99 dB (ss_hot) and power 1.36 mW (tt). The stack current spreads by about 10% (one sigma) over mismatch at tt, mostly from the kit's absolute length offset in M1, M2 and their replicas.
 
-Against the budgets at tt the schematic misses three: NF is 3.35 dB against 3.0 dB, power 1.22 mW against 1.14 mW, and settling 1.1 us against 0.5 us. The causes are in doc/failures.rst. Every limit of the NOAR specification that has a bench is met at every corner. The figures still open are listed in signoff/pending.
+Against the budgets at tt the schematic misses three: NF is 3.35 dB against 3.0 dB, power 1.22 mW against 1.14 mW, and settling 1.1 us against 0.5 us. The causes are given in the Design failures document. Every limit of the NOAR specification that has a bench is met at every corner. The figures still open are listed in signoff/pending.
 
-NF and S11 against C1 and LS are recorded in doc/sweeps (`make sweep`, schematic at tt).
+NF and S11 against C1 and LS are recorded in doc/sweeps (`make sweep`, schematic at tt). The crossings that CI does not run (fast and hot at 1.08 V, slow with low rppd at both temperatures, fast and cold with high rppd) were run once on the schematic, and every row with a bench is met there. The Crossings document holds the figures.
 
 ## Use
 
@@ -83,7 +83,7 @@ The flow needs ngspice-45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with v
 | noar | measurement code that reduces ngspice's raw files to figures, run as each bench's post script |
 | signoff | the configuration, the copy of the locked limits, and the pending list |
 | tests | measurement tests, their inputs in tests/cases, and planted faults in tests/faults |
-| doc | design review, design failures and recorded sweeps |
+| doc | design review, design failures, crossings and recorded sweeps |
 
 ## Benches
 
