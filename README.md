@@ -89,7 +89,7 @@ The flow needs ngspice-45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with v
 
 Each deck loads noar_lna through a 50 ohm source and load, feeds the supply from `{vdd}` through 1 ohm and EN through 1 kohm, and saves only the nodes it needs. The startup bench ramps the supply in 1 us with EN high, takes EN low at 3 us and high again at 5 us. Settling is timed in both enabled phases against the corner's design current (benches/design_current.csv, within 20%), and power is averaged only while enabled and settled. The function bench ramps the supply, raises EN at 1 us, and applies a -40 dBm tone at 3 us. The twotone bench starts from the operating point with tones of -45 and then -40 dBm each, settles for 20 ns and reads a 100 ns window.
 
-The noise bench's source and load are noiseless (noisy=0) and the reduction adds 4kT0Rs with T0 = 290 K, so the figure is the standard one at every corner. The rppd resistors were checked to make the same noise as an ideal resistor of equal value in .noise.
+The noise bench's source and load are noiseless (noisy=0) and the reduction adds 4kT0Rs with T0 = 290 K, so the figure is the standard one at every corner. A test checks that the kit's rppd makes the same noise in .noise as an ideal resistor of equal value.
 
 ## Planted fault
 
