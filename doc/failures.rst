@@ -36,6 +36,11 @@ The budget at tt on the schematic is 3.0 dB. The limit of the NOAR specification
 
 The second change was made for the replica ratio and the band centre, not for noise. A noise breakdown of the first-cut deck at tt (M1 790 um with fixed gate voltages, LS 1.91 nH) shows where the excess comes from: M1's channel and induced gate noise make about 55% of F - 1, the Q = 10 coils LS and L1 about 15% each, and RG2 and M2 the rest. The 3.0 dB budget means taking F - 1 from 1.16 to 1.0, mostly out of M1, whose noise falls only as its gm rises with the stack current that the 1.14 mW power budget holds. No run at higher current was made.
 
+Power above its budget
+----------------------
+
+The budget at tt is 1.14 mW and the schematic draws 1.22 mW (startup bench at tt). The stack runs at 0.95 mA against the budget's 0.85 mA, because M1's input resistance rises with its interstage load and needs the extra gm to hold S11 near -14 dB, and the bias with its replicas and divider takes 72 uA. The limit of the NOAR specification (2.4 mW) is met with 1.36 mW at the worst mismatch sample.
+
 Transient gain short of S21
 ---------------------------
 
