@@ -17,7 +17,7 @@ $(VENV)/installed: requirements.txt
 # main benches at the typical corner, figures as each bench prints them
 tt: all
 	for bench in sp noise startup function twotone; do \
-	    signoff sim signoff/noar.toml $$bench --corner tt --samples 0 | grep -v '^row ' || exit 1; \
+	    signoff sim signoff/noar.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 # sign-off, the open items, then the measurement tests; pending is printed whatever the verdict
@@ -32,8 +32,8 @@ test: all
 SWEEP_RUN := build/signoff/noar.sim.sweep_c1_ls/spec/sweep_c1_ls/tt
 
 sweep: all
-	signoff sim signoff/noar.toml sweep_c1_ls --corner tt --samples 0 || true
-	$(PYTHON) -m noar.sweep $(SWEEP_RUN) --table doc/sweeps/c1_ls.csv --plot doc/sweeps/c1_ls.png \
+	signoff sim signoff/noar.toml sweep_c1_ls --corner tt --samples 0
+	$(PYTHON) -m noar.sweep $(SWEEP_RUN) --points 36 --table doc/sweeps/c1_ls.csv --plot doc/sweeps/c1_ls.png \
 	    --title "NF and S11 against C1 and LS, schematic at tt (make sweep)"
 
 clean:

@@ -19,7 +19,7 @@ def input_reflection(plots):
     return frequency, 2 * plot.vector("port1") - 1
 
 
-def sweep_points(folder):
+def sweep_points(folder, expected=None):
     folder = Path(folder)
     points = []
     for path in sorted(folder.glob("sweep_ac_*.raw")):
@@ -40,6 +40,8 @@ def sweep_points(folder):
         points.append({"c1_pf": c1 * 1e12, "ls_nh": ls * 1e9, "nf_db": nf, "s11_max_db": float(sparam.db20(s11[band]).max())})
     if not points:
         raise RawError(f"{folder}: no sweep points")
+    if expected is not None and len(points) != expected:
+        raise RawError(f"{folder}: {len(points)} sweep points, {expected} expected")
     return points
 
 
@@ -79,12 +81,13 @@ def plot(points, path, title):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m noar.sweep")
     parser.add_argument("folder")
+    parser.add_argument("--points", type=int, required=True)
     parser.add_argument("--table", required=True)
     parser.add_argument("--plot")
     parser.add_argument("--title", default="")
     options = parser.parse_args(argv)
     try:
-        points = sweep_points(options.folder)
+        points = sweep_points(options.folder, options.points)
     except (ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

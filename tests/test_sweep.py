@@ -29,6 +29,12 @@ def test_reflection_and_noise(tmp_path):
     assert rows[1.0]["ls_nh"] == pytest.approx(2.0)
 
 
+def test_short_sweep(tmp_path):
+    point(tmp_path, "1e-12", "2e-9", 60.0, 1e-9)
+    with pytest.raises(RawError):
+        sweep.sweep_points(tmp_path, expected=2)
+
+
 def test_missing_noise_record(tmp_path):
     point(tmp_path, "1e-12", "2e-9", 50.0, None)
     with pytest.raises(RawError):
