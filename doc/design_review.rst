@@ -25,7 +25,7 @@ The plan was read against the NOAR specification in independent readings, each h
    * - P3
      - M1's input resistance rises with its load, Rin = (ro1 + Z_L1)/(1 + (gm1 + gmb1)·ro1), so a 1 to 2 kohm interstage tank leaves S11 near -7 dB.
      - high
-     - M1 is 790 um wide at 0.9 mA and the interstage tank is damped by RG2 (1.7 kohm), which holds Rin near 50 ohm.
+     - M1 is 800 um wide at 0.95 mA and the interstage tank is damped by RG2 (1.7 kohm), which holds Rin near 50 ohm.
      - The sp bench at every corner (s11_band).
    * - P4
      - A bench resistor given temp=16.85 in ngspice-45 makes the noise of 317 K, and the load's noise is counted in the output.

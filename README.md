@@ -1,6 +1,6 @@
 # NOAR
 
-NOAR is a 2.4 GHz low-noise amplifier hard block for a wireless sensor-node receiver, in IHP SG13G2 with sg13_lv MOS, for a 1.08 to 1.32 V supply and -40 to 85 C. A common-gate stage M1 takes the 50 ohm input at its source, and a common-source stage M2 sits above it in the same DC current, so both stages share about 0.9 mA. The interstage coil L1 carries that current from node X down to M1's drain, and C3 bypasses X. A shunt capacitor C1 beside the input coil LS sets, with LS, the source susceptance seen by M1, so that noise match and power match meet at low current with an on-chip size of LS. A constant-gm generator with a replica stack makes both gate voltages, and EN turns the whole block off.
+NOAR is a 2.4 GHz low-noise amplifier hard block for a wireless sensor-node receiver, in IHP SG13G2 with sg13_lv MOS, for a 1.08 to 1.32 V supply and -40 to 85 C. A common-gate stage M1 takes the 50 ohm input at its source, and a common-source stage M2 sits above it in the same DC current, so both stages share about 0.95 mA. The interstage coil L1 carries that current from node X down to M1's drain, and C3 bypasses X. A shunt capacitor C1 beside the input coil LS sets, with LS, the source susceptance seen by M1, so that noise match and power match meet at low current with an on-chip size of LS. A constant-gm generator with a replica stack makes both gate voltages, and EN turns the whole block off.
 
 The technique follows Baimei Liu and Chunhua Wang, "Low-Power LNA Drops Noise At 2.4 GHz", Electronic Design, February 2010.
 
