@@ -5,10 +5,11 @@ export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 GDS := build/gds/noar_core.gds
+OSDI := build/model/noar_lna.osdi
 
-.PHONY: all gds tt test rules sweep design layout-png clean
+.PHONY: all gds model tt test rules sweep design layout-png records touchstone plots clean
 
-all: $(VENV)/installed gds
+all: $(VENV)/installed gds model
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -21,24 +22,32 @@ gds: $(GDS)
 $(GDS): layout/noar_core.py $(VENV)/installed
 	$(PYTHON) layout/noar_core.py
 
+# the verilog-a model, compiled for ngspice
+model: $(OSDI)
+
+$(OSDI): model/noar_lna.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # the project's own latch-up and wide-metal spacing measurement
 rules: $(GDS)
 	$(PYTHON) layout/rules.py $(GDS)
 
 # main benches at the typical corner on the extracted core, figures as each bench prints them
 tt: all
-	for bench in sp noise startup function twotone loop; do \
+	for bench in sp noise startup function twotone loop model; do \
 	    signoff sim signoff/noar.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-# sign-off of the drawn core and of the whole block, the layout rules, the open items, then the measurement
-# tests; pending is printed whatever the verdict
+# sign-off of the drawn core and of the whole block, the touchstone files, the layout rules, the open items,
+# then the measurement tests; pending is printed whatever the verdict
 test: all
 	status=0; \
 	signoff run signoff/noar_core.toml || status=1; \
 	signoff run signoff/noar.toml || status=1; \
+	$(MAKE) --no-print-directory touchstone || status=1; \
 	$(PYTHON) layout/rules.py $(GDS) || status=1; \
-	echo "signoff/pending:"; cat signoff/pending; \
+	echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no open items)"; fi; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
 
@@ -61,6 +70,33 @@ design: all
 	@echo "schematic figures, not judged by any row"
 	signoff sim benches/crossings.toml design --corner $(CROSSINGS) --schematic --samples 0 --out build/design/corners
 	signoff sim signoff/noar.toml design --corner tt --schematic --samples 0 --at vdd=1.08,1.32 --out build/design/supply
+
+# long records on the model beside the transistors, into doc/records: S21, S11 and NF across 2.3 to 2.6 GHz
+# at the corners, and two tones from -60 to -20 dBm each at tt (peak source voltage of each tone)
+RECORDS_RUN := build/records
+TONES := 0.63246m,1.1247m,2m,3.5566m,6.3246m,11.247m,20m,35.566m,63.246m
+
+records: all
+	-signoff sim signoff/noar.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out $(RECORDS_RUN)/corners
+	-signoff sim signoff/noar.toml model --corner tt --samples 0 --at tone=$(TONES) -j 8 --out $(RECORDS_RUN)/tones
+	$(PYTHON) -m noar.records --corners $(RECORDS_RUN)/corners/spec/model --tones $(RECORDS_RUN)/tones/spec/model --out doc/records
+	$(PYTHON) -m noar.cascade doc/records/gain_noise.csv --out doc/records/cascade.csv
+
+# s-parameters of the extracted core at each corner, from the sp runs of make test
+SP_RUN := build/signoff/noar/spec/sp
+
+touchstone:
+	for corner in tt ss_hot ss_cold ff_cold; do \
+	    $(PYTHON) -m noar.touchstone $(SP_RUN)/$$corner/sp_wide.raw $(SP_RUN)/$$corner/sp_band.raw $(SP_RUN)/$$corner/sp_peak.raw \
+	        --out build/touchstone/noar_$$corner.s2p --comment "NOAR extracted core at $$corner, 50 ohm ports" || exit 1; \
+	done
+
+# datasheet plots from the runs of make test and the long records
+STARTUP_RUN := build/signoff/noar/spec/startup
+
+plots:
+	$(PYTHON) -m noar.plots --sp-run $(SP_RUN) --startup-run $(STARTUP_RUN) --records doc/records --out doc/plots \
+	    --note "extracted core, signoff run signoff/noar.toml and make records"
 
 clean:
 	rm -rf build

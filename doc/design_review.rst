@@ -45,13 +45,13 @@ The plan was read against the NOAR specification in independent readings, each h
    * - P7
      - A control deck that ends in quit exits 0, and an aborted transient still closes its raw file, so a short record gives a figure.
      - medium
-     - Every reduction requires the record to reach its requested stop.
-     - A measurement test with a cleanly closed short raw file, which must fail.
+     - Every reduction requires the record to reach its requested stop. The model command also fails on any ngspice error line, a non-zero exit and a missing plot.
+     - Measurement tests with cleanly closed short raw files (transient and two-tone records of the benches and of the model command) and a log with an error line, each of which must fail.
    * - P8
      - A model that grounds X misses 0.7 to 3 dB of gain and 1.5 to 3% of f0.
      - high
-     - X is to be a node of the model.
-     - Not built yet. The model and its model_s21 row stand in signoff/pending.
+     - X is a node of the model, with L1 to L1A, C3 and its wiring, and M2's source with gm2, gmb2 and M2's capacitances. The device figures come from the corner's operating point.
+     - model_s21 at every corner in signoff/noar.toml (the model bench runs the transistors and the model in one deck).
    * - P9
      - Tones of -30 dBm compress M2, so the 3:1 extrapolation fails.
      - medium

@@ -108,3 +108,31 @@ Noise plot lost in the sweep
 ----------------------------
 
 The C1 and LS sweep first wrote no noise records. ngspice answered 'no such plot named noise1' when the deck selected the spectrum by name inside its loop. The benches now write the current plot right after each noise analysis, which is the spectrum when no summary is asked for.
+
+Model gain above the transistors
+--------------------------------
+
+The budget for model_s21 is 0.2 dB and the limit of the NOAR specification is 0.5 dB. The first model, with six reciprocal capacitances for each device and its drain coil returned to ground, read 17.03 dB at 2.44 GHz against 16.62 dB on the extracted core at tt, 0.40 dB high. Its input impedance agreed within 2 ohm, so the loss was sought after the input. These figures are from scratch runs of the model command on the run folder of ``signoff sim signoff/noar.toml model --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Model S21 at tt
+     - Error
+   * - 1
+     - each device carries its nine capacitance coefficients from its admittances at 2.44 GHz, so Cgd and Cdg differ as they do in PSP
+     - 16.97 dB
+     - 0.34 dB
+   * - 2
+     - a VDD pin, with the drain coil returned to it, because the bench feeds the supply through 1 ohm and the coil's current flows through it (the transistors read 16.89 dB with 0.1 mohm there)
+     - 16.70 dB
+     - 0.08 dB
+
+The first attempt also brought the model's NF from 2.80 dB to 3.06 dB against 3.08 dB. The second is the design.
+
+Model transient stalling on its coils
+-------------------------------------
+
+With each coil written as ``V(a, b) <+ l * ddt(I(a, b))``, a 12 ns transient of the model took 217,000 time points at about 28 Newton iterations each, and with the drain coil on a dc-blocked supply node the model read 7.8 to 9.0 dB, a figure that moved with the size of the block. Each coil is now the equation of a node that carries its current (v = r·i + l·di/dt, one volt per ampere), so ngspice sees current contributions only. The same transient then took 2,408 points at two iterations each, and the model read the same S21 (16.968 dB) with the pin grounded and with 0.1 mohm to an ideal supply. The cause inside ngspice's OSDI interface was not isolated.

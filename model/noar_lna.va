@@ -1,0 +1,134 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module noar_lna(rfin, rfout, vdd);
+    inout rfin, rfout, vdd;
+    electrical rfin, rfout, vdd;
+    electrical g1, l1a, x, g2, ld, supply;
+    // the current of each coil, one volt per ampere
+    electrical ls_i, l1_i, ld_i;
+
+    // coils, with the series loss of their quality factor at f_q
+    parameter real ls = 2.8e-9 from (0:inf);
+    parameter real l1 = 5.6e-9 from (0:inf);
+    parameter real ldrain = 5.6e-9 from (0:inf);
+    parameter real q_coil = 10 from (0:inf);
+    parameter real f_q = 2.4e9 from (0:inf);
+
+    // capacitors and gate feeds
+    parameter real c1 = 1e-12 from [0:inf);
+    parameter real cg1 = 10e-12 from [0:inf);
+    parameter real rg1 = 5e3 from (0:inf);
+    parameter real c3 = 10e-12 from [0:inf);
+    parameter real c4 = 2.85e-12 from [0:inf);
+    parameter real rg2 = 1.7e3 from (0:inf);
+    parameter real c5 = 44e-15 from [0:inf);
+    parameter real c2 = 0.51e-12 from [0:inf);
+
+    // m1, common gate: source rfin, gate g1, drain l1a, bulk at ground
+    // the device figures have no useful defaults, so every instance needs its corner's card
+    // cxy = dQx/dVy, so cgd and cdg differ where the channel charge splits unevenly
+    parameter real gm1 = 0 from [0:inf);
+    parameter real gmb1 = 0 from [0:inf);
+    parameter real gds1 = 0 from [0:inf);
+    parameter real cgg1 = 0, cgd1 = 0, cgs1 = 0;
+    parameter real cdg1 = 0, cdd1 = 0, cds1 = 0;
+    parameter real csg1 = 0, csd1 = 0, css1 = 0;
+    parameter real sid1 = 0 from [0:inf);
+
+    // m2, common source on x: source x, gate g2, drain ld, with its cubic term
+    parameter real gm2 = 0 from [0:inf);
+    parameter real gmb2 = 0 from [0:inf);
+    parameter real gds2 = 0 from [0:inf);
+    parameter real gm3 = 0 from (-inf:inf);
+    parameter real cgg2 = 0, cgd2 = 0, cgs2 = 0;
+    parameter real cdg2 = 0, cdd2 = 0, cds2 = 0;
+    parameter real csg2 = 0, csd2 = 0, css2 = 0;
+    parameter real sid2 = 0 from [0:inf);
+
+    // wiring of the drawn core, to ground and between nets
+    parameter real w_rfin = 0 from [0:inf);
+    parameter real w_g1 = 0 from [0:inf);
+    parameter real w_l1a = 0 from [0:inf);
+    parameter real w_x = 0 from [0:inf);
+    parameter real w_g2 = 0 from [0:inf);
+    parameter real w_ld = 0 from [0:inf);
+    parameter real w_rfout = 0 from [0:inf);
+    parameter real w_rfin_g1 = 0 from [0:inf);
+    parameter real w_rfin_l1a = 0 from [0:inf);
+    parameter real w_g1_l1a = 0 from [0:inf);
+    parameter real w_l1a_g2 = 0 from [0:inf);
+    parameter real w_x_g2 = 0 from [0:inf);
+    parameter real w_x_ld = 0 from [0:inf);
+    parameter real w_g2_ld = 0 from [0:inf);
+    parameter real w_ld_rfout = 0 from [0:inf);
+
+    real r_ls, r_l1, r_ld, vgs2;
+
+    // each coil is written as the equation of its current node, v = r i + l di/dt, because ngspice
+    // needed about 25 newton iterations a transient step on the form v(a, b) <+ l * ddt(i(a, b))
+    analog begin
+        r_ls = 2 * `M_PI * f_q * ls / q_coil;
+        r_l1 = 2 * `M_PI * f_q * l1 / q_coil;
+        r_ld = 2 * `M_PI * f_q * ldrain / q_coil;
+
+        // input: ls and c1 shunt rfin, m1's gate held at rf by cg1
+        I(rfin) <+ V(ls_i);
+        I(ls_i) <+ V(rfin) - r_ls * V(ls_i) - ls * ddt(V(ls_i));
+        I(ls_i) <+ white_noise(4 * `P_K * $temperature * r_ls, "ls");
+        I(rfin) <+ c1 * ddt(V(rfin));
+        I(g1) <+ cg1 * ddt(V(g1)) + V(g1) / rg1;
+        I(g1) <+ white_noise(4 * `P_K * $temperature / rg1, "rg1");
+
+        // m1
+        I(l1a, rfin) <+ gm1 * V(g1, rfin) - gmb1 * V(rfin) + gds1 * V(l1a, rfin);
+        I(l1a, rfin) <+ white_noise(sid1, "m1");
+        I(g1) <+ ddt(cgg1 * V(g1) + cgd1 * V(l1a) + cgs1 * V(rfin));
+        I(l1a) <+ ddt(cdg1 * V(g1) + cdd1 * V(l1a) + cds1 * V(rfin));
+        I(rfin) <+ ddt(csg1 * V(g1) + csd1 * V(l1a) + css1 * V(rfin));
+
+        // interstage: l1 from l1a to x, c3 at x, c4 into m2's gate
+        I(l1a, x) <+ V(l1_i);
+        I(l1_i) <+ V(l1a, x) - r_l1 * V(l1_i) - l1 * ddt(V(l1_i));
+        I(l1_i) <+ white_noise(4 * `P_K * $temperature * r_l1, "l1");
+        I(x) <+ c3 * ddt(V(x));
+        I(l1a, g2) <+ c4 * ddt(V(l1a, g2));
+        I(g2) <+ V(g2) / rg2;
+        I(g2) <+ white_noise(4 * `P_K * $temperature / rg2, "rg2");
+
+        // m2
+        vgs2 = V(g2, x);
+        I(ld, x) <+ gm2 * vgs2 + gm3 * vgs2 * vgs2 * vgs2 - gmb2 * V(x) + gds2 * V(ld, x);
+        I(ld, x) <+ white_noise(sid2, "m2");
+        I(g2) <+ ddt(cgg2 * V(g2) + cgd2 * V(ld) + cgs2 * V(x));
+        I(ld) <+ ddt(cdg2 * V(g2) + cdd2 * V(ld) + cds2 * V(x));
+        I(x) <+ ddt(csg2 * V(g2) + csd2 * V(ld) + css2 * V(x));
+
+        // output: ld from the supply pin, c5 shunt, c2 series into rfout
+        // the model holds no dc operating point, so the supply pin is taken at rf only, through a 1 nF block
+        I(vdd, supply) <+ 1e-9 * ddt(V(vdd, supply));
+        I(supply) <+ V(supply) / 1e6;
+        I(supply, ld) <+ V(ld_i);
+        I(ld_i) <+ V(supply, ld) - r_ld * V(ld_i) - ldrain * ddt(V(ld_i));
+        I(ld_i) <+ white_noise(4 * `P_K * $temperature * r_ld, "ld");
+        I(ld) <+ c5 * ddt(V(ld));
+        I(ld, rfout) <+ c2 * ddt(V(ld, rfout));
+
+        // wiring
+        I(rfin) <+ w_rfin * ddt(V(rfin));
+        I(g1) <+ w_g1 * ddt(V(g1));
+        I(l1a) <+ w_l1a * ddt(V(l1a));
+        I(x) <+ w_x * ddt(V(x));
+        I(g2) <+ w_g2 * ddt(V(g2));
+        I(ld) <+ w_ld * ddt(V(ld));
+        I(rfout) <+ w_rfout * ddt(V(rfout));
+        I(rfin, g1) <+ w_rfin_g1 * ddt(V(rfin, g1));
+        I(rfin, l1a) <+ w_rfin_l1a * ddt(V(rfin, l1a));
+        I(g1, l1a) <+ w_g1_l1a * ddt(V(g1, l1a));
+        I(l1a, g2) <+ w_l1a_g2 * ddt(V(l1a, g2));
+        I(x, g2) <+ w_x_g2 * ddt(V(x, g2));
+        I(x, ld) <+ w_x_ld * ddt(V(x, ld));
+        I(g2, ld) <+ w_g2_ld * ddt(V(g2, ld));
+        I(ld, rfout) <+ w_ld_rfout * ddt(V(ld, rfout));
+    end
+endmodule

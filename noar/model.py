@@ -1,0 +1,545 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import noise, transient
+from .raw import RawError, find_plot, read_raw, require_stop
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "model.sp"
+OSDI = ROOT / "build" / "model" / "noar_lna.osdi"
+COILS = ROOT / "circuits" / "noar_lna.sp"
+
+CENTRE = 2.44e9
+SWEEP_STOP = 2.6e9
+TRAN_STOP = 120e-9
+
+# every coil of the specification: Q = 10 at 2.4 GHz
+Q_COIL = 10.0
+F_Q = 2.4e9
+
+# m2's cubic term from two tones at its gate, 10 mV each, over a 100 ns window
+CUBIC_TONE = 10e-3
+CUBIC_WINDOW = (10e-9, 110e-9)
+
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?[a-z]*")
+
+# model node of each core pin; every other net of the core is taken as ground at rf
+PINS = {"rfin": "rfin", "l1a": "l1a", "l1b": "x", "ld": "ld", "rfout": "rfout"}
+CAPACITORS = {
+    ("rfin", None): "c1",
+    ("g1", None): "cg1",
+    ("x", None): "c3",
+    ("l1a", "g2"): "c4",
+    ("ld", "rfout"): "c2",
+    ("ld", None): "c5",
+}
+RESISTORS = {("g1", None): "rg1", ("g2", None): "rg2"}
+WIRING = {
+    ("rfin", None): "w_rfin",
+    ("g1", None): "w_g1",
+    ("l1a", None): "w_l1a",
+    ("x", None): "w_x",
+    ("g2", None): "w_g2",
+    ("ld", None): "w_ld",
+    ("rfout", None): "w_rfout",
+    ("rfin", "g1"): "w_rfin_g1",
+    ("rfin", "l1a"): "w_rfin_l1a",
+    ("g1", "l1a"): "w_g1_l1a",
+    ("l1a", "g2"): "w_l1a_g2",
+    ("x", "g2"): "w_x_g2",
+    ("x", "ld"): "w_x_ld",
+    ("g2", "ld"): "w_g2_ld",
+    ("ld", "rfout"): "w_ld_rfout",
+}
+ORDER = ["rfin", "g1", "l1a", "x", "g2", "ld", "rfout"]
+
+# records of each run, read by noar.records and noar.plots
+BAND_COLUMNS = [
+    "frequency_hz",
+    "s21_transistors_db",
+    "s21_model_db",
+    "s11_transistors_db",
+    "s11_model_db",
+    "nf_transistors_db",
+    "nf_model_db",
+]
+TONE_COLUMNS = ["pin_dbm", "pfund_dbm", "pim3_dbm", "iip3_dbm"]
+
+
+class ModelError(ValueError):
+    pass
+
+
+def spice_number(text):
+    match = NUMBER.fullmatch(text.strip().lower())
+    if not match:
+        raise ModelError(f"'{text}' is not a number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def pair(a, b):
+    if a is None or (b is not None and ORDER.index(b) < ORDER.index(a)):
+        a, b = b, a
+    return (a, b)
+
+
+def subcircuits(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    cells, current = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = cells[words[1].lower()] = {"ports": [w.lower() for w in words[2:] if "=" not in w], "lines": []}
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            current["lines"].append(words)
+    return cells
+
+
+def element(words):
+    nodes, parameters = [], {}
+    for word in words[1:]:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            parameters[key.lower()] = value
+        else:
+            nodes.append(word.lower())
+    return nodes, parameters
+
+
+def find_device(cell, drain, source):
+    found = []
+    for words in cell["lines"]:
+        nodes, parameters = element(words)
+        if words[0][0] in "xX" and nodes[-1] == "sg13_lv_nmos" and {nodes[0], nodes[2]} == {drain, source}:
+            found.append((nodes, parameters))
+    if len(found) != 1:
+        raise ModelError(f"{len(found)} devices between {drain} and {source}, expected one")
+    return found[0]
+
+
+def gate_net(core, drain, source):
+    gates = {nodes[1] for nodes, _ in fingers(core, drain, source)}
+    if len(gates) != 1:
+        raise ModelError(f"devices between {drain} and {source} have gates {sorted(gates)}")
+    return gates.pop()
+
+
+def fingers(core, drain, source):
+    found = []
+    for words in core["lines"]:
+        nodes, parameters = element(words)
+        if words[0][0] in "xX" and nodes[-1].startswith("sg13_") and {nodes[0], nodes[2]} == {drain, source}:
+            found.append((nodes, parameters))
+    if not found:
+        raise ModelError(f"no device between {drain} and {source} in the core")
+    return found
+
+
+def core_parts(core):
+    missing = set(PINS) - set(core["ports"])
+    if missing:
+        raise ModelError(f"core has no pin {', '.join(sorted(missing))}")
+    nets = dict(PINS)
+    nets[gate_net(core, "l1a", "rfin")] = "g1"
+    nets[gate_net(core, "ld", "l1b")] = "g2"
+    devices = {"m1": ("l1a", "rfin"), "m2": ("ld", "l1b")}
+
+    capacitors, resistors, wiring, lumped = [], [], {}, []
+    for words in core["lines"]:
+        kind = words[0][0].lower()
+        nodes, parameters = element(words)
+        if kind == "c":
+            a, b = nets.get(nodes[0]), nets.get(nodes[1])
+            if a is None and b is None:
+                continue
+            key = pair(a, b)
+            value = spice_number(nodes[2])
+            if key not in WIRING:
+                # a coupling the model does not carry goes to ground at both ends
+                lumped.append((key, value))
+                for end in key:
+                    wiring[(end, None)] = wiring.get((end, None), 0.0) + value
+                continue
+            wiring[key] = wiring.get(key, 0.0) + value
+            continue
+
+        model = nodes[-1] if kind == "x" else ""
+        ends = nodes[:-1] if kind == "x" else nodes[:2]
+        touched = [nets.get(node) for node in ends]
+        if not any(touched):
+            continue
+        key = pair(touched[0], touched[1]) if len(touched) >= 2 else None
+        if model == "cap_cmim" and key in CAPACITORS:
+            capacitors.append((CAPACITORS[key], parameters))
+        elif model == "rppd" and key in RESISTORS:
+            resistors.append((RESISTORS[key], parameters))
+        elif not (model.startswith("sg13_") and {nodes[0], nodes[2]} in [set(terminals) for terminals in devices.values()]):
+            raise ModelError(f"{words[0]} on {' '.join(ends)} has no place in the model")
+
+    for name in ("c1", "cg1", "c3", "c4", "c2", "c5"):
+        if name not in [capacitor for capacitor, _ in capacitors]:
+            raise ModelError(f"the core holds no capacitor for {name}")
+    for name in ("rg1", "rg2"):
+        if name not in [resistor for resistor, _ in resistors]:
+            raise ModelError(f"the core holds no resistor for {name}")
+    return {"nets": nets, "capacitors": capacitors, "resistors": resistors, "wiring": wiring, "lumped": lumped}
+
+
+def coil_values(text):
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            for word in words[1:]:
+                key, _, value = word.partition("=")
+                values[key.lower()] = value
+    try:
+        return {name: spice_number(values[f"noar_{key}"]) for name, key in (("ls", "ls"), ("l1", "l1"), ("ldrain", "ld"))}
+    except KeyError as error:
+        raise ModelError(f"no coil value {error} in the netlist") from error
+
+
+# the layout draws one device a finger, as the extraction counts it, and the kit's fringe capacitance is
+# a device's own, so the schematic's device is simulated as its fingers; pre_layout=0 because the wiring
+# comes from the extracted netlist
+def split_device(nodes, parameters):
+    count = int(round(spice_number(parameters.get("ng", "1"))))
+    per = {key: spice_number(parameters[key]) / count for key in ("w", "as", "ad", "ps", "pd") if key in parameters}
+    sizes = " ".join(f"{key}={value:.6g}" for key, value in per.items())
+    return f"{nodes[-1]} {sizes} l={parameters['l']} ng=1 m={count} pre_layout=0"
+
+
+# block deck: each device driven at one terminal at a time, and once more for its drain noise
+def device_lines(name, instance, bias):
+    lines = []
+    for drive in ("g", "d", "s"):
+        prefix = f"{name}_{drive}"
+        lines.append(f"X{prefix} {prefix}_d {prefix}_g {prefix}_s 0 {instance}")
+        for terminal in ("d", "g", "s"):
+            ac = " ac 1" if terminal == drive else ""
+            lines.append(f"V{prefix}_{terminal} {prefix}_{terminal} 0 dc {bias[terminal]:.9g}{ac}")
+
+    # drain noise current through a zero-impedance sense
+    prefix = f"{name}_n"
+    lines.append(f"X{prefix} {prefix}_d {prefix}_g {prefix}_s 0 {instance}")
+    for terminal in ("d", "g", "s"):
+        ac = " ac 1" if terminal == "g" else ""
+        lines.append(f"V{prefix}_{terminal} {prefix}_{terminal} 0 dc {bias[terminal]:.9g}{ac}")
+    lines.append(f"H{prefix} {prefix}_sense 0 V{prefix}_d 1")
+    return lines
+
+
+def cubic_lines(name, instance, bias, tones=transient.TONES, amplitude=CUBIC_TONE):
+    prefix = f"{name}_t"
+    return [
+        f"X{prefix} {prefix}_d {prefix}_g {prefix}_s 0 {instance}",
+        f"V{prefix}_d {prefix}_d 0 dc {bias['d']:.9g}",
+        f"V{prefix}_s {prefix}_s 0 dc {bias['s']:.9g}",
+        f"V{prefix}_g {prefix}_mid 0 dc {bias['g']:.9g} sin({bias['g']:.9g} {amplitude} {tones[0]})",
+        f"V{prefix}_g2 {prefix}_g {prefix}_mid dc 0 sin(0 {amplitude} {tones[1]})",
+    ]
+
+
+def device_parameters(y, omega):
+    # y[(i, j)]: current into terminal i for one volt at terminal j, the others held
+    gm = y[("d", "g")].real
+    gds = y[("d", "d")].real
+    parameters = {"gm": gm, "gmb": -y[("d", "s")].real - gm - gds, "gds": gds}
+    for terminal in "gds":
+        for drive in "gds":
+            parameters[f"c{terminal}{drive}"] = y[(terminal, drive)].imag / omega
+    return parameters
+
+
+def sine_component(time, signal, freq, window):
+    start, stop = window
+    time = np.asarray(time, dtype=float)
+    require_stop(time, stop)
+    if time[0] > start:
+        raise RawError(f"record starts at {time[0]:g}, after the window")
+    points = int(np.ceil(64 * freq * (stop - start)))
+    grid = start + (stop - start) * np.arange(points) / points
+    samples = np.interp(grid, time, np.real(signal))
+    return 2 * float(np.dot(samples, np.sin(2 * np.pi * freq * grid))) / points
+
+
+def cubic_term(time, current, amplitude=CUBIC_TONE, tones=transient.TONES, window=CUBIC_WINDOW):
+    # two sines of amplitude a through i = gm v + gm3 v^3 give (3/4) gm3 a^3 sin at 2 f1 - f2
+    product = 2 * tones[0] - tones[1]
+    return 4 * sine_component(time, current, product, window) / (3 * amplitude**3)
+
+
+def check_log(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no ngspice log")
+    for line in path.read_text(errors="replace").splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE):
+            raise ModelError(f"{path.name}: {line.strip()}")
+
+
+def run_ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"ngspice exited {result.returncode} on {deck.name}")
+    check_log(log)
+    if result.stderr.strip() and re.search(r"\berror\b", result.stderr, re.IGNORECASE):
+        raise ModelError(f"{deck.name}: {result.stderr.strip().splitlines()[0]}")
+
+
+def bench_text(header, includes, prefix="model", dut=None, control=(), tone=None):
+    lines = BENCH.read_text().replace("write model_", f"write {prefix}_").splitlines()
+    if tone is not None:
+        lines = [f".param tone = {tone}" if line.startswith(".param tone") else line for line in lines]
+    body = [f".include {path}" for path in [header] + list(includes)]
+    out = [lines[0]] + body
+    for line in lines[1:]:
+        if dut is not None and line.split()[:1] == ["Xdut"]:
+            out.extend(dut)
+            continue
+        out.append(line)
+        if line.strip().lower() == ".control":
+            out.extend(control)
+    return "\n".join(out) + "\n"
+
+
+def bench_results(folder, prefix):
+    op = find_plot(read_raw(folder / f"{prefix}_op.raw"), "rfout")
+    ac = find_plot(read_raw(folder / f"{prefix}_ac.raw"), "source", "port1", "rfout", scale="frequency")
+    frequency = np.real(ac.scale_vector)
+    require_stop(frequency, SWEEP_STOP)
+    s21 = 2 * ac.vector("rfout") / ac.vector("source")
+    s11 = 2 * ac.vector("port1") / ac.vector("source") - 1
+
+    spectrum_frequency, inoise = noise.noise_spectrum(read_raw(folder / f"{prefix}_noise.raw"))
+    require_stop(spectrum_frequency, SWEEP_STOP)
+    if not np.allclose(spectrum_frequency, frequency):
+        raise RawError("noise and ac sweeps differ")
+
+    tran = find_plot(read_raw(folder / f"{prefix}_tran.raw"), "vsrc", "vout", scale="time")
+    time = tran.scale_vector
+    require_stop(time, TRAN_STOP)
+    levels = transient.two_tone_levels(time, tran.vector("vsrc"), tran.vector("vout"))
+    return {
+        "op": op,
+        "frequency": frequency,
+        "s21": s21,
+        "s11": s11,
+        "nf_db": 10 * np.log10(noise.noise_factor(inoise)),
+        "iip3_dbm": levels["iip3_dbm"],
+        "tones": levels,
+    }
+
+
+def at_centre(values, frequency):
+    index = int(np.argmin(np.abs(frequency - CENTRE)))
+    if abs(frequency[index] - CENTRE) > 1e6:
+        raise RawError(f"no point at {CENTRE:g} Hz")
+    return values[index]
+
+
+def db20(value):
+    return 20 * math.log10(abs(value))
+
+
+def block_parameters(folder, header, cells, core, bias):
+    omega = 2 * math.pi * CENTRE
+    schematic = {
+        "m1": find_device(cells["noar_input_stage"], "l1a", "rfin"),
+        "m2": find_device(cells["noar_gain_stage"], "ld", "l1b"),
+    }
+    instances = {name: split_device(*device) for name, device in schematic.items()}
+
+    lines = [f".include {header}"]
+    for name, instance in instances.items():
+        lines += device_lines(name, instance, bias[name])
+    lines += cubic_lines("m2", instances["m2"], bias["m2"])
+
+    # kit capacitors and resistors of the core, one of each size
+    for index, (_, parameters) in enumerate(core["capacitors"]):
+        lines.append(f"Xcap{index} cap{index} 0 cap_cmim w={parameters['w']} l={parameters['l']}")
+        lines.append(f"Vcap{index} cap{index} 0 dc 0 ac 1")
+    for index, (_, parameters) in enumerate(core["resistors"]):
+        sizes = " ".join(f"{key}={value}" for key, value in parameters.items())
+        lines.append(f"Xres{index} res{index} 0 0 rppd {sizes}")
+        lines.append(f"Vres{index} res{index} 0 dc 1")
+
+    currents = [f"i(v{name}_{drive}_{terminal})" for name in instances for drive in "gds" for terminal in "dgs"]
+    capacitors = [f"i(vcap{index})" for index in range(len(core["capacitors"]))]
+    resistors = [f"i(vres{index})" for index in range(len(core["resistors"]))]
+    control = [
+        ".control",
+        "set num_threads=1",
+        "op",
+        "write devices_op.raw " + " ".join(resistors),
+        f"ac lin 1 {CENTRE:g} {CENTRE:g}",
+        "write devices_ac.raw " + " ".join(currents + capacitors),
+        f"noise v(m1_n_sense) vm1_n_g lin 1 {CENTRE:g} {CENTRE:g}",
+        "write devices_noise_m1.raw",
+        f"noise v(m2_n_sense) vm2_n_g lin 1 {CENTRE:g} {CENTRE:g}",
+        "write devices_noise_m2.raw",
+        f"tran 5p {CUBIC_WINDOW[1]:g}",
+        "let im2 = -i(vm2_t_d)",
+        "write devices_tran.raw time im2",
+        ".endc",
+    ]
+    run_ngspice(folder, "devices", "NOAR model bench, device blocks at the corner's operating point\n"
+                + "\n".join(lines + control + [".end"]) + "\n")
+
+    ac = read_raw(folder / "devices_ac.raw")
+    ac_plot = find_plot(ac, *currents, scale="frequency")
+    parameters = {}
+    for name in instances:
+        y = {}
+        for drive in "gds":
+            for terminal in "dgs":
+                y[(terminal, drive)] = -complex(ac_plot.vector(f"i(v{name}_{drive}_{terminal})")[0])
+        for key, value in device_parameters(y, omega).items():
+            parameters[key + name[-1]] = value
+        spectrum = find_plot(read_raw(folder / f"devices_noise_{name}.raw"), "onoise_spectrum", scale="frequency")
+        parameters["sid" + name[-1]] = float(np.real(spectrum.vector("onoise_spectrum"))[0]) ** 2
+
+    for index, (name, _) in enumerate(core["capacitors"]):
+        value = (-complex(ac_plot.vector(f"i(vcap{index})")[0])).imag / omega
+        parameters[name] = parameters.get(name, 0.0) + value
+    op = find_plot(read_raw(folder / "devices_op.raw"), *resistors)
+    for index, (name, _) in enumerate(core["resistors"]):
+        if name in parameters:
+            raise ModelError(f"two resistors for {name}")
+        parameters[name] = -1 / float(np.real(op.vector(f"i(vres{index})"))[0])
+
+    tran = find_plot(read_raw(folder / "devices_tran.raw"), "im2", scale="time")
+    parameters["gm3"] = cubic_term(tran.scale_vector, tran.vector("im2"))
+    return parameters
+
+
+def model_card(parameters):
+    return ".model noar_model noar_lna\n" + "\n".join(
+        f"+ {name}={value:.9g}" for name, value in sorted(parameters.items())
+    )
+
+
+def run(folder, header, netlist, tone=None):
+    cells = subcircuits(Path(netlist).read_text())
+    for name in ("noar_core", "noar_input_stage", "noar_gain_stage"):
+        if name not in cells:
+            raise ModelError(f"{netlist}: no subcircuit {name}")
+    core = core_parts(cells["noar_core"])
+
+    # transistors: the extracted core with its coils
+    includes = [netlist, ROOT / "circuits" / "noar_coil.sp", ROOT / "circuits" / "noar_lna.sp"]
+    run_ngspice(folder, "transistors", bench_text(header, includes, prefix="transistors", tone=tone))
+    transistors = bench_results(folder, "transistors")
+
+    # operating point of m1 and m2 from the transistor run
+    nets = {model: net for net, model in core["nets"].items()}
+    op = transistors["op"]
+
+    def voltage(node):
+        if node in PINS:
+            return float(np.real(op.vector(f"xdut.{node}" if node != "rfin" else "rfin"))[0])
+        return float(np.real(op.vector(f"xdut.xcore.{node}"))[0])
+
+    bias = {
+        "m1": {"d": voltage("l1a"), "g": voltage(nets["g1"]), "s": voltage("rfin")},
+        "m2": {"d": voltage("ld"), "g": voltage(nets["g2"]), "s": voltage("l1b")},
+    }
+    parameters = block_parameters(folder, header, cells, core, bias)
+    for key, value in core["wiring"].items():
+        parameters[WIRING[key]] = value
+    parameters.update(coil_values(COILS.read_text()))
+    parameters.update(q_coil=Q_COIL, f_q=F_Q)
+    (folder / "model_parameters.txt").write_text(model_card(parameters) + "\n")
+
+    if not OSDI.is_file():
+        raise ModelError(f"{OSDI}: not built (make model)")
+    dut = ["Ndut rfin rfout vdd noar_model", model_card(parameters)]
+    run_ngspice(folder, "model", bench_text(header, [], dut=dut, control=[f"pre_osdi {OSDI}"], tone=tone))
+    model = bench_results(folder, "model")
+
+    write_band(folder / "model_band.csv", transistors, model)
+    write_tones(folder / "model_tones.csv", transistors, model)
+    s21_transistors = db20(at_centre(transistors["s21"], transistors["frequency"]))
+    s21_model = db20(at_centre(model["s21"], model["frequency"]))
+    return {
+        "s21_error_db": abs(s21_model - s21_transistors),
+        "s21_transistors_db": s21_transistors,
+        "s21_model_db": s21_model,
+        "s11_transistors_db": db20(at_centre(transistors["s11"], transistors["frequency"])),
+        "s11_model_db": db20(at_centre(model["s11"], model["frequency"])),
+        "nf_transistors_db": float(at_centre(transistors["nf_db"], transistors["frequency"])),
+        "nf_model_db": float(at_centre(model["nf_db"], model["frequency"])),
+        "iip3_transistors_dbm": transistors["iip3_dbm"],
+        "iip3_model_dbm": model["iip3_dbm"],
+    }
+
+
+def write_band(path, transistors, model):
+    rows = [",".join(BAND_COLUMNS)]
+    for index, frequency in enumerate(transistors["frequency"]):
+        values = [
+            db20(transistors["s21"][index]),
+            db20(model["s21"][index]),
+            db20(transistors["s11"][index]),
+            db20(model["s11"][index]),
+            transistors["nf_db"][index],
+            model["nf_db"][index],
+        ]
+        rows.append(f"{frequency:.6g}," + ",".join(f"{value:.4f}" for value in values))
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def write_tones(path, transistors, model):
+    rows = ["view," + ",".join(TONE_COLUMNS)]
+    for view, results in (("transistors", transistors), ("model", model)):
+        rows.append(view + "," + ",".join(f"{results['tones'][column]:.4f}" for column in TONE_COLUMNS))
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m noar.model")
+    parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"error: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = run(folder, header, netlist, tone=os.environ.get("SIGNOFF_TONE"))
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise RawError(f"{name} is not a number")
+    except (ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

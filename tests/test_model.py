@@ -1,0 +1,149 @@
+import math
+
+import numpy as np
+import pytest
+
+from noar import model
+from noar.raw import RawError
+from support import CASES, uneven_time, write_raw
+
+OMEGA = 2 * math.pi * model.CENTRE
+
+
+@pytest.fixture
+def core():
+    return model.subcircuits((CASES / "model_core.spice").read_text())["noar_core"]
+
+
+@pytest.mark.parametrize(
+    "text, value",
+    [("5u", 5e-6), ("1.63855e-15", 1.63855e-15), ("2.8n", 2.8e-9), ("117f", 117e-15), ("1meg", 1e6), ("10k", 1e4), ("3pF", 3e-12)],
+)
+def test_spice_numbers(text, value):
+    assert model.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+def test_garbled_number_fails():
+    with pytest.raises(model.ModelError):
+        model.spice_number("u5")
+
+
+def test_core_nets_and_parts(core):
+    parts = model.core_parts(core)
+    assert parts["nets"]["xinput_g1"] == "g1" and parts["nets"]["xgain_g2"] == "g2"
+    assert sorted(name for name, _ in parts["capacitors"]) == ["c1", "c2", "c3", "c4", "c5", "cg1", "cg1"]
+    assert sorted(name for name, _ in parts["resistors"]) == ["rg1", "rg2"]
+
+    # a continuation line carries c2's size
+    assert dict(parts["capacitors"])["c2"] == {"l": "18.4u", "w": "18.4u"}
+
+    # wiring to a bias net counts as wiring to ground, and both orders of a pair add up
+    wiring = parts["wiring"]
+    assert wiring[("rfin", "l1a")] == pytest.approx(117e-15)
+    assert wiring[("rfin", None)] == pytest.approx(20e-15)
+    assert wiring[("l1a", None)] == pytest.approx(19.6e-15 + 9e-15 + 0.4e-15)
+    assert wiring[("ld", None)] == pytest.approx(0.4e-15)
+    assert parts["lumped"] == [(("l1a", "ld"), pytest.approx(0.4e-15))]
+
+
+def test_capacitor_with_no_place_fails():
+    text = (CASES / "model_core.spice").read_text().replace("X10 LD VSS cap_cmim", "X10 LD L1B cap_cmim")
+    with pytest.raises(model.ModelError, match="no place"):
+        model.core_parts(model.subcircuits(text)["noar_core"])
+
+
+def test_missing_capacitor_fails():
+    text = (CASES / "model_core.spice").read_text().replace("X8 L1A xgain_g2 cap_cmim", "X8 VSS xbias_core cap_cmim")
+    with pytest.raises(model.ModelError, match="c4"):
+        model.core_parts(model.subcircuits(text)["noar_core"])
+
+
+def test_schematic_device_split_into_fingers():
+    cell = model.subcircuits((CASES / "model_core.spice").read_text())["noar_input_stage"]
+    nodes, parameters = model.find_device(cell, "l1a", "rfin")
+    instance = model.split_device(nodes, parameters)
+    assert instance.startswith("sg13_lv_nmos w=5e-06 as=9.59375e-13 ad=9.5e-13")
+    assert "ng=1 m=160 pre_layout=0" in instance
+
+
+def test_coil_values():
+    values = model.coil_values(".param noar_ls=2.8n noar_l1=5.6n noar_ld=6.5n\n")
+    assert values == {"ls": pytest.approx(2.8e-9), "l1": pytest.approx(5.6e-9), "ldrain": pytest.approx(6.5e-9)}
+    with pytest.raises(model.ModelError):
+        model.coil_values(".param noar_ls=2.8n noar_l1=5.6n\n")
+
+
+def device_y(gm, gmb, gds, capacitance):
+    conductance = {("d", "g"): gm, ("d", "d"): gds, ("d", "s"): -(gm + gmb + gds)}
+    conductance.update({("s", "g"): -gm, ("s", "d"): -gds, ("s", "s"): gm + gmb + gds})
+    return {key: conductance.get(key, 0.0) + 1j * OMEGA * value for key, value in capacitance.items()}
+
+
+def test_device_parameters_from_y():
+    # unequal transcapacitances, so a swapped index shows
+    capacitance = {
+        ("g", "g"): 0.87e-12, ("g", "d"): -0.39e-12, ("g", "s"): -0.45e-12,
+        ("d", "g"): -0.41e-12, ("d", "d"): 0.55e-12, ("d", "s"): 0.023e-12,
+        ("s", "g"): -0.43e-12, ("s", "d"): -0.001e-12, ("s", "s"): 0.61e-12,
+    }
+    found = model.device_parameters(device_y(26e-3, 3e-3, 2.2e-3, capacitance), OMEGA)
+    assert found["gm"] == pytest.approx(26e-3)
+    assert found["gmb"] == pytest.approx(3e-3)
+    assert found["gds"] == pytest.approx(2.2e-3)
+    for (terminal, drive), value in capacitance.items():
+        assert found[f"c{terminal}{drive}"] == pytest.approx(value, abs=1e-18)
+
+
+@pytest.mark.parametrize("gm3", [0.13, -0.08])
+def test_cubic_term_from_two_tones(gm3):
+    time = uneven_time(model.CUBIC_WINDOW[1])
+    amplitude = model.CUBIC_TONE
+    voltage = sum(amplitude * np.sin(2 * np.pi * freq * time) for freq in model.transient.TONES)
+    current = 15e-3 * voltage + gm3 * voltage**3 + 1e-3
+    assert model.cubic_term(time, current) == pytest.approx(gm3, rel=1e-3)
+
+
+def test_cubic_term_of_a_short_record_fails():
+    time = uneven_time(0.6 * model.CUBIC_WINDOW[1])
+    with pytest.raises(RawError, match="short"):
+        model.cubic_term(time, np.zeros_like(time))
+
+
+def test_log_with_error_line_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: bench\nError: no such vector rfout\n")
+    with pytest.raises(model.ModelError, match="no such vector"):
+        model.check_log(log)
+    log.write_text("Circuit: bench\nNote: Simulation executed from .control section\n")
+    model.check_log(log)
+    with pytest.raises(model.ModelError):
+        model.check_log(tmp_path / "missing.log")
+
+
+def write_bench(folder, prefix, stop=model.TRAN_STOP):
+    frequency = np.linspace(2.3e9, model.SWEEP_STOP, 31)
+    ones = np.ones_like(frequency, dtype=complex)
+    write_raw(folder / f"{prefix}_op.raw", [("Operating Point", "real", {"v(rfout)": np.zeros(1)})])
+    ac = {"frequency": frequency + 0j, "v(source)": ones, "v(port1)": 0.55 * ones, "v(rfout)": (3 - 1j) * ones}
+    write_raw(folder / f"{prefix}_ac.raw", [("AC Analysis", "complex", ac)])
+    spectrum = {"frequency": frequency, "inoise_spectrum": np.full_like(frequency, 1.0e-9)}
+    write_raw(folder / f"{prefix}_noise.raw", [("Noise Spectral Density Curves", "real", spectrum)])
+    time = uneven_time(stop)
+    tones = sum(np.cos(2 * np.pi * freq * time) for freq in model.transient.TONES)
+    write_raw(folder / f"{prefix}_tran.raw", [("Transient Analysis", "real", {"time": time, "vsrc": 1e-3 * tones, "vout": 5e-3 * tones + 1e-6 * tones**3})])
+
+
+def test_bench_results_from_ac_and_noise(tmp_path):
+    write_bench(tmp_path, "model")
+    results = model.bench_results(tmp_path, "model")
+    assert model.db20(model.at_centre(results["s21"], results["frequency"])) == pytest.approx(20 * math.log10(2 * abs(3 - 1j)))
+    assert model.db20(model.at_centre(results["s11"], results["frequency"])) == pytest.approx(20 * math.log10(0.1))
+    factor = 1 + 1e-18 / (4 * 1.380649e-23 * 290 * 50)
+    assert results["nf_db"][0] == pytest.approx(10 * math.log10(factor))
+
+
+def test_short_transient_record_fails(tmp_path):
+    # the raw file is closed cleanly but ends at 40% of the requested stop
+    write_bench(tmp_path, "model", stop=0.4 * model.TRAN_STOP)
+    with pytest.raises(RawError, match="short of the requested stop"):
+        model.bench_results(tmp_path, "model")

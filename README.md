@@ -74,17 +74,21 @@ The bias holds gm1 within 13% of its tt value over the four corners and the four
 
 ## Use
 
-The flow needs ngspice-45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv, and the sign-off command `signoff`, which is part of the machine and not of this project. Python packages, the klayout module among them, are installed into `.venv` from requirements.txt by the first make.
+The flow needs ngspice-45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv, and the sign-off command `signoff`, which is part of the machine and not of this project. Python packages, the klayout module among them, are installed into `.venv` from requirements.txt by the first make.
 
 | Command | What it does |
 |---|---|
 | `make gds` | draws the core into build/gds/noar_core.gds with the kit's PCells (never committed) |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the built GDS (layout/rules.py) |
 | `make layout-png` | writes doc/layout.png from the built GDS |
-| `make tt` | runs the sp, noise, startup, function, twotone and loop benches at tt on the extracted core and prints their figures |
+| `make model` | compiles model/noar_lna.va with OpenVAF into build/model/noar_lna.osdi |
+| `make tt` | runs the sp, noise, startup, function, twotone, loop and model benches at tt on the extracted core and prints their figures |
 | `make design` | prints gm1, the stack current and the headroom of the schematic at the corners, the crossings and both supply ends |
 | `make sweep` | runs the C1 and LS sweep on the schematic at tt and records it in doc/sweeps |
-| `make test` | runs `signoff run` whole on signoff/noar_core.toml and signoff/noar.toml, the layout rules, prints signoff/pending, and runs the measurement tests under pytest |
+| `make test` | runs `signoff run` whole on signoff/noar_core.toml and signoff/noar.toml, writes the Touchstone files, runs the layout rules, prints signoff/pending, and runs the measurement tests under pytest |
+| `make touchstone` | writes build/touchstone/noar_CORNER.s2p from the sp runs of `make test` (0.1 to 10 GHz, dense across the band) |
+| `make records` | runs the model bench at the four corners and at nine two-tone levels from -60 to -20 dBm at tt, and records the band sweeps, IIP3 against input power, the model's parameters and the mixer cascade in doc/records |
+| `make plots` | draws the datasheet's plots into doc/plots from the runs of `make test` and the records |
 
 `make test` is what CI runs (.ci/run). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on signoff/pending. In a clean clone with an empty HOME, .ci/run took 10 min 32 s of wall time on 8 cores, of which the spec check of signoff/noar.toml took 485 s and the whole of signoff/noar_core.toml about 30 s.
 
@@ -94,11 +98,12 @@ The flow needs ngspice-45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with v
 |---|---|
 | circuits | one hand-written SPICE subcircuit a block: noar_input_stage, noar_gain_stage, noar_output_match, noar_bias, noar_powerdown, noar_coil, and the levels noar_core and noar_lna |
 | layout | the klayout script that draws noar_core, the rules measurement and the PNG snapshot |
-| benches | plain ngspice decks (sp, noise, startup, function, twotone, loop, design, sweep_c1_ls), the design current of each corner and the crossings configuration |
-| noar | measurement code that reduces ngspice's raw files to figures, run as each bench's post script |
+| model | the Verilog-A model noar_lna.va |
+| benches | plain ngspice decks (sp, noise, startup, function, twotone, loop, model, design, sweep_c1_ls), the design current of each corner and the crossings configuration |
+| noar | measurement code that reduces ngspice's raw files to figures, run as each bench's post script, the model bench's command, the mixer cascade, the Touchstone writer, the records and the plots |
 | signoff | the configurations of the core and of the block, the copies of the locked limits, and the pending list |
 | tests | measurement tests, their inputs in tests/cases, and planted faults in tests/faults |
-| doc | design review, design failures, crossings, recorded sweeps and the layout picture |
+| doc | the datasheet, design review, design failures, crossings, recorded sweeps and records, plots and the layout picture |
 
 ## Layout
 
@@ -117,4 +122,5 @@ The noise bench's source and load are noiseless (noisy=0) and the reduction adds
 | Patch | What it does | Caught by |
 |---|---|---|
 | tests/faults/ls_decimal_slip.patch | writes LS as 0.28 nH in noar_lna | s11_band in signoff/noar.toml |
+| tests/faults/coil_loss_q.patch | writes the coil's series loss as ωL·Q in place of ωL/Q in noar_coil | model_s21 in signoff/noar.toml, because the model keeps Q = 10 |
 | tests/faults/c1_layout_slip.patch | draws C1 25.8 um by 2.58 um in the layout script | lvs in signoff/noar_core.toml, and s11_band on the extracted core in signoff/noar.toml |
