@@ -377,7 +377,7 @@ def block_parameters(folder, header, cells, core, bias):
         lines += device_lines(name, instance, bias[name])
     lines += cubic_lines("m2", instances["m2"], bias["m2"])
 
-    # kit capacitors and resistors of the core, one of each size
+    # the core's kit capacitors and resistors, each on its own at the corner
     for index, (_, parameters) in enumerate(core["capacitors"]):
         lines.append(f"Xcap{index} cap{index} 0 cap_cmim w={parameters['w']} l={parameters['l']}")
         lines.append(f"Vcap{index} cap{index} 0 dc 0 ac 1")

@@ -186,15 +186,17 @@ def iip3_plot(plt, tones, note):
     axes.plot(transistors["pin_dbm"], transistors["pfund_dbm"], "o", color="black", label="Pfund, transistors")
     axes.plot(transistors["pin_dbm"], transistors["pim3_dbm"], "s", color="tab:orange", label="PIM3, transistors")
 
-    # 1:1 and 3:1 lines through the model's lowest level meet at its IIP3
-    start, fundamental, im3 = model["pin_dbm"][0], model["pfund_dbm"][0], model["pim3_dbm"][0]
+    # 1:1 and 3:1 lines through the model at the labelled level meet at its IIP3; the lowest levels sit
+    # on the transient's numerical floor, so they are not used
+    level = label_level(tones)
+    index = int(np.argmin(np.abs(model["pin_dbm"] - level)))
+    start, fundamental, im3 = model["pin_dbm"][index], model["pfund_dbm"][index], model["pim3_dbm"][index]
     intercept = start + (fundamental - im3) / 2
-    pin = np.array([start, intercept])
+    pin = np.array([model["pin_dbm"][0], intercept])
     axes.plot(pin, fundamental + (pin - start), color="grey", linestyle=":")
-    axes.plot(pin, im3 + 3 * (pin - start), color="grey", linestyle=":", label=f"1:1 and 3:1 from {start:g} dBm")
+    axes.plot(pin, im3 + 3 * (pin - start), color="grey", linestyle=":", label=f"1:1 and 3:1 through {start:.0f} dBm")
     axes.plot([intercept], [fundamental + intercept - start], "x", color="grey")
 
-    level = label_level(tones)
     text = f"IIP3 at {level:g} dBm\nmodel {iip3_at(model, level):.1f} dBm\ntransistors {iip3_at(transistors, level):.1f} dBm"
     axes.text(0.97, 0.05, text, transform=axes.transAxes, ha="right", va="bottom", fontsize=7)
     axes.set(xlabel="input power per tone (dBm)", ylabel="output power (dBm)")

@@ -63,12 +63,13 @@ Every figure below is from the extracted core (Magic's netlist of build/gds/noar
 | Transient gain, -40 dBm tone (dB) | at least 10 | 16.4 | 15.1 | 15.1 | 17.6 |
 | Supply power (mW) | at most 2.4 at tt | 1.62 | | | |
 | IIP3 (dBm), IM3 slope 3.08 | stretch, at least -15 | -12.0 | | | |
+| Model S21 at 2.44 GHz minus the transistors' (dB) | at most 0.5 | 0.08 | 0.08 | 0.08 | 0.07 |
 | Stack current (mA) | | 1.23 | 1.15 | 0.83 | 1.25 |
 | Node X (V) | 0.30 within 80 mV | 0.33 | 0.30 | 0.29 | 0.36 |
 
 Over 20 fixed-seed mismatch samples the worst figures are S21 13.9 dB (ss_cold), S11 -11.3 dB (ss_cold), NF 3.79 dB (ss_hot) and power 1.78 mW (tt). The stack current spreads by 4.4% (one sigma) over mismatch at tt. The drawn core is 234.5 um by 138.7 um (32,525 um², reported by LVS), and `signoff run signoff/noar_core.toml` passes its DRC, LVS, extraction and its S21 row (14.6 dB worst, at ss_cold).
 
-Against the budgets at tt the extracted core misses three: S11 is -11.8 dB against -12 dB, power 1.62 mW against 1.14 mW, and settling 1.2 us against 0.5 us. The worst in-band S21 is 16.1 dB at tt and lies 0.85 dB below the peak, 14.6 dB at the worst corner and 13.9 dB over mismatch, against budgets of 16, 13 and 12 dB, and NF is 3.08 dB against 3.3 dB. The causes of the misses are given in the Design failures document. Every limit of the NOAR specification that has a bench is met at every corner and over mismatch. The figures still open are listed in signoff/pending.
+Against the budgets at tt the extracted core misses three: S11 is -11.8 dB against -12 dB, power 1.62 mW against 1.14 mW, and settling 1.2 us against 0.5 us. The worst in-band S21 is 16.1 dB at tt and lies 0.85 dB below the peak, 14.6 dB at the worst corner and 13.9 dB over mismatch, against budgets of 16, 13 and 12 dB, and NF is 3.08 dB against 3.3 dB. The causes of the misses are given in the Design failures document. Every limit of the NOAR specification is met at every corner and over mismatch, and signoff/pending is empty. The model's S21 is within 0.09 dB of the extracted core at every corner, against a budget of 0.2 dB. The NOAR datasheet gives the model, the long records made with it, the cascade with a mixer and the plots.
 
 The bias holds gm1 within 13% of its tt value over the four corners and the four crossings, and the stack current moves by -2.7% and +2.2% at 1.08 V and 1.32 V at tt. These are schematic figures from `make design`, which no row reads. NF and S11 against C1 and LS are recorded in doc/sweeps (`make sweep`, schematic at tt). The crossings that CI does not run (fast and hot at 1.08 V, slow with low rppd at both temperatures, fast and cold with high rppd) were run once on the extracted core. The Crossings document holds the figures.
 
@@ -90,7 +91,7 @@ The flow needs ngspice-45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | `make records` | runs the model bench at the four corners and at nine two-tone levels from -60 to -20 dBm at tt, and records the band sweeps, IIP3 against input power, the model's parameters and the mixer cascade in doc/records |
 | `make plots` | draws the datasheet's plots into doc/plots from the runs of `make test` and the records |
 
-`make test` is what CI runs (.ci/run). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on signoff/pending. In a clean clone with an empty HOME, .ci/run took 10 min 32 s of wall time on 8 cores, of which the spec check of signoff/noar.toml took 485 s and the whole of signoff/noar_core.toml about 30 s.
+`make test` is what CI runs (.ci/run). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on signoff/pending. In a clean clone with an empty HOME, .ci/run took 13 min 32 s of wall time on 8 cores at commit 6d7be63, of which the spec check of signoff/noar.toml took 436 s, its faults check 260 s and the whole of signoff/noar_core.toml about 30 s. Both configurations ended in SIGNOFF PASS.
 
 ## Layout of the project
 
