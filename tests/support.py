@@ -1,9 +1,11 @@
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
 CASES = Path(__file__).parent / "cases"
+ROOT = CASES.parent.parent
 
 DESIGN = 1e-3
 VDD = 1.2
@@ -96,3 +98,14 @@ def run_deck(deck, folder):
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {deck}:\n{result.stdout}\n{result.stderr}")
     return Path(folder)
+
+
+def run_module(module, *arguments):
+    """Run python3 -m MODULE from the project's root, as make does."""
+    return subprocess.run(
+        [sys.executable, "-m", module, *map(str, arguments)],
+        cwd=ROOT,
+        capture_output=True,
+        text=True,
+        timeout=120,
+    )

@@ -1,24 +1,15 @@
 import csv
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
 from noar.cascade import cascade, friis
+from support import run_module
 
-ROOT = Path(__file__).resolve().parents[1]
 TABLE = "corner,s21_db,nf_db,s11_db\ntt,16,3,-12\n ss_hot, 12, 1.5, -9\n"
 
 
 def run(*arguments):
-    return subprocess.run(
-        [sys.executable, "-m", "noar.cascade", *map(str, arguments)],
-        cwd=ROOT,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
+    return run_module("noar.cascade", *arguments)
 
 
 def table(folder, text):

@@ -1,15 +1,11 @@
 import shutil
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from noar.plots import BAND_COLUMNS, CORNERS
-from support import settled, startup_record, write_raw
+from support import run_module, settled, startup_record, write_raw
 
-ROOT = Path(__file__).resolve().parents[1]
 IMAGES = ["s_parameters.png", "noise_figure.png", "model_s21.png", "startup.png", "iip3.png"]
 SIGNATURE = b"\x89PNG\r\n\x1a\n"
 
@@ -74,13 +70,7 @@ def run(tmp_path):
 
 def plots(folders, out):
     arguments = ["--sp-run", folders["sp"], "--startup-run", folders["startup"], "--records", folders["records"]]
-    return subprocess.run(
-        [sys.executable, "-m", "noar.plots", *map(str, arguments), "--out", str(out), "--note", "synthetic run"],
-        cwd=ROOT,
-        capture_output=True,
-        text=True,
-        timeout=120,
-    )
+    return run_module("noar.plots", *arguments, "--out", out, "--note", "synthetic run")
 
 
 def test_all_plots(run, tmp_path):

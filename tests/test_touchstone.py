@@ -1,7 +1,3 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 import skrf
@@ -9,9 +5,8 @@ import skrf
 from noar.raw import read_raw
 from noar.sparam import s_parameters
 from noar.touchstone import write_s2p
-from support import run_deck, write_raw
+from support import run_deck, run_module, write_raw
 
-ROOT = Path(__file__).resolve().parents[1]
 R, L, C, Z0 = 10.0, 5e-9, 0.8e-12, 50.0
 
 
@@ -22,13 +17,7 @@ def series_rlc(frequency):
 
 
 def run(*arguments):
-    return subprocess.run(
-        [sys.executable, "-m", "noar.touchstone", *map(str, arguments)],
-        cwd=ROOT,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
+    return run_module("noar.touchstone", *arguments)
 
 
 def assert_network(path, frequency, s11, s12, s21, s22):
