@@ -91,7 +91,7 @@ The flow needs ngspice-45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | `make records` | runs the model bench at the four corners and at nine two-tone levels from -60 to -20 dBm at tt, and records the band sweeps, IIP3 against input power, the model's parameters and the mixer cascade in doc/records |
 | `make plots` | draws the datasheet's plots into doc/plots from the runs of `make test` and the records |
 
-`make test` is what CI runs (.ci/run). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on signoff/pending. In a clean clone with an empty HOME, .ci/run took 13 min 32 s of wall time on 8 cores at commit 6d7be63, of which the spec check of signoff/noar.toml took 436 s, its faults check 260 s and the whole of signoff/noar_core.toml about 30 s. Both configurations ended in SIGNOFF PASS.
+`make test` is what CI runs (.ci/run). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on signoff/pending. In a clean clone with an empty HOME, .ci/run took 14 min 6 s of wall time on 8 cores at commit 8824de4, of which the spec check of signoff/noar.toml took 480 s, its faults check 248 s and the whole of signoff/noar_core.toml about 30 s (13 min 32 s at commit 6d7be63, whose figures the tables give). Both configurations ended in SIGNOFF PASS.
 
 ## Layout of the project
 
@@ -114,7 +114,7 @@ The core is drawn by layout/noar_core.py, a klayout.db script that places the ki
 
 ## Benches
 
-Each deck loads noar_lna through a 50 ohm source and load, feeds the supply from `{vdd}` through 1 ohm and EN through 1 kohm, and saves only the nodes it needs. Every deck that a row reads probes only pins, nets at noar_core's own level and the coils' currents, because the extracted core is flat. The stack current is L1's own current, and the headroom figures are pin voltages (L1A minus RFIN for M1, LD minus L1B for M2, VDD minus VG2 for the VG2 feed). The startup bench ramps the supply in 1 us with EN high, takes EN low at 3 us and high again at 5 us. Settling is timed in both enabled phases against the corner's design current (benches/design_current.csv, the schematic's stack current from `make design`, within 20%), and power is averaged only while enabled and settled. The function bench ramps the supply, raises EN at 1 us, and applies a -40 dBm tone at 3 us. The twotone bench starts from the operating point with tones of -45 and then -40 dBm each, settles for 20 ns and reads a 100 ns window. The loop bench instantiates noar_core with its coils, opens the bias loop between VG1D and VG1, and injects a voltage and then a current at the break.
+Each deck loads noar_lna through a 50 ohm source and load, feeds the supply from `{vdd}` through 1 ohm and EN through 1 kohm, and saves only the nodes it needs. Every deck that a row reads probes only pins, nets at noar_core's own level and the coils' currents, because the extracted core is flat. The stack current is L1's own current, and the headroom figures are pin voltages (L1A minus RFIN for M1, LD minus L1B for M2, VDD minus VG2 for the VG2 feed). The startup bench ramps the supply in 1 us with EN high, takes EN low at 3 us and high again at 5 us. Settling is timed in both enabled phases against the corner's design current (benches/design_current.csv, the schematic's stack current from `make design`, within 20%), and power is averaged only while enabled and settled. The function bench ramps the supply, raises EN at 1 us, and applies a -40 dBm tone at 3 us. The twotone bench starts from the operating point with tones of -45 and then -40 dBm each, settles for 20 ns and reads a 100 ns window. The loop bench instantiates noar_core with its coils, opens the bias loop between VG1D and VG1, and injects a voltage and then a current at the break. The model bench is a command (`python3 -m noar.model`) that runs benches/model.sp on the extracted core and then on the Verilog-A model, with parameters that it derives at the corner from the operating point, M1's and M2's schematic blocks and the extracted netlist, and prints the difference of the two S21 at 2.44 GHz. The NOAR datasheet describes it.
 
 The noise bench's source and load are noiseless (noisy=0) and the reduction adds 4kT0Rs with T0 = 290 K, so the figure is the standard one at every corner. A test checks that the kit's rppd makes the same noise in .noise as an ideal resistor of equal value.
 
