@@ -1,5 +1,4 @@
 import argparse
-import csv
 import io
 import sys
 from pathlib import Path
@@ -10,6 +9,7 @@ from . import sparam
 from .model import BAND_COLUMNS, TONE_COLUMNS
 from .raw import RawError, find_plot, read_raw
 from .records import CORNERS
+from .records import read_table as read_rows
 
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:cyan", "ff_cold": "tab:green"}
 VIEWS = ("transistors", "model")
@@ -22,18 +22,7 @@ class TableError(ValueError):
 
 
 def read_table(path, key, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: no such file")
-    with open(path, newline="") as stream:
-        reader = csv.DictReader(line for line in stream if not line.startswith("#"))
-        missing = [column for column in [key] + columns if column not in (reader.fieldnames or [])]
-        if missing:
-            raise TableError(f"{path}: missing column {', '.join(missing)}")
-        rows = list(reader)
-    if not rows:
-        raise TableError(f"{path}: no rows")
-
+    rows = read_rows(path, [key] + columns)
     groups = {}
     for index, row in enumerate(rows, start=1):
         try:

@@ -15,7 +15,7 @@ def read_table(path, columns):
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
     with open(path, newline="") as stream:
-        reader = csv.DictReader(stream)
+        reader = csv.DictReader(line for line in stream if not line.startswith("#"))
         missing = [column for column in columns if column not in (reader.fieldnames or [])]
         if missing:
             raise ValueError(f"{path}: no column {', '.join(missing)}")
