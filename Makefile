@@ -5,11 +5,12 @@ export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 GDS := build/gds/noar_core.gds
+EXTRACTED := build/extracted/noar_core.spice
 OSDI := build/model/noar_lna.osdi
 
-.PHONY: all gds model tt test rules sweep design layout-png records touchstone plots clean
+.PHONY: all gds extracted model tt test rules sweep design design-current rfmode layout-png records touchstone plots clean
 
-all: $(VENV)/installed gds model
+all: $(VENV)/installed gds extracted model
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -21,6 +22,12 @@ gds: $(GDS)
 
 $(GDS): layout/noar_core.py $(VENV)/installed
 	$(PYTHON) layout/noar_core.py
+
+# the simulation view: magic's netlist of the drawn core with its wiring, which the schematic lacks
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) signoff/noar_core.toml
+	signoff extract signoff/noar_core.toml
 
 # the verilog-a model, compiled for ngspice
 model: $(OSDI)
@@ -70,6 +77,28 @@ design: all
 	@echo "schematic figures, not judged by any row"
 	signoff sim benches/crossings.toml design --corner $(CROSSINGS) --schematic --samples 0 --out build/design/corners
 	signoff sim signoff/noar.toml design --corner tt --schematic --samples 0 --at vdd=1.08,1.32 --out build/design/supply
+
+# stack current of the extracted core at the corners and crossings, the table the start-up rows settle to
+CURRENT_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot_low,ff_hot_high,ss_hot_lowres,ss_cold_lowres,ff_cold_highres
+
+design-current: all
+	signoff sim benches/crossings.toml current --corner $(CURRENT_CORNERS) --samples 0 -j 8 --out build/design/current
+	$(PYTHON) -m noar.design_table build/design/current/spec --corners $(CURRENT_CORNERS) \
+	    --out benches/design_current.csv --command "make design-current"
+
+# design run, judged by no row: the extracted core with m1 and m2 in the kit's rf mode beside the signed-off model,
+# sp and noise at the corners and sp over mismatch at ss_cold, into doc/records/rfmode.csv
+RFMODE_RUN := build/rfmode
+CORNERS := tt,ss_hot,ss_cold,ff_cold
+
+rfmode: all
+	$(PYTHON) -m noar.rfmode rewrite $(EXTRACTED) --out $(RFMODE_RUN)/noar_core.spice
+	signoff sim signoff/noar.toml sp noise --corner $(CORNERS) --samples 0 -j 8 --out $(RFMODE_RUN)/default
+	signoff sim benches/rfmode.toml sp noise --corner $(CORNERS) --samples 0 -j 8 --out $(RFMODE_RUN)/rf
+	signoff sim signoff/noar.toml sp --corner ss_cold --samples 20 -j 8 --out $(RFMODE_RUN)/default_mismatch
+	signoff sim benches/rfmode.toml sp --corner ss_cold --samples 20 -j 8 --out $(RFMODE_RUN)/rf_mismatch
+	$(PYTHON) -m noar.rfmode compare $(RFMODE_RUN)/default/spec $(RFMODE_RUN)/rf/spec \
+	    --samples $(RFMODE_RUN)/default_mismatch/spec $(RFMODE_RUN)/rf_mismatch/spec --out doc/records/rfmode.csv
 
 # long records on the model beside the transistors, into doc/records: S21, S11 and NF across 2.3 to 2.6 GHz
 # at the corners, and two tones from -60 to -20 dBm each at tt (peak source voltage of each tone)

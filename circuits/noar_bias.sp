@@ -16,8 +16,8 @@ xmcore_wide3 wide_drain nbias core VSS sg13_lv_nmos w=20u l=0.13u ng=4
 * same cell
 xmcore_wide4 wide_drain nbias core VSS sg13_lv_nmos w=20u l=0.13u ng=4
 + as=5.3p ad=3.8p ps=32.12u pd=21.52u
-* about 16 kohm, set for 1.23 mA in the stack at tt
-xrcore core VSS VSS rppd w=1u l=62u b=0
+* about 19.5 kohm, set for 1.0 mA in the stack at tt, which the gain margin of both mos models allows
+xrcore core VSS VSS rppd w=1u l=76u b=0
 * holds the wide drain off pbias, so dibl does not follow vdd
 xmcore_cascode pbias vcas wide_drain VSS sg13_lv_nmos w=10u l=0.5u ng=2
 + as=3.4p ad=1.9p ps=21.36u pd=10.76u
@@ -77,8 +77,8 @@ xmreplica_m2 VG2 VG2 replica_x VSS sg13_lv_nmos w=6u l=0.13u ng=2
 * m1 scaled down by 20, with the 5 um fingers of m1
 xmreplica_m1 replica_x VG1 replica_source VSS sg13_lv_nmos w=40u l=0.13u ng=8
 + as=9.1p ad=7.6p ps=53.64u pd=43.04u
-* 84.4 ohm, twenty times the dc resistance of ls (4.22 ohm)
-xrreplica_ls replica_source VSS VSS rppd w=10u l=2.98u b=0
+* 87.5 ohm, twenty times the dc resistance of ls (4.37 ohm)
+xrreplica_ls replica_source VSS VSS rppd w=10u l=3.09u b=0
 
 * x reference
 * four equal legs of about 73 kohm give vdd/4 at 4 uA

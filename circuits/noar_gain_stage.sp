@@ -4,14 +4,14 @@
 * 120 um, twenty times its replica, keeps Cgd2 near 40 fF, so feedback between the l1 and ld tanks leaves K above 1
 XM2 LD g2 L1B VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u
 
-* 2.85 pF couples L1A to g2 and resonates with l1 and the stage's own capacitance
-XC4 L1A g2 cap_cmim w=43.5u l=43.5u
+* 2.95 pF couples L1A to g2, and with l1 puts the interstage peak between the kit's two mos models
+XC4 L1A g2 cap_cmim w=44.3u l=44.3u
 
 * 10 pF at x, 6.5 ohm at 2.44 GHz against the l1 coil, in two plates for the MIM area limit
 XC3A L1B VSS cap_cmim w=57.7u l=57.7u
 XC3B L1B VSS cap_cmim w=57.7u l=57.7u
 
-* 1.7 kohm gate feed also damps the interstage tank for stability
-XRG2 VG2 g2 VSS rppd w=1u l=6.3u b=0
+* 1.4 kohm gate feed damps the interstage tank for stability and flattens the band for both mos models
+XRG2 VG2 g2 VSS rppd w=1u l=5.1u b=0
 
 .ends noar_gain_stage

@@ -1,7 +1,7 @@
 * common-gate input stage with shunt c1 beside ls
 .subckt noar_input_stage RFIN L1A VG1 VSS
 
-* 800 um in 5 um fingers, twenty times its replica, runs 1.23 mA near gm/Id of 21 so gm1 + gmb1 with the l1 tank sets Rin near 50 ohm
+* 800 um in 5 um fingers, twenty times its replica, runs 1.0 mA near gm/Id of 22 so gm1 + gmb1 with the l1 tank sets Rin near 50 ohm
 XM1 L1A g1 RFIN VSS sg13_lv_nmos w=800u l=0.13u ng=160 as=153.5p ad=152.0p ps=871.4u pd=860.8u
 
 * 1 pF with ls and Cgs1 tunes the source to 2.44 GHz, a larger ls with less c1 lowers the coil loss noise

@@ -60,8 +60,8 @@ CAPACITORS = {
     "CG1A": (3.6, 3.6, 57.7, 57.7), "CG1B": (3.6, 63.7, 57.7, 57.7),
     "C3A": (173.2, 3.6, 57.7, 57.7), "C3B": (173.2, 63.7, 57.7, 57.7),
     "C1": (64.1, 3.6, 25.8, 25.8),
-    "C4": (96.0, 20.6, 43.5, 43.5),
-    "C2": (143.0, 8.0, 18.4, 18.4), "C5": (163.8, 3.6, 5.4, 5.4),
+    "C4": (96.0, 20.6, 44.3, 44.3),
+    "C2": (143.0, 8.0, 18.4, 18.4), "C5": (163.8, 3.6, 6.2, 6.2),
 }
 
 # metal3 lines between the rf devices and the bias region
@@ -916,8 +916,8 @@ def amplifier(core, x, y, lines):
 # longer, inside the 1% that LVS allows.
 DIVIDER_LEG = dict(w=0.5, l=35.455, b=3)
 DIVIDER_PITCH = 3.54
-CORE_RESISTOR = dict(w=1, l=62, b=0)
-REPLICA_RESISTOR = dict(w=10, l=2.98, b=0)
+CORE_RESISTOR = dict(w=1, l=76, b=0)
+REPLICA_RESISTOR = dict(w=10, l=3.09, b=0)
 
 
 def resistor(core, x, y, transform, w, l, b):
@@ -1053,7 +1053,7 @@ def main():
     m1 = transistor_array(core, M1_ARRAY)
     m2 = transistor_array(core, M2_ARRAY)
     _, rg1_bottom, rg1_top = gate_resistor(core, RG1_CORNER, 0.5, 9.6)
-    rg2_ring, rg2_bottom, rg2_top = gate_resistor(core, RG2_CORNER, 1.0, 6.3)
+    rg2_ring, rg2_bottom, rg2_top = gate_resistor(core, RG2_CORNER, 1.0, 5.1)
     exits = powerdown(core)
     vss_mesh(core, {"m1": m1["ring"], "m2": m2["ring"], "rg2": rg2_ring})
 

@@ -42,7 +42,7 @@ def design_current(table, corner):
     if not path.is_file():
         raise UsageError(f"{path}: no such file")
     with open(path, newline="") as stream:
-        rows = list(csv.DictReader(stream))
+        rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
     if not rows or "corner" not in rows[0] or "stack_ma" not in rows[0]:
         raise UsageError(f"{path}: expected the columns corner,stack_ma")
     matches = [row for row in rows if row["corner"].strip() == corner]
@@ -91,6 +91,14 @@ def run_startup(options):
     return transient.startup_figures(time, *vectors, current)
 
 
+def run_current(options):
+    plot = find_plot(load(options.file), "istack", "isupply")
+    values = [np.real(plot.vector(name)) for name in ("istack", "isupply")]
+    if any(len(value) != 1 for value in values):
+        raise RawError(f"{options.file}: expected one operating point")
+    return {"stack_ma": float(values[0][0]) * 1e3, "supply_ma": float(values[1][0]) * 1e3}
+
+
 def run_function(options):
     time, (vsrc, vout) = transient_record(options.file, options.stop, "vsrc", "vout")
     return {"gain_db": transient.gain_db(time, vsrc, vout)}
@@ -137,6 +145,10 @@ def build_parser():
     bench.add_argument("--stop", type=float, required=True)
     bench.add_argument("--design-table", required=True)
     bench.set_defaults(run=run_startup)
+
+    bench = benches.add_parser("current")
+    bench.add_argument("--file", required=True)
+    bench.set_defaults(run=run_current)
 
     bench = benches.add_parser("function")
     bench.add_argument("--file", required=True)

@@ -130,6 +130,17 @@ def test_startup(tmp_path):
     failed(post(*missing, "--stop", "8e-6", folder=tmp_path, corner="tt"))
 
 
+def test_current(tmp_path):
+    vectors = {"v(vdd)": np.array([1.2]), "i(istack)": np.array([1.05e-3]), "i(isupply)": np.array([1.12e-3])}
+    write_raw(tmp_path / "current.raw", [("Operating Point", "real", vectors)])
+    printed = figures(post("current", "--file", "current.raw", folder=tmp_path))
+    assert printed == {"stack_ma": pytest.approx(1.05), "supply_ma": pytest.approx(1.12)}
+
+    vectors = {"time": np.array([0.0, 1e-9]), "i(istack)": np.array([1e-3, 1e-3]), "i(isupply)": np.array([1e-3, 1e-3])}
+    write_raw(tmp_path / "current.raw", [("Transient Analysis", "real", vectors)])
+    failed(post("current", "--file", "current.raw", folder=tmp_path))
+
+
 def test_function(tmp_path):
     time = np.linspace(0, 120e-9, 60001)
     vectors = {"time": time, "v(vsrc)": 0.02 * np.cos(2 * np.pi * 2.44e9 * time), "v(vout)": 0.1 * np.sin(2 * np.pi * 2.44e9 * time)}

@@ -1,0 +1,23 @@
+NOAR stack current at the operating point, for the start-up table
+.include $ROOT/circuits/noar_coil.sp
+.include $ROOT/circuits/noar_lna.sp
+
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
+Venable enable_drive 0 {vdd}
+Renable enable_drive en 1k
+
+Xdut rfin rfout en vdd 0 noar_lna
+
+Rsource rfin_source 0 50
+Cblock rfin_source rfin 1n
+Rload rfout 0 50
+
+.control
+set num_threads=1
+op
+let istack = i(l.xdut.xl1.lcoil)
+let isupply = -i(Vsupply)
+write current.raw istack isupply
+.endc
+.end
