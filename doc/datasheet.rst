@@ -178,6 +178,81 @@ The stretch row for NF (at most 3.5 dB at tt) is met with 3.08 dB. Settling is t
 
 The core is 234.5 um by 138.7 um (32,525 um²), as LVS of ``signoff run signoff/noar_core.toml`` reports it, without the coils.
 
+Views
+-----
+
+The extracted netlist is the view to simulate. The drawn blocks carry no wiring, so the SPICE schematic alone is a different amplifier: with the present tune it peaks at 2.55 GHz at tt with Rollett K of 0.94 (``signoff sim signoff/noar.toml sp --corner tt --schematic``), while the extracted core peaks at 2.33 GHz with K of 1.45.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - File
+     - Made by
+   * - Extracted netlist of noar_core, with wiring capacitance (the simulation view)
+     - build/extracted/noar_core.spice
+     - ``make extracted`` (part of ``make``), which runs ``signoff extract signoff/noar_core.toml``
+   * - SPICE schematic, one subcircuit a block, and noar_lna with the coils
+     - circuits/*.sp
+     - hand-written
+   * - Verilog-A model
+     - model/noar_lna.va, compiled to build/model/noar_lna.osdi
+     - ``make model``
+   * - Touchstone files at the four corners
+     - build/touchstone/noar_CORNER.s2p
+     - ``make touchstone`` after ``make test``
+   * - GDS of the core
+     - build/gds/noar_core.gds
+     - ``make gds``
+
+The coils stay lumped models (noar_coil, Q = 10 at 2.4 GHz) in every view. noar_lna joins them to the core and joins VG1D to VG1.
+
+Both MOS models of the kit
+--------------------------
+
+The kit describes its MOS in a default model, which the extraction emits and every row judges, and in an RF mode (rfmode=1: non-quasi-static charge, gate resistance and the substrate network), in which M1's fingers carry about 0.2 pF less gate capacitance. The tanks are centred between the two. ``make rfmode`` is a design run that no row reads and that judges nothing. It copies the extracted netlist, sets rfmode=1 on every finger whose gate is M1's or M2's, and runs the sp and noise benches on both netlists. The figures below are from that run on the core of this datasheet (doc/records/rfmode.csv).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - S21 in band, worst (dB), default and RF mode
+     - 14.2, 15.1
+     - 12.8, 14.0
+     - 12.6, 14.0
+     - 15.5, 15.8
+   * - S21 peak frequency (GHz)
+     - 2.33, 2.55
+     - 2.31, 2.54
+     - 2.31, 2.53
+     - 2.36, 2.56
+   * - Worst in-band S21 below the peak (dB)
+     - 1.42, 1.22
+     - 1.54, 0.91
+     - 1.73, 0.87
+     - 1.26, 1.87
+   * - S11 in band, worst (dB)
+     - -13.5, -11.8
+     - -12.0, -13.8
+     - -12.3, -14.2
+     - -13.0, -10.2
+   * - Rollett K, lowest
+     - 1.45, 1.42
+     - 1.57, 1.54
+     - 1.44, 1.36
+     - 1.34, 1.32
+   * - NF at 2.44 GHz (dB)
+     - 3.46, 3.64
+     - 4.12, 4.29
+     - 3.23, 3.38
+     - 2.80, 2.96
+
+Over 20 mismatch samples at ss_cold the worst in-band S21 is 11.8 dB with the default model and 13.1 dB in the RF mode. Every limit of the NOAR specification with a bench in this run is met with both models.
+
 Model
 -----
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the NOAR specification in independent readings, each hunting one kind of fault. The table keeps every fault that a reading could show, with its failing case, the fix now in the design and the test or run that covers it. Rows P1 to P10 are from the first round of readings, rows S1 and S2 from a second round that read the plan and the specification again. Rows R11 to R21 are from the review of the first circuit, where R18 to R21 came from a reading of the layout plan and the revised bias by a reviewer who had no part in them. The last column names what covers each finding, and says so where nothing does yet.
+The plan was read against the NOAR specification in independent readings, each hunting one kind of fault. The table keeps every fault that a reading could show, with its failing case, the fix now in the design and the test or run that covers it. Rows P1 to P10 are from the first round of readings, rows S1 and S2 from a second round that read the plan and the specification again. Rows R11 to R21 are from the review of the first circuit, where R18 to R21 came from a reading of the layout plan and the revised bias by a reviewer who had no part in them. Rows R22 to R26 and R29 are from the review of the drawn core and of the centring and power plan. The last column names what covers each finding, and says so where nothing does yet.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,33 @@ The plan was read against the NOAR specification in independent readings, each h
      - high
      - The core has the pins VG1D and VG1, which noar_lna joins.
      - benches/loop.sp opens the loop between the two pins of the extracted core.
+   * - R22
+     - With only the fingers of M1 and M2 in the kit's RF mode, the signed-off core peaked at 2.59 GHz at tt instead of 2.38 GHz, tilted the band by up to 3.9 dB and reached -8.7 dB S11 at ff_cold.
+     - high
+     - L1, Ld, LS, C4, C5 and RG2 were retuned so that the band lies between the two models' peaks. Every binding row holds with both models, and S11 is -10.2 dB or better with both. The worst in-band S21 lies up to 1.87 dB below its peak, against a budget of 1.5 dB (Design failures document).
+     - ``make rfmode``, a design run read by no row, at the four corners and over 20 mismatch samples at ss_cold, recorded in doc/records/rfmode.csv.
+   * - R23
+     - The core drew 1.62 mW at tt, against about 1.2 mW in the NOAR specification's description.
+     - medium
+     - The stack runs at 1.0 mA (constant-gm resistor 76 um), 1.31 mW at tt. The bias and replicas still take 0.094 mA against a budget of 0.08 mA.
+     - power and power_mismatch on the extracted core in CI.
+   * - R24
+     - Supply power and standby current were given at the four corners only, while at ff with 1.32 V and 85 C the standby current is far higher.
+     - medium
+     - ff_hot_high (ff, 1.32 V, 85 C) is a crossing, and the datasheet gives power and standby current at every corner and crossing.
+     - The startup bench at the crossings, in the Crossings document.
+   * - R25
+     - The start-up check compared the settled current with a typed table, which a retune could make stale.
+     - medium
+     - ``make design-current`` writes benches/design_current.csv from the operating point of the extracted core at every corner and crossing, and the file names that command.
+     - The startup rows in CI, against the written table.
+   * - R26
+     - The schematic alone lacks the wiring, so it peaked near 2.59 GHz at tt with K of 0.97, while the extracted core is the amplifier that was signed off. With the present tune it peaks at 2.55 GHz with K of 0.94 (``signoff sim signoff/noar.toml sp --corner tt --schematic``).
+     - medium
+     - ``make`` writes the extracted netlist to build/extracted/noar_core.spice, and the README and datasheet name it as the view to simulate.
+     - The views table of the datasheet. The sp bench in CI runs on the same extraction.
+   * - R29
+     - The lower power and the centring spend the same gain margin.
+     - medium
+     - The stack current was set so that the worst in-band S21 at ss_cold over 20 mismatch samples is at least 11 dB with both models (11.8 dB with the signed-off model, 13.1 dB with the RF mode). The 117 fF between RFIN and L1A was not shortened in this revision.
+     - ``make rfmode`` and s21_band_mismatch in CI.

@@ -136,3 +136,51 @@ Model transient stalling on its coils
 -------------------------------------
 
 With each coil written as ``V(a, b) <+ l * ddt(I(a, b))``, a 12 ns transient of the model took 217,000 time points at about 28 Newton iterations each, and with the drain coil on a dc-blocked supply node the model read 7.8 to 9.0 dB, a figure that moved with the size of the block. Each coil is now the equation of a node that carries its current (v = r·i + l·di/dt, one volt per ampere), so ngspice sees current contributions only. The same transient then took 2,408 points at two iterations each, and the model read the same S21 (16.968 dB) with the pin grounded and with 0.1 mohm to an ideal supply. The cause inside ngspice's OSDI interface was not isolated.
+
+Band centre resting on one MOS model
+------------------------------------
+
+The kit gives M1 and M2 a second description, its RF mode (rfmode=1), in which the extracted fingers carry less gate capacitance. With the tune that was signed off at 1.23 mA, the RF mode moved the S21 peak from 2.38 to 2.59 GHz at tt, tilted the band by up to 3.9 dB (ff_cold) and took S11 to -8.7 dB. The budget is a worst in-band S21 within 1.5 dB of its peak and S11 at -10 dB or better with both models at every corner, with the stack near 1.0 mA. The attempts below are scratch runs of ``signoff sim`` with the sp bench on copies of the extracted netlist of the previous core, with the constant-gm resistor at 76 um (1.0 mA at tt), each read as the worst over tt, ss_hot, ss_cold and ff_cold and both models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - S21 worst (dB)
+     - Below peak (dB)
+     - S11 worst (dB)
+   * - 1
+     - the signed-off passives at 1.0 mA (L1 5.6 nH, Ld 5.6 nH, LS 2.8 nH, C4 2.85 pF, C5 44 fF, RG2 1.7 kohm)
+     - 13.24
+     - 4.24
+     - -9.08
+   * - 2
+     - L1 raised to 6.05 nH, which moves both peaks down
+     - 11.94
+     - 2.47
+     - -8.78
+   * - 3
+     - a Nelder-Mead search over L1, Ld, LS, C1, C4, C5 and RG2 (62 runs), best at L1 5.68 nH, Ld 6.28 nH, LS 2.89 nH, C4 44.3 um, C5 5.96 um, RG2 5.1 um
+     - 12.34
+     - 2.10
+     - -10.60
+   * - 4
+     - along the search's last direction: L1 5.5 nH, Ld 6.5 nH, C5 6.2 um, LS 2.9 nH (K 1.32 at ff_cold)
+     - 12.52
+     - 1.86
+     - -11.02
+
+The fourth attempt is the design. A fifth step (L1 5.4 nH, Ld 6.7 nH) gave 1.68 dB below the peak, but K fell to 1.23, so it was not taken. C1 stays at 25.8 um square, because a 27 um plate, which the search preferred, reached the source collector of M1 and shorted RFIN to the plate (LVS) and broke MIM.d. On the drawn core, ``make rfmode`` reads a worst in-band S21 1.73 dB below the peak with the signed-off model (ss_cold) and 1.87 dB with the RF mode (ff_cold), so the 1.5 dB budget is missed. The two models' peaks lie 0.20 to 0.23 GHz apart at every corner (2.31 to 2.36 GHz against 2.53 to 2.56 GHz), and with the band between them each model's far band edge lies 0.12 to 0.17 GHz from its peak. Flatter tanks need lower Q, which costs the gain that pays for the lower power. S11 is -10.2 dB or better with both models, and every binding row is met with both.
+
+Power above its 1.3 mW aim
+--------------------------
+
+The aim is 1.3 mW at tt on the extracted core, with the bias and replicas at most 0.08 mA. The constant-gm resistor sets the stack. At 62, 70, 78 and 86 um it gave 1.23, 1.09, 0.97 and 0.88 mA at tt, and 0.83, 0.73, 0.65 and 0.59 mA at ss_cold (scratch ``signoff sim`` sp runs on the previous extracted core). At 78 um the signed-off tune read 14.7 dB at tt and -10.4 dB S11, and the re-centring costs about 1 dB more, so 76 um (1.0 mA) was taken. The startup bench reads 1.31 mW at tt (``signoff sim signoff/noar.toml startup --corner tt`` on the drawn core), 0.01 mW over the aim. The worst in-band S21 at ss_cold over 20 mismatch samples is 11.8 dB with the signed-off model and 13.1 dB with the RF mode (``make rfmode``), against a budget of 11 dB.
+
+The bias and replicas draw 0.094 mA at tt (supply current 1.094 mA against a 1.000 mA stack, from the current bench of ``make design-current``), against 0.08 mA. The replica stack alone takes 50 uA at its 1:20 ratio, and a 1:30 ratio would raise the stack current's mismatch spread past its 5% budget. No change to the bias was made in this revision.
+
+NF at tt above its 3.4 dB budget
+--------------------------------
+
+At 1.0 mA the noise bench reads 3.46 dB at tt with the signed-off model and 3.64 dB with the RF mode (``make rfmode``), against a budget of 3.4 dB. gm1 falls with the stack current, and RG2 was lowered from 1.7 to 1.4 kohm to flatten the band, which adds its own noise at g2. The limit of the NOAR specification (5.0 dB) and its stretch row (3.5 dB at tt) are met with the signed-off model.

@@ -31,6 +31,8 @@ The technique follows Baimei Liu and Chunhua Wang, "Low-Power LNA Drops Noise At
 
 The coils are lumped models with Q = 10 at 2.4 GHz and stay outside the core. Everything else is the core (noar_core), which is drawn (layout/noar_core.py) and judged as extracted. noar_lna joins the core's pins to the coils and closes the bias loop by joining VG1D to VG1.
 
+The view to simulate is the extracted netlist, build/extracted/noar_core.spice, which `make` writes beside the GDS. The schematic in circuits/ lacks the wiring and is a different amplifier: with the present tune it peaks at 2.55 GHz at tt with Rollett K of 0.94 (`signoff sim signoff/noar.toml sp --corner tt --schematic`). The NOAR datasheet lists every view with the command that makes it.
+
 | Pin | Direction | Description |
 |---|---|---|
 | RFIN | input | 50 ohm RF input, DC at ground through LS |
@@ -71,7 +73,7 @@ Over 20 fixed-seed mismatch samples the worst figures are S21 13.9 dB (ss_cold),
 
 Against the budgets at tt the extracted core misses three: S11 is -11.8 dB against -12 dB, power 1.62 mW against 1.14 mW, and settling 1.2 us against 0.5 us. The worst in-band S21 is 16.1 dB at tt and lies 0.85 dB below the peak, 14.6 dB at the worst corner and 13.9 dB over mismatch, against budgets of 16, 13 and 12 dB, and NF is 3.08 dB against 3.3 dB. The causes of the misses are given in the Design failures document. Every limit of the NOAR specification is met at every corner and over mismatch, and signoff/pending is empty. The model's S21 is within 0.09 dB of the extracted core at every corner, against a budget of 0.2 dB. The NOAR datasheet gives the model, the long records made with it, the cascade with a mixer and the plots.
 
-The bias holds gm1 within 13% of its tt value over the four corners and the four crossings, and the stack current moves by -2.7% and +2.2% at 1.08 V and 1.32 V at tt. These are schematic figures from `make design`, which no row reads. NF and S11 against C1 and LS are recorded in doc/sweeps (`make sweep`, schematic at tt). The crossings that CI does not run (fast and hot at 1.08 V, slow with low rppd at both temperatures, fast and cold with high rppd) were run once on the extracted core. The Crossings document holds the figures.
+The bias holds gm1 within 13% of its tt value over the four corners and the four crossings, and the stack current moves by -2.7% and +2.2% at 1.08 V and 1.32 V at tt. These are schematic figures from `make design` on the previous tune (1.23 mA), which no row reads, and it was not run again for the 1.0 mA tune. NF and S11 against C1 and LS are recorded in doc/sweeps (`make sweep`, schematic at tt). The crossings that CI does not run (fast and hot at 1.08 V, slow with low rppd at both temperatures, fast and cold with high rppd) were run once on the extracted core. The Crossings document holds the figures.
 
 ## Use
 
@@ -80,11 +82,14 @@ The flow needs ngspice-45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | Command | What it does |
 |---|---|
 | `make gds` | draws the core into build/gds/noar_core.gds with the kit's PCells (never committed) |
+| `make extracted` | writes build/extracted/noar_core.spice, Magic's netlist of the drawn core with its wiring, the view to simulate (part of `make`) |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the built GDS (layout/rules.py) |
 | `make layout-png` | writes doc/layout.png from the built GDS |
 | `make model` | compiles model/noar_lna.va with OpenVAF into build/model/noar_lna.osdi |
 | `make tt` | runs the sp, noise, startup, function, twotone, loop and model benches at tt on the extracted core and prints their figures |
 | `make design` | prints gm1, the stack current and the headroom of the schematic at the corners, the crossings and both supply ends |
+| `make rfmode` | design run, read by no row: sp and noise at the four corners and S21 over mismatch at ss_cold, on the extracted netlist and on a copy with M1's and M2's fingers in the kit's RF mode, into doc/records/rfmode.csv |
+| `make design-current` | writes benches/design_current.csv, the stack current of the extracted core at every corner and crossing, which the startup rows settle to |
 | `make sweep` | runs the C1 and LS sweep on the schematic at tt and records it in doc/sweeps |
 | `make test` | runs `signoff run` whole on signoff/noar_core.toml and signoff/noar.toml, writes the Touchstone files, runs the layout rules, prints signoff/pending, and runs the measurement tests under pytest |
 | `make touchstone` | writes build/touchstone/noar_CORNER.s2p from the sp runs of `make test` (0.1 to 10 GHz, dense across the band) |
@@ -100,7 +105,7 @@ The flow needs ngspice-45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | circuits | one hand-written SPICE subcircuit a block: noar_input_stage, noar_gain_stage, noar_output_match, noar_bias, noar_powerdown, noar_coil, and the levels noar_core and noar_lna |
 | layout | the klayout script that draws noar_core, the rules measurement and the PNG snapshot |
 | model | the Verilog-A model noar_lna.va |
-| benches | plain ngspice decks (sp, noise, startup, function, twotone, loop, model, design, sweep_c1_ls), the design current of each corner and the crossings configuration |
+| benches | plain ngspice decks (sp, noise, startup, function, twotone, loop, model, current, design, sweep_c1_ls), the design current of each corner, the crossings configuration and the RF-mode configuration |
 | noar | measurement code that reduces ngspice's raw files to figures, run as each bench's post script, the model bench's command, the mixer cascade, the Touchstone writer, the records and the plots |
 | signoff | the configurations of the core and of the block, the copies of the locked limits, and the pending list |
 | tests | measurement tests, their inputs in tests/cases, and planted faults in tests/faults |
@@ -114,7 +119,7 @@ The core is drawn by layout/noar_core.py, a klayout.db script that places the ki
 
 ## Benches
 
-Each deck loads noar_lna through a 50 ohm source and load, feeds the supply from `{vdd}` through 1 ohm and EN through 1 kohm, and saves only the nodes it needs. Every deck that a row reads probes only pins, nets at noar_core's own level and the coils' currents, because the extracted core is flat. The stack current is L1's own current, and the headroom figures are pin voltages (L1A minus RFIN for M1, LD minus L1B for M2, VDD minus VG2 for the VG2 feed). The startup bench ramps the supply in 1 us with EN high, takes EN low at 3 us and high again at 5 us. Settling is timed in both enabled phases against the corner's design current (benches/design_current.csv, the schematic's stack current from `make design`, within 20%), and power is averaged only while enabled and settled. The function bench ramps the supply, raises EN at 1 us, and applies a -40 dBm tone at 3 us. The twotone bench starts from the operating point with tones of -45 and then -40 dBm each, settles for 20 ns and reads a 100 ns window. The loop bench instantiates noar_core with its coils, opens the bias loop between VG1D and VG1, and injects a voltage and then a current at the break. The model bench is a command (`python3 -m noar.model`) that runs benches/model.sp on the extracted core and then on the Verilog-A model, with parameters that it derives at the corner from the operating point, M1's and M2's schematic blocks and the extracted netlist, and prints the difference of the two S21 at 2.44 GHz. The NOAR datasheet describes it.
+Each deck loads noar_lna through a 50 ohm source and load, feeds the supply from `{vdd}` through 1 ohm and EN through 1 kohm, and saves only the nodes it needs. Every deck that a row reads probes only pins, nets at noar_core's own level and the coils' currents, because the extracted core is flat. The stack current is L1's own current, and the headroom figures are pin voltages (L1A minus RFIN for M1, LD minus L1B for M2, VDD minus VG2 for the VG2 feed). The startup bench ramps the supply in 1 us with EN high, takes EN low at 3 us and high again at 5 us. Settling is timed in both enabled phases against the corner's design current (benches/design_current.csv, the extracted core's stack current written by `make design-current`, within 20%), and power is averaged only while enabled and settled. The function bench ramps the supply, raises EN at 1 us, and applies a -40 dBm tone at 3 us. The twotone bench starts from the operating point with tones of -45 and then -40 dBm each, settles for 20 ns and reads a 100 ns window. The loop bench instantiates noar_core with its coils, opens the bias loop between VG1D and VG1, and injects a voltage and then a current at the break. The model bench is a command (`python3 -m noar.model`) that runs benches/model.sp on the extracted core and then on the Verilog-A model, with parameters that it derives at the corner from the operating point, M1's and M2's schematic blocks and the extracted netlist, and prints the difference of the two S21 at 2.44 GHz. The NOAR datasheet describes it.
 
 The noise bench's source and load are noiseless (noisy=0) and the reduction adds 4kT0Rs with T0 = 290 K, so the figure is the standard one at every corner. A test checks that the kit's rppd makes the same noise in .noise as an ideal resistor of equal value.
 
