@@ -1,9 +1,9 @@
 NOAR 2.4 GHz low-noise amplifier
 ================================
 
-NOAR is a low-noise amplifier hard block for the 2.4 GHz receiver of a wireless sensor node, in IHP SG13G2 with sg13_lv MOS. It runs from 1.08 to 1.32 V and from -40 to 85 C, takes 1.6 mW at 1.2 V, and gives 16 dB of gain with a 3.1 dB noise figure at the typical corner, with 50 ohm at both ports and no trimming.
+NOAR is a low-noise amplifier hard block for the 2.4 GHz receiver of a wireless sensor node, in IHP SG13G2 with sg13_lv MOS. It runs from 1.08 to 1.32 V and from -40 to 85 C, takes 1.3 mW at 1.2 V, and gives 14 dB of gain with a 3.5 dB noise figure at the typical corner, with 50 ohm at both ports and no trimming.
 
-A common-gate stage M1 takes the input at its source and a common-source stage M2 sits above it in the same DC current, which flows through the interstage coil L1 from node X down to M1's drain. C3 grounds X at RF and C4 couples M1's drain to M2's gate. A shunt capacitor C1 at the input, beside the source coil LS, sets with LS the source susceptance that M1 sees, so that its noise match and power match meet at about 1.2 mA. The drain coil Ld, C5 and the series C2 match M2's drain to the 50 ohm load. A constant-gm generator holds the gm of a scaled copy of M1, and a replica stack with an error amplifier sets M1's gate so that X sits near 0.3 V. EN low pulls both RF gates and the bias off. The technique follows Baimei Liu and Chunhua Wang, "Low-Power LNA Drops Noise At 2.4 GHz", Electronic Design, February 2010.
+A common-gate stage M1 takes the input at its source and a common-source stage M2 sits above it in the same DC current, which flows through the interstage coil L1 from node X down to M1's drain. C3 grounds X at RF and C4 couples M1's drain to M2's gate. A shunt capacitor C1 at the input, beside the source coil LS, sets with LS the source susceptance that M1 sees, so that its noise match and power match meet at about 1.0 mA. The drain coil Ld, C5 and the series C2 match M2's drain to the 50 ohm load. A constant-gm generator holds the gm of a scaled copy of M1, and a replica stack with an error amplifier sets M1's gate so that X sits near 0.3 V. EN low pulls both RF gates and the bias off. The technique follows Baimei Liu and Chunhua Wang, "Low-Power LNA Drops Noise At 2.4 GHz", Electronic Design, February 2010.
 
 The three coils are lumped models with Q = 10 at 2.4 GHz and are placed outside the drawn core (noar_core). The core holds the transistors, the bias, the capacitors and the resistors.
 
@@ -63,7 +63,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure in this table is from the extracted core (Magic's netlist of the drawn core with its wiring capacitance, and the coils as lumped models), from the clean-clone CI run of ``signoff run signoff/noar.toml`` that ``make test`` made at commit 6d7be63, which ended in SIGNOFF PASS. The mismatch column is the worst of 20 fixed-seed samples at the corners the rows name (tt and ss_cold for S21 and S11, tt and ss_hot for NF, tt for power).
+Every figure in this table is from the extracted core (Magic's netlist of the drawn core with its wiring capacitance, and the coils as lumped models), from the clean-clone CI run of ``signoff run signoff/noar.toml`` that ``make test`` made at commit 7590676, which ended in SIGNOFF PASS. The mismatch column is the worst of 20 fixed-seed samples at the corners the rows name (tt and ss_cold for S21 and S11, tt and ss_hot for NF, tt for power).
 
 .. list-table::
    :header-rows: 1
@@ -77,91 +77,91 @@ Every figure in this table is from the extracted core (Magic's netlist of the dr
      - mismatch
    * - S21 in band, worst (dB)
      - at least 10
-     - 16.1
-     - 14.7
-     - 14.6
-     - 17.3
-     - 13.9
+     - 14.2
+     - 12.8
+     - 12.6
+     - 15.5
+     - 11.8
    * - S21 peak (dB) at (GHz)
      -
-     - 16.9 at 2.38
-     - 15.9 at 2.36
-     - 16.0 at 2.35
-     - 17.8 at 2.42
+     - 15.6 at 2.33
+     - 14.3 at 2.31
+     - 14.3 at 2.31
+     - 16.7 at 2.36
      -
    * - S11 in band, worst (dB)
      - at most -8
-     - -11.8
-     - -11.3
-     - -11.9
-     - -11.0
-     - -11.3
+     - -13.5
+     - -12.0
+     - -12.3
+     - -13.0
+     - -11.5
    * - NF at 2.44 GHz (dB)
      - at most 5.0
-     - 3.08
-     - 3.67
-     - 2.84
-     - 2.48
-     - 3.79
+     - 3.46
+     - 4.12
+     - 3.23
+     - 2.80
+     - 4.26
    * - Rollett K from 0.1 to 10 GHz, lowest
      - above 1
-     - 1.51
-     - 1.63
-     - 1.50
-     - 1.41
+     - 1.45
+     - 1.57
+     - 1.44
+     - 1.34
      -
    * - Magnitude of delta, highest
      - below 1
      - 0.85
      - 0.85
-     - 0.85
+     - 0.87
      - 0.85
      -
    * - Settling after the supply ramp (us)
      - at most 2
-     - 1.17
-     - 1.44
-     - 1.50
-     - 1.11
+     - 1.18
+     - 1.45
+     - 1.54
+     - 1.13
      -
    * - Bias loop phase margin (deg)
      - at least 45
-     - 114.5
-     - 114.7
-     - 116.5
-     - 114.5
+     - 111.8
+     - 111.2
+     - 113.0
+     - 112.4
      -
    * - Transient gain at 2.44 GHz, -40 dBm (dB)
      - at least 10
-     - 16.4
-     - 15.1
-     - 15.1
-     - 17.6
+     - 14.5
+     - 13.1
+     - 13.0
+     - 15.9
      -
    * - Stack current (mA)
      -
-     - 1.23
-     - 1.15
-     - 0.83
-     - 1.25
+     - 1.00
+     - 0.93
+     - 0.67
+     - 1.00
      -
    * - Supply power (mW)
      - at most 2.4 at tt
-     - 1.62
-     -
-     -
-     -
-     - 1.78
+     - 1.31
+     - 1.10
+     - 0.79
+     - 1.45
+     - 1.45
    * - Standby current, EN low (uA)
      -
-     - 0.009
-     - 0.030
-     - -0.009
-     - -0.002
+     - below 0.01
+     - 0.03
+     - below 0.01
+     - below 0.01
      -
    * - IIP3, tones of -45 dBm at 2.43 and 2.45 GHz (dBm)
      - stretch, at least -15 at tt
-     - -12.0
+     - -8.1
      -
      -
      -
@@ -171,10 +171,10 @@ Every figure in this table is from the extracted core (Magic's netlist of the dr
      - 0.08
      - 0.08
      - 0.08
-     - 0.07
+     - 0.08
      -
 
-The stretch row for NF (at most 3.5 dB at tt) is met with 3.08 dB. Settling is timed from the start of the 1 us supply ramp to within 1% of the final stack current, and the stack current rises once through half its final value at every corner, after the ramp and after re-enable. The standby current is the supply current with EN low, averaged over the last 10% of the power-down phase of the startup bench. It is below 0.03 uA at every corner, and the figures themselves, two of them negative, are at the resolution of that transient, so only the bound is given.
+The stretch row for NF (at most 3.5 dB at tt) is met with 3.46 dB. Settling is timed from the start of the 1 us supply ramp to within 1% of the final stack current, and the stack current rises once through half its final value at every corner, after the ramp and after re-enable. The stack current spreads by 4.6% (one sigma) over the 20 mismatch samples at tt. The standby current is the supply current with EN low, averaged over the last 10% of the power-down phase of the startup bench. Where the table gives a bound, the figure (0.008 uA at tt, -0.009 uA at ss_cold, -0.003 uA at ff_cold) lies at the resolution of that transient. Supply power and standby current are highest at the fast, hot, high-supply crossing (ff, 1.32 V, 85 C): 1.89 mW and 0.61 uA. The Crossings document gives them at every crossing.
 
 The core is 234.5 um by 138.7 um (32,525 um²), as LVS of ``signoff run signoff/noar_core.toml`` reports it, without the coils.
 
@@ -268,7 +268,7 @@ model/noar_lna.va is a small-signal Verilog-A model of the whole amplifier with 
 
 Each coil has the series loss 2π·f_q·L/q_coil, with q_coil = 10 at f_q = 2.4 GHz as the NOAR specification defines the coils, and each coil is written as the equation of a node that carries its current. Noise comes from the drain noise of M1 and M2 (sid1, sid2) and the thermal noise of RG1, RG2 and the three coil losses. The model holds no DC operating point, so the vdd pin is coupled at RF only, through an ideal 1 nF block, and the supply's own impedance then loads Ld as it does in the circuit. It is continuous-time only.
 
-The model bench (``model`` in signoff/noar.toml, run by ``python3 -m noar.model``) derives a card at each corner and compares. It runs the extracted core in benches/model.sp (AC and noise from 2.3 to 2.6 GHz and two tones of -45 dBm), takes the operating point of M1 and M2 from that run, and simulates M1 and M2 from their schematic blocks at those terminal voltages, driven at one terminal at a time at 2.44 GHz, once for their drain noise, and with two 10 mV tones at M2's gate for gm3. Each device is simulated as the fingers that the layout draws, with pre_layout=0, because the kit's fringe capacitance belongs to each device, and the wiring comes from the extracted netlist instead. The capacitors and resistors of the core are sized from the extracted netlist and simulated at the corner, the coils are read from the netlist, and the wiring capacitances are summed from it. The bench then runs the model in the same deck and prints s21_error_db, the magnitude of the difference of the two S21 at 2.44 GHz. It fails on any ngspice error line, a missing plot or a record short of its stop. The transistors' S21 at 2.44 GHz equals the sp bench's at every corner (16.62 dB at tt in both). signoff labels the model_s21 figure as schematic, because the bench lists the schematic blocks of M1 and M2 among its cells, while the transistors it compares with are the extracted core.
+The model bench (``model`` in signoff/noar.toml, run by ``python3 -m noar.model``) derives a card at each corner and compares. It runs the extracted core in benches/model.sp (AC and noise from 2.3 to 2.6 GHz and two tones of -45 dBm), takes the operating point of M1 and M2 from that run, and simulates M1 and M2 from their schematic blocks at those terminal voltages, driven at one terminal at a time at 2.44 GHz, once for their drain noise, and with two 10 mV tones at M2's gate for gm3. Each device is simulated as the fingers that the layout draws, with pre_layout=0, because the kit's fringe capacitance belongs to each device, and the wiring comes from the extracted netlist instead. The capacitors and resistors of the core are sized from the extracted netlist and simulated at the corner, the coils are read from the netlist, and the wiring capacitances are summed from it. The bench then runs the model in the same deck and prints s21_error_db, the magnitude of the difference of the two S21 at 2.44 GHz. It fails on any ngspice error line, a missing plot or a record short of its stop. The transistors' S21 at 2.44 GHz equals the sp bench's at every corner (14.76 dB at tt in both). signoff labels the model_s21 figure as schematic, because the bench lists the schematic blocks of M1 and M2 among its cells, while the transistors it compares with are the extracted core.
 
 The cards of the four corners are recorded in doc/records/model_parameters.csv. To use the model in a receiver netlist, load build/model/noar_lna.osdi with ``pre_osdi`` and instance it as ``N1 rfin rfout vdd noar_model`` with a card from a model bench run (model_parameters.txt in its run folder).
 
@@ -281,42 +281,42 @@ The cards of the four corners are recorded in doc/records/model_parameters.csv. 
      - ss_cold
      - ff_cold
    * - S21, transistors (dB)
-     - 16.62
-     - 15.34
-     - 15.29
-     - 17.72
+     - 14.76
+     - 13.38
+     - 13.18
+     - 16.12
    * - S21, model (dB)
-     - 16.70
-     - 15.42
-     - 15.38
-     - 17.80
+     - 14.84
+     - 13.46
+     - 13.26
+     - 16.20
    * - NF, transistors (dB)
-     - 3.08
-     - 3.67
-     - 2.84
-     - 2.48
+     - 3.46
+     - 4.12
+     - 3.23
+     - 2.80
    * - NF, model (dB)
-     - 3.06
-     - 3.65
-     - 2.83
-     - 2.47
+     - 3.45
+     - 4.10
+     - 3.22
+     - 2.79
    * - IIP3 at -45 dBm, transistors (dBm)
-     - -12.0
-     - -10.3
-     - -14.3
-     - -15.8
+     - -8.1
+     - -7.5
+     - -11.3
+     - -11.2
    * - IIP3 at -45 dBm, model (dBm)
-     - -13.7
-     - -11.7
-     - -13.9
-     - -15.9
+     - -11.2
+     - -9.6
+     - -12.3
+     - -13.5
 
-At 2.44 GHz the model's S21 lies 0.07 to 0.09 dB above the transistors' at every corner, against a budget of 0.2 dB. Across 2.3 to 2.6 GHz its S21 is within 0.1 dB, its S11 within 0.25 dB and its NF within 0.02 dB. That remaining difference was not broken down. The model leaves out the gate noise of M1 and M2, the devices' non-quasi-static delay and the bias nets, which it takes as RF ground. Its IIP3 comes from M2's cubic term alone, with M1 and the capacitances linear, and it differs from the transistors' by 0.1 to 1.7 dB across the corners, which is why IIP3 is printed beside the transistors' and judged by no row.
+At 2.44 GHz the model's S21 lies 0.08 dB above the transistors' at every corner, against a budget of 0.2 dB. Across 2.3 to 2.6 GHz its S21 is within 0.1 dB, its S11 within 0.24 dB and its NF within 0.03 dB. That remaining difference was not broken down. The model leaves out the gate noise of M1 and M2, the devices' non-quasi-static delay and the bias nets, which it takes as RF ground. Its IIP3 comes from M2's cubic term alone, with M1 and the capacitances linear, and it lies 1.1 to 3.1 dB below the transistors' across the corners, which is why IIP3 is printed beside the transistors' and judged by no row.
 
 Linearity
 ---------
 
-IIP3 against input power per tone (``make records``, tt) is recorded in doc/records/iip3.csv. From -50 to -35 dBm per tone the transistors read -11.7 to -12.9 dBm and the model -13.9 to -13.5 dBm. Below -50 dBm both records reach the numerical floor of the transient (reltol 1e-4), where the third-order products lie near -130 dBm and the IIP3 figures are not valid. Above -30 dBm the transistors compress, and the model, which holds no higher-order term, expands.
+IIP3 against input power per tone (``make records``, tt) is recorded in doc/records/iip3.csv. From -45 to -35 dBm per tone the transistors read -8.1 to -9.2 dBm and the model -11.2 to -10.9 dBm. At -50 dBm and below both records reach the numerical floor of the transient (reltol 1e-4), where the third-order products lie below -110 dBm and the IIP3 figures are not valid. From -30 dBm the transistors' IIP3 falls as they compress, and the model, which holds no higher-order term, reads higher.
 
 Cascade with a mixer
 --------------------
@@ -331,23 +331,23 @@ noar/cascade.py puts the model in front of a mixer load on a 50 ohm input and ad
      - NOAR NF (dB)
      - Cascade NF (dB)
    * - tt
-     - 16.70
-     - 3.06
-     - 3.46
+     - 14.84
+     - 3.45
+     - 3.99
    * - ss_hot
-     - 15.42
-     - 3.65
-     - 4.11
+     - 13.46
+     - 4.10
+     - 4.74
    * - ss_cold
-     - 15.38
-     - 2.83
-     - 3.39
+     - 13.26
+     - 3.22
+     - 4.02
    * - ff_cold
-     - 17.80
-     - 2.47
-     - 2.82
+     - 16.20
+     - 2.79
+     - 3.26
 
-The mixer adds 0.35 to 0.55 dB to the receiver's noise figure. Other mixers are taken with ``python3 -m noar.cascade doc/records/gain_noise.csv --mixer-nf NF --mixer-gain G``.
+The mixer adds 0.47 to 0.80 dB to the receiver's noise figure. Other mixers are taken with ``python3 -m noar.cascade doc/records/gain_noise.csv --mixer-nf NF --mixer-gain G``.
 
 S-parameter files
 -----------------
@@ -374,4 +374,4 @@ The plots are drawn by ``make plots`` from the CI run of ``make test`` and from 
 What was run
 ------------
 
-The table of electrical characteristics comes from the sign-off run in CI, on the extracted core at the four corners of the lock and over 20 mismatch samples. The model, linearity and cascade tables come from ``make records``, which ran the model bench at the four corners and at nine two-tone levels at tt. The crossings of the specification's ranges that CI does not run were run once, and the Crossings document holds them. Not run: the coils as drawn inductors (they are lumped models with Q = 10), pads and ESD, and any silicon.
+The table of electrical characteristics comes from the sign-off run in CI, on the extracted core at the four corners of the lock and over 20 mismatch samples. The model, linearity and cascade tables come from ``make records``, which ran the model bench at the four corners and at nine two-tone levels at tt. The crossings of the specification's ranges that CI does not run were run once, and the Crossings document holds them. ``make rfmode`` ran the sp and noise benches at the four corners and S21 over 20 mismatch samples at ss_cold on both MOS models of the kit, as a design run that no row reads. Not run: the coils as drawn inductors (they are lumped models with Q = 10), pads and ESD, and any silicon.

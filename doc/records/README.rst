@@ -18,5 +18,7 @@ These tables are written by ``make records`` (noar/records.py and noar/cascade.p
      - output power of one tone and of one third-order product, and IIP3, against input power per tone from -60 to -20 dBm at tt
    * - model_parameters.csv
      - the model card of each corner, as the model bench derived it
+   * - rfmode.csv
+     - written by ``make rfmode``, not by ``make records``: the sp and noise figures at each corner with the kit's default MOS model and with M1 and M2 in its RF mode, and the worst S21 over 20 mismatch samples at ss_cold, from a design run that judges nothing
    * - failures.txt
      - the runs that wrote no record, with the error each gave

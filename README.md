@@ -1,6 +1,6 @@
 # NOAR
 
-NOAR is a 2.4 GHz low-noise amplifier hard block for a wireless sensor-node receiver, in IHP SG13G2 with sg13_lv MOS, for a 1.08 to 1.32 V supply and -40 to 85 C. A common-gate stage M1 takes the 50 ohm input at its source, and a common-source stage M2 sits above it in the same DC current, so both stages share about 1.2 mA. The interstage coil L1 carries that current from node X down to M1's drain, and C3 bypasses X. A shunt capacitor C1 beside the input coil LS sets, with LS, the source susceptance seen by M1, so that noise match and power match meet at low current with an on-chip size of LS. A constant-gm generator with a replica stack makes both gate voltages, and EN turns the whole block off.
+NOAR is a 2.4 GHz low-noise amplifier hard block for a wireless sensor-node receiver, in IHP SG13G2 with sg13_lv MOS, for a 1.08 to 1.32 V supply and -40 to 85 C. A common-gate stage M1 takes the 50 ohm input at its source, and a common-source stage M2 sits above it in the same DC current, so both stages share about 1.0 mA. The interstage coil L1 carries that current from node X down to M1's drain, and C3 bypasses X. A shunt capacitor C1 beside the input coil LS sets, with LS, the source susceptance seen by M1, so that noise match and power match meet at low current with an on-chip size of LS. A constant-gm generator with a replica stack makes both gate voltages, and EN turns the whole block off.
 
 The technique follows Baimei Liu and Chunhua Wang, "Low-Power LNA Drops Noise At 2.4 GHz", Electronic Design, February 2010.
 
@@ -48,32 +48,35 @@ The view to simulate is the extracted netlist, build/extracted/noar_core.spice, 
 
 ## Results
 
-Every figure below is from the extracted core (Magic's netlist of build/gds/noar_core.gds with its wiring capacitance, and the coils as lumped models), from the run of `signoff run signoff/noar.toml` that `make test` makes in CI. Corners are those of the NOAR specification's lock: tt (1.20 V, 27 C), ss_hot (ss, 1.08 V, 85 C, high rppd and cap_cmim), ss_cold (ss, 1.08 V, -40 C, high) and ff_cold (ff, 1.32 V, -40 C, low).
+Every figure below is from the extracted core (Magic's netlist of build/gds/noar_core.gds with its wiring capacitance, and the coils as lumped models), from the run of `signoff run signoff/noar.toml` that `make test` made in CI on a clean clone at commit 7590676. Corners are those of the NOAR specification's lock: tt (1.20 V, 27 C), ss_hot (ss, 1.08 V, 85 C, high rppd and cap_cmim), ss_cold (ss, 1.08 V, -40 C, high) and ff_cold (ff, 1.32 V, -40 C, low).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 in band, worst (dB) | at least 10 | 16.1 | 14.7 | 14.6 | 17.3 |
-| S21 peak (dB) and its frequency (GHz) | | 16.9 at 2.38 | 15.9 at 2.36 | 16.0 at 2.35 | 17.8 at 2.42 |
-| S11 in band, worst (dB) | at most -8 | -11.8 | -11.3 | -11.9 | -11.0 |
-| NF at 2.44 GHz (dB) | at most 5.0 (stretch 3.5 at tt) | 3.08 | 3.67 | 2.84 | 2.48 |
-| Rollett K, 0.1 to 10 GHz, lowest | above 1 | 1.51 | 1.63 | 1.50 | 1.41 |
-| Magnitude of delta, highest | below 1 | 0.85 | 0.85 | 0.85 | 0.85 |
-| Settling after the supply ramp (us) | at most 2 | 1.17 | 1.44 | 1.50 | 1.11 |
+| S21 in band, worst (dB) | at least 10 | 14.2 | 12.8 | 12.6 | 15.5 |
+| S21 peak (dB) and its frequency (GHz) | | 15.6 at 2.33 | 14.3 at 2.31 | 14.3 at 2.31 | 16.7 at 2.36 |
+| S11 in band, worst (dB) | at most -8 | -13.5 | -12.0 | -12.3 | -13.0 |
+| NF at 2.44 GHz (dB) | at most 5.0 (stretch 3.5 at tt) | 3.46 | 4.12 | 3.23 | 2.80 |
+| Rollett K, 0.1 to 10 GHz, lowest | above 1 | 1.45 | 1.57 | 1.44 | 1.34 |
+| Magnitude of delta, highest | below 1 | 0.85 | 0.85 | 0.87 | 0.85 |
+| Settling after the supply ramp (us) | at most 2 | 1.18 | 1.45 | 1.54 | 1.13 |
 | Rises of the stack current through half its final value | | 1 | 1 | 1 | 1 |
-| Bias loop phase margin (deg) | at least 45 | 114.5 | 114.7 | 116.5 | 114.5 |
-| Bias loop gain margin (dB) and unity gain (MHz) | | 27.2, 15.3 | 28.6, 11.0 | 25.9, 13.5 | 25.7, 22.0 |
-| Transient gain, -40 dBm tone (dB) | at least 10 | 16.4 | 15.1 | 15.1 | 17.6 |
-| Supply power (mW) | at most 2.4 at tt | 1.62 | | | |
-| IIP3 (dBm), IM3 slope 3.08 | stretch, at least -15 | -12.0 | | | |
-| Model S21 at 2.44 GHz minus the transistors' (dB) | at most 0.5 | 0.08 | 0.08 | 0.08 | 0.07 |
-| Stack current (mA) | | 1.23 | 1.15 | 0.83 | 1.25 |
+| Bias loop phase margin (deg) | at least 45 | 111.8 | 111.2 | 113.0 | 112.4 |
+| Bias loop gain margin (dB) and unity gain (MHz) | | 27.9, 11.1 | 29.3, 7.9 | 26.5, 9.7 | 26.3, 15.9 |
+| Transient gain, -40 dBm tone (dB) | at least 10 | 14.5 | 13.1 | 13.0 | 15.9 |
+| Supply power (mW) | at most 2.4 at tt | 1.31 | 1.10 | 0.79 | 1.45 |
+| Standby current, EN low (uA) | | below 0.01 | 0.03 | below 0.01 | below 0.01 |
+| IIP3 (dBm), IM3 slope 3.14 | stretch, at least -15 | -8.1 | | | |
+| Model S21 at 2.44 GHz minus the transistors' (dB) | at most 0.5 | 0.08 | 0.08 | 0.08 | 0.08 |
+| Stack current (mA) | | 1.00 | 0.93 | 0.67 | 1.00 |
 | Node X (V) | 0.30 within 80 mV | 0.33 | 0.30 | 0.29 | 0.36 |
 
-Over 20 fixed-seed mismatch samples the worst figures are S21 13.9 dB (ss_cold), S11 -11.3 dB (ss_cold), NF 3.79 dB (ss_hot) and power 1.78 mW (tt). The stack current spreads by 4.4% (one sigma) over mismatch at tt. The drawn core is 234.5 um by 138.7 um (32,525 um², reported by LVS), and `signoff run signoff/noar_core.toml` passes its DRC, LVS, extraction and its S21 row (14.6 dB worst, at ss_cold).
+Over 20 fixed-seed mismatch samples the worst figures are S21 11.8 dB (ss_cold), S11 -11.5 dB (ss_cold), NF 4.26 dB (ss_hot) and power 1.45 mW (tt). The stack current spreads by 4.6% (one sigma) over mismatch at tt. Only the supply power at tt is a row. The other corners' power and the standby current come from the same startup runs, and at the fast, hot, high-supply crossing (ff, 1.32 V, 85 C) the block draws 1.89 mW enabled and 0.61 uA with EN low (Crossings document). The drawn core is 234.5 um by 138.7 um (32,525 um², reported by LVS), and `signoff run signoff/noar_core.toml` passes its DRC, LVS, extraction and its S21 row.
 
-Against the budgets at tt the extracted core misses three: S11 is -11.8 dB against -12 dB, power 1.62 mW against 1.14 mW, and settling 1.2 us against 0.5 us. The worst in-band S21 is 16.1 dB at tt and lies 0.85 dB below the peak, 14.6 dB at the worst corner and 13.9 dB over mismatch, against budgets of 16, 13 and 12 dB, and NF is 3.08 dB against 3.3 dB. The causes of the misses are given in the Design failures document. Every limit of the NOAR specification is met at every corner and over mismatch, and signoff/pending is empty. The model's S21 is within 0.09 dB of the extracted core at every corner, against a budget of 0.2 dB. The NOAR datasheet gives the model, the long records made with it, the cascade with a mixer and the plots.
+The tanks are centred between the kit's default MOS model, which every row judges, and its RF mode (rfmode=1), whose peaks lie about 0.22 GHz higher. `make rfmode`, a design run that no row reads, gives every binding row met with both models at the four corners, S11 of -10.2 dB or better, and 11.8 dB (default) and 13.1 dB (RF mode) worst in-band S21 over 20 mismatch samples at ss_cold. The NOAR datasheet gives its figures.
 
-The bias holds gm1 within 13% of its tt value over the four corners and the four crossings, and the stack current moves by -2.7% and +2.2% at 1.08 V and 1.32 V at tt. These are schematic figures from `make design` on the previous tune (1.23 mA), which no row reads, and it was not run again for the 1.0 mA tune. NF and S11 against C1 and LS are recorded in doc/sweeps (`make sweep`, schematic at tt). The crossings that CI does not run (fast and hot at 1.08 V, slow with low rppd at both temperatures, fast and cold with high rppd) were run once on the extracted core. The Crossings document holds the figures.
+Against the budgets the extracted core misses five. The worst in-band S21 lies up to 1.73 dB below its peak with the default model and 1.87 dB in the RF mode, against 1.5 dB. Supply power at tt is 1.31 mW against the 1.3 mW aim, the bias and replicas draw 0.094 mA against 0.08 mA, NF at tt is 3.46 dB against 3.4 dB, and settling is 1.2 us against 0.5 us. The causes and the attempts are given in the Design failures document. Every limit of the NOAR specification is met at every corner and over mismatch, and signoff/pending is empty. The model's S21 is within 0.09 dB of the extracted core at every corner, against a budget of 0.2 dB. The NOAR datasheet gives the model, the long records made with it, the cascade with a mixer and the plots.
+
+The bias holds gm1 within 13% of its tt value over the four corners and the four crossings, and the stack current moves by -2.7% and +2.2% at 1.08 V and 1.32 V at tt. These are schematic figures from `make design` on the previous tune (1.23 mA), which no row reads, and it was not run again for the 1.0 mA tune. NF and S11 against C1 and LS are recorded in doc/sweeps (`make sweep`, schematic at tt, on the previous tune and not run again). The crossings that CI does not run (fast and hot at 1.08 V and at 1.32 V, slow with low rppd at both temperatures, fast and cold with high rppd) were run once on the extracted core. The Crossings document holds the figures.
 
 ## Use
 
@@ -96,7 +99,7 @@ The flow needs ngspice-45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | `make records` | runs the model bench at the four corners and at nine two-tone levels from -60 to -20 dBm at tt, and records the band sweeps, IIP3 against input power, the model's parameters and the mixer cascade in doc/records |
 | `make plots` | draws the datasheet's plots into doc/plots from the runs of `make test` and the records |
 
-`make test` is what CI runs (.ci/run). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on signoff/pending. In a clean clone with an empty HOME, .ci/run took 14 min 6 s of wall time on 8 cores at commit 8824de4, of which the spec check of signoff/noar.toml took 480 s, its faults check 248 s and the whole of signoff/noar_core.toml about 30 s (13 min 32 s at commit 6d7be63, whose figures the tables give). Both configurations ended in SIGNOFF PASS.
+`make test` is what CI runs (.ci/run). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on signoff/pending. In a clean clone with an empty HOME, .ci/run took 22 min 30 s of wall time on 8 cores at commit 7590676, whose figures the tables give, of which the spec check of signoff/noar.toml took 506 s, its faults check 731 s and the whole of signoff/noar_core.toml about 20 s. The long records of `make records` shared the cores with that run at low priority, so the times are an upper bound. Both configurations ended in SIGNOFF PASS.
 
 ## Layout of the project
 
