@@ -1,5 +1,4 @@
 import argparse
-import csv
 import math
 import os
 import sys
@@ -9,6 +8,7 @@ import numpy as np
 
 from . import loop, noise, sparam, transient
 from .raw import RawError, find_plot, read_raw, require_stop
+from .records import read_table
 
 
 class UsageError(ValueError):
@@ -39,12 +39,7 @@ def load(name):
 
 def design_current(table, corner):
     path = Path(table)
-    if not path.is_file():
-        raise UsageError(f"{path}: no such file")
-    with open(path, newline="") as stream:
-        rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
-    if not rows or "corner" not in rows[0] or "stack_ma" not in rows[0]:
-        raise UsageError(f"{path}: expected the columns corner,stack_ma")
+    rows = read_table(path, ("corner", "stack_ma"))
     matches = [row for row in rows if row["corner"].strip() == corner]
     if len(matches) != 1:
         raise UsageError(f"{path}: {len(matches)} rows for corner '{corner}'")
