@@ -6,8 +6,10 @@ Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 Venable enable_drive 0 {vdd}
 Renable enable_drive en 1k
+Vgain gain_drive 0 {vdd}
+Rgain gain_drive gain 1k
 
-Xdut rfin rfout en vdd 0 noar_lna
+Xdut rfin rfout en gain vdd 0 noar_lna
 
 Rsource rfin_source 0 50
 Cblock rfin_source rfin 1n

@@ -8,8 +8,10 @@ Vsupply supply 0 pwl(0 0 1u {vdd})
 Rsupply supply vdd 1
 Venable enable_drive 0 pwl(0 0 1u 0 1.001u {vdd})
 Renable enable_drive en 1k
+Vgain gain_drive 0 {vdd}
+Rgain gain_drive gain 1k
 
-Xdut rfin rfout en vdd 0 noar_lna
+Xdut rfin rfout en gain vdd 0 noar_lna
 
 * -40 dBm available from 50 ohm, 6.325 mV peak emf, switched on at 3 us
 Vsource source 0 sin(0 6.3246m 2.44e9 3u)

@@ -6,9 +6,11 @@ Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 Venable enable_drive 0 {vdd}
 Renable enable_drive en 1k
+Vgain gain_drive 0 {vdd}
+Rgain gain_drive gain 1k
 
 * the core with its coils, as noar_lna joins them, but for the loop
-Xcore rfin rfout en l1a l1b ld vg1d vg1 vdd 0 noar_core
+Xcore rfin rfout en gain l1a l1b ld vg1d vg1 vdd 0 noar_core
 Xls rfin 0 noar_coil l={noar_ls}
 Xl1 l1b l1a noar_coil l={noar_l1}
 Xld vdd ld noar_coil l={noar_ld}

@@ -5,9 +5,11 @@ Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 Venable enable_drive 0 {vdd}
 Renable enable_drive en 1k
+Vgain gain_drive 0 {vdd}
+Rgain gain_drive gain 1k
 
 * the model command puts the model in place of this line
-Xdut rfin rfout en vdd 0 noar_lna
+Xdut rfin rfout en gain vdd 0 noar_lna
 
 * two tones of -45 dBm each behind 50 ohm, also the ac and noise input
 .param tone = 3.5566m

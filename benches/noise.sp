@@ -6,8 +6,10 @@ Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 Venable enable_drive 0 {vdd}
 Renable enable_drive en 1k
+Vgain gain_drive 0 {vdd}
+Rgain gain_drive gain 1k
 
-Xdut rfin rfout en vdd 0 noar_lna
+Xdut rfin rfout en gain vdd 0 noar_lna
 
 * source and load are noiseless, the reduction adds 4kT0Rs at 290 K
 Vsource source 0 dc 0 ac 1

@@ -7,8 +7,10 @@ Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 Venable enable_drive 0 {vdd}
 Renable enable_drive en 1k
+Vgain gain_drive 0 {vdd}
+Rgain gain_drive gain 1k
 
-Xdut rfin rfout en vdd 0 noar_lna
+Xdut rfin rfout en gain vdd 0 noar_lna
 
 * 50 ohm ports, input dc-blocked so the port does not load LS's dc drop
 Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50

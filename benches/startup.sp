@@ -8,8 +8,10 @@ Vsupply supply 0 pwl(0 0 1u {vdd})
 Rsupply supply vdd 1
 Venable enable_drive 0 pwl(0 0 1u {vdd} 3u {vdd} 3.001u 0 5u 0 5.001u {vdd})
 Renable enable_drive en 1k
+Vgain gain_drive 0 {vdd}
+Rgain gain_drive gain 1k
 
-Xdut rfin rfout en vdd 0 noar_lna
+Xdut rfin rfout en gain vdd 0 noar_lna
 
 Rsource rfin_source 0 50
 Cblock rfin_source rfin 1n

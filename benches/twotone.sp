@@ -7,8 +7,10 @@ Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 Venable enable_drive 0 {vdd}
 Renable enable_drive en 1k
+Vgain gain_drive 0 {vdd}
+Rgain gain_drive gain 1k
 
-Xdut rfin rfout en vdd 0 noar_lna
+Xdut rfin rfout en gain vdd 0 noar_lna
 
 * two tones in series behind 50 ohm, peak emf set per run
 .param tone = 3.5566m
@@ -18,7 +20,7 @@ Rsource source port1 50
 Cblock port1 rfin 1n
 Rload rfout 0 50
 
-.save v(source) v(rfout)
+.save v(source) v(rfout) v(xdut.l1a)
 
 .control
 set num_threads=1
@@ -27,12 +29,14 @@ set num_threads=1
 tran 5p 120n
 let vsrc = v(source)
 let vout = v(rfout)
-write twotone_low.raw time vsrc vout
+let vl1a = v(xdut.l1a)
+write twotone_low.raw time vsrc vout vl1a
 alterparam tone = 6.3246m
 reset
 tran 5p 120n
 let vsrc = v(source)
 let vout = v(rfout)
-write twotone_high.raw time vsrc vout
+let vl1a = v(xdut.l1a)
+write twotone_high.raw time vsrc vout vl1a
 .endc
 .end

@@ -1,9 +1,10 @@
 * noar active core, coils outside
-.subckt noar_core RFIN RFOUT EN L1A L1B LD VG1D VG1 VDD VSS
+.subckt noar_core RFIN RFOUT EN GAIN L1A L1B LD VG1D VG1 VDD VSS
 Xinput RFIN L1A VG1 VSS noar_input_stage
-Xgain L1A L1B LD VG2 VSS noar_gain_stage
+Xgain L1A L1B LD VG2 G2 VSS noar_gain_stage
 Xoutput LD RFOUT VSS noar_output_match
 Xbias VDD VSS EN ENB VG1D VG1 VG2 noar_bias
 Xpowerdown EN ENB VG1 VG2 VDD VSS noar_powerdown
+Xstep G2 GAIN ENB VDD VSS noar_gain_step
 
 .ends noar_core

@@ -1,10 +1,10 @@
 * noar with its three coils
 * coil values, also read by the loop bench, which joins the core to the same coils
-.param noar_ls=2.9n noar_l1=5.5n noar_ld=6.5n
+.param noar_ls=2.9n noar_l1=5.05n noar_ld=6.7n
 
-.subckt noar_lna RFIN RFOUT EN VDD VSS
+.subckt noar_lna RFIN RFOUT EN GAIN VDD VSS
 * the bias loop closes here, so a bench can open it between VG1D and VG1
-Xcore RFIN RFOUT EN L1A L1B LD VG1 VG1 VDD VSS noar_core
+Xcore RFIN RFOUT EN GAIN L1A L1B LD VG1 VG1 VDD VSS noar_core
 
 * source coil, shunt at the input with c1
 Xls RFIN VSS noar_coil l={noar_ls}

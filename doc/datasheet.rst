@@ -25,6 +25,9 @@ Pins
    * - EN
      - input
      - CMOS enable, high is on
+   * - GAIN
+     - input
+     - CMOS gain select, high for full gain and low for the low-gain mode, buffered inside the core. EN low turns the block off whatever GAIN is
    * - VDD
      - supply
      - 1.08 to 1.32 V
@@ -56,7 +59,7 @@ Operating conditions
    * - Source and load
      - 50 ohm, the input DC-blocked by 1 nF
    * - Coils
-     - LS 2.8 nH, L1 5.6 nH, Ld 5.6 nH, each with its series loss ωL/Q at Q = 10 and 2.4 GHz
+     - LS 2.9 nH, L1 5.05 nH, Ld 6.7 nH, each with its series loss ωL/Q at Q = 10 and 2.4 GHz
    * - Corners
      - tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, high rppd and cap_cmim), ss_cold (1.08 V, -40 C, high) and ff_cold (1.32 V, -40 C, low)
 
@@ -181,7 +184,7 @@ The core is 234.5 um by 138.7 um (32,525 um²), as LVS of ``signoff run signoff/
 Views
 -----
 
-The extracted netlist is the view to simulate. The drawn blocks carry no wiring, so the SPICE schematic alone is a different amplifier: with the present tune it peaks at 2.55 GHz at tt with Rollett K of 0.94 (``signoff sim signoff/noar.toml sp --corner tt --schematic``), while the extracted core peaks at 2.33 GHz with K of 1.45.
+The extracted netlist is the view to simulate. The drawn blocks carry no wiring, so the SPICE schematic alone is a different amplifier: with the present tune it peaks at 2.60 GHz at tt with Rollett K of 0.62 (``signoff sim signoff/noar.toml sp --corner tt --schematic``), while the extracted core peaks at 2.33 GHz with K of 1.45.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +213,7 @@ The coils stay lumped models (noar_coil, Q = 10 at 2.4 GHz) in every view. noar_
 Both MOS models of the kit
 --------------------------
 
-The kit describes its MOS in a default model, which the extraction emits and every row judges, and in an RF mode (rfmode=1: non-quasi-static charge, gate resistance and the substrate network), in which M1's fingers carry about 0.2 pF less gate capacitance. The tanks are centred between the two. ``make rfmode`` is a design run that no row reads and that judges nothing. It copies the extracted netlist, sets rfmode=1 on every finger whose gate is M1's or M2's, and runs the sp and noise benches on both netlists. The figures below are from that run on the core of this datasheet (doc/records/rfmode.csv).
+The kit describes its MOS in a default model, which the extraction emits and every row judges, and in an RF mode (rfmode=1: non-quasi-static charge, gate resistance and the substrate network), in which M1's fingers carry about 0.2 pF less gate capacitance. The tanks are centred between the two. ``make rfmode`` is a design run that no row reads and that judges nothing. It copies the extracted netlist, sets rfmode=1 on every finger whose gate is M1's or M2's, and runs the sp and noise benches on both netlists. The figures below are from that run on the core of this datasheet, in full gain (doc/records/rfmode.csv).
 
 .. list-table::
    :header-rows: 1
@@ -221,37 +224,37 @@ The kit describes its MOS in a default model, which the extraction emits and eve
      - ss_cold
      - ff_cold
    * - S21 in band, worst (dB), default and RF mode
-     - 14.2, 15.1
-     - 12.8, 14.0
-     - 12.6, 14.0
-     - 15.5, 15.8
+     - 14.0, 14.8
+     - 12.7, 13.7
+     - 12.4, 13.7
+     - 15.4, 15.5
    * - S21 peak frequency (GHz)
-     - 2.33, 2.55
-     - 2.31, 2.54
-     - 2.31, 2.53
-     - 2.36, 2.56
+     - 2.34, 2.55
+     - 2.32, 2.55
+     - 2.32, 2.54
+     - 2.37, 2.56
    * - Worst in-band S21 below the peak (dB)
-     - 1.42, 1.22
-     - 1.54, 0.91
-     - 1.73, 0.87
-     - 1.26, 1.87
+     - 1.31, 1.25
+     - 1.40, 0.98
+     - 1.57, 0.95
+     - 1.19, 1.85
    * - S11 in band, worst (dB)
-     - -13.5, -11.8
-     - -12.0, -13.8
-     - -12.3, -14.2
-     - -13.0, -10.2
+     - -14.0, -12.0
+     - -12.3, -14.1
+     - -12.6, -14.6
+     - -13.4, -10.4
    * - Rollett K, lowest
-     - 1.45, 1.42
-     - 1.57, 1.54
-     - 1.44, 1.36
-     - 1.34, 1.32
+     - 1.45, 1.47
+     - 1.57, 1.60
+     - 1.42, 1.40
+     - 1.33, 1.36
    * - NF at 2.44 GHz (dB)
-     - 3.46, 3.64
-     - 4.12, 4.29
-     - 3.23, 3.38
-     - 2.80, 2.96
+     - 3.44, 3.64
+     - 4.10, 4.29
+     - 3.21, 3.38
+     - 2.78, 2.96
 
-Over 20 mismatch samples at ss_cold the worst in-band S21 is 11.8 dB with the default model and 13.1 dB in the RF mode. Every limit of the NOAR specification with a bench in this run is met with both models.
+Over 20 mismatch samples at ss_cold the worst in-band S21 is 11.9 dB with the default model and 12.9 dB in the RF mode. Every limit of the NOAR specification with a bench in this run is met with both models.
 
 Model
 -----
@@ -268,7 +271,7 @@ model/noar_lna.va is a small-signal Verilog-A model of the whole amplifier with 
 
 Each coil has the series loss 2π·f_q·L/q_coil, with q_coil = 10 at f_q = 2.4 GHz as the NOAR specification defines the coils, and each coil is written as the equation of a node that carries its current. Noise comes from the drain noise of M1 and M2 (sid1, sid2) and the thermal noise of RG1, RG2 and the three coil losses. The model holds no DC operating point, so the vdd pin is coupled at RF only, through an ideal 1 nF block, and the supply's own impedance then loads Ld as it does in the circuit. It is continuous-time only.
 
-The model bench (``model`` in signoff/noar.toml, run by ``python3 -m noar.model``) derives a card at each corner and compares. It runs the extracted core in benches/model.sp (AC and noise from 2.3 to 2.6 GHz and two tones of -45 dBm), takes the operating point of M1 and M2 from that run, and simulates M1 and M2 from their schematic blocks at those terminal voltages, driven at one terminal at a time at 2.44 GHz, once for their drain noise, and with two 10 mV tones at M2's gate for gm3. Each device is simulated as the fingers that the layout draws, with pre_layout=0, because the kit's fringe capacitance belongs to each device, and the wiring comes from the extracted netlist instead. The capacitors and resistors of the core are sized from the extracted netlist and simulated at the corner, the coils are read from the netlist, and the wiring capacitances are summed from it. The bench then runs the model in the same deck and prints s21_error_db, the magnitude of the difference of the two S21 at 2.44 GHz. It fails on any ngspice error line, a missing plot or a record short of its stop. The transistors' S21 at 2.44 GHz equals the sp bench's at every corner (14.76 dB at tt in both). signoff labels the model_s21 figure as schematic, because the bench lists the schematic blocks of M1 and M2 among its cells, while the transistors it compares with are the extracted core.
+The model bench (``model`` in signoff/noar.toml, run by ``python3 -m noar.model``) derives a card at each corner and compares. It runs the extracted core in benches/model.sp (AC and noise from 2.3 to 2.6 GHz and two tones of -45 dBm), takes the operating point of M1 and M2 from that run, and simulates M1 and M2 from their schematic blocks at those terminal voltages, driven at one terminal at a time at 2.44 GHz, once for their drain noise, and with two 10 mV tones at M2's gate for gm3. Each device is simulated as the fingers that the layout draws, with pre_layout=0, because the kit's fringe capacitance belongs to each device, and the wiring comes from the extracted netlist instead. The capacitors and resistors of the core are sized from the extracted netlist and simulated at the corner, the coils are read from the netlist, and the wiring capacitances are summed from it. The bench then runs the model in the same deck and prints s21_error_db, the magnitude of the difference of the two S21 at 2.44 GHz. It fails on any ngspice error line, a missing plot or a record short of its stop. The transistors' S21 at 2.44 GHz equals the sp bench's at every corner (14.62 dB at tt in both). signoff labels the model_s21 figure as schematic, because the bench lists the schematic blocks of M1 and M2 among its cells, while the transistors it compares with are the extracted core.
 
 The cards of the four corners are recorded in doc/records/model_parameters.csv. To use the model in a receiver netlist, load build/model/noar_lna.osdi with ``pre_osdi`` and instance it as ``N1 rfin rfout vdd noar_model`` with a card from a model bench run (model_parameters.txt in its run folder).
 
@@ -281,42 +284,42 @@ The cards of the four corners are recorded in doc/records/model_parameters.csv. 
      - ss_cold
      - ff_cold
    * - S21, transistors (dB)
-     - 14.76
-     - 13.38
-     - 13.18
-     - 16.12
+     - 14.62
+     - 13.23
+     - 13.05
+     - 16.03
    * - S21, model (dB)
-     - 14.84
-     - 13.46
-     - 13.26
-     - 16.20
+     - 14.71
+     - 13.31
+     - 13.14
+     - 16.11
    * - NF, transistors (dB)
-     - 3.46
-     - 4.12
-     - 3.23
-     - 2.80
-   * - NF, model (dB)
-     - 3.45
+     - 3.44
      - 4.10
-     - 3.22
-     - 2.79
+     - 3.21
+     - 2.78
+   * - NF, model (dB)
+     - 3.41
+     - 4.06
+     - 3.18
+     - 2.76
    * - IIP3 at -45 dBm, transistors (dBm)
-     - -8.1
-     - -7.5
-     - -11.3
-     - -11.2
+     - -7.1
+     - -6.8
+     - -11.0
+     - -10.5
    * - IIP3 at -45 dBm, model (dBm)
-     - -11.2
-     - -9.6
-     - -12.3
-     - -13.5
+     - -10.7
+     - -9.3
+     - -12.0
+     - -13.0
 
-At 2.44 GHz the model's S21 lies 0.08 dB above the transistors' at every corner, against a budget of 0.2 dB. Across 2.3 to 2.6 GHz its S21 is within 0.1 dB, its S11 within 0.24 dB and its NF within 0.03 dB. That remaining difference was not broken down. The model leaves out the gate noise of M1 and M2, the devices' non-quasi-static delay and the bias nets, which it takes as RF ground. Its IIP3 comes from M2's cubic term alone, with M1 and the capacitances linear, and it lies 1.1 to 3.1 dB below the transistors' across the corners, which is why IIP3 is printed beside the transistors' and judged by no row.
+At 2.44 GHz the model's S21 lies 0.08 to 0.09 dB above the transistors' at every corner, against a budget of 0.2 dB. Across 2.3 to 2.6 GHz its S21 is within 0.1 dB, its S11 within 0.3 dB and its NF within 0.04 dB. That remaining difference was not broken down. The model leaves out the gate noise of M1 and M2, the devices' non-quasi-static delay and the bias nets, which it takes as RF ground. Its IIP3 comes from M2's cubic term alone, with M1 and the capacitances linear, and it lies 1.0 to 3.6 dB below the transistors' across the corners, which is why IIP3 is printed beside the transistors' and judged by no row.
 
 Linearity
 ---------
 
-IIP3 against input power per tone (``make records``, tt) is recorded in doc/records/iip3.csv. From -45 to -35 dBm per tone the transistors read -8.1 to -9.2 dBm and the model -11.2 to -10.9 dBm. At -50 dBm and below both records reach the numerical floor of the transient (reltol 1e-4), where the third-order products lie below -110 dBm and the IIP3 figures are not valid. From -30 dBm the transistors' IIP3 falls as they compress, and the model, which holds no higher-order term, reads higher.
+IIP3 against input power per tone (``make records``, tt) is recorded in doc/records/iip3.csv. From -45 to -35 dBm per tone the transistors read -7.1 to -8.6 dBm and the model -10.7 to -10.5 dBm. At -50 dBm and below both records reach the numerical floor of the transient (reltol 1e-4), where the third-order products lie below -110 dBm and the IIP3 figures are not valid. From -30 dBm the transistors' IIP3 falls as they compress, and the model, which holds no higher-order term, reads higher.
 
 Cascade with a mixer
 --------------------
@@ -331,23 +334,23 @@ noar/cascade.py puts the model in front of a mixer load on a 50 ohm input and ad
      - NOAR NF (dB)
      - Cascade NF (dB)
    * - tt
-     - 14.84
-     - 3.45
-     - 3.99
+     - 14.71
+     - 3.41
+     - 3.97
    * - ss_hot
-     - 13.46
-     - 4.10
-     - 4.74
+     - 13.31
+     - 4.06
+     - 4.73
    * - ss_cold
-     - 13.26
-     - 3.22
-     - 4.02
+     - 13.14
+     - 3.18
+     - 4.01
    * - ff_cold
-     - 16.20
-     - 2.79
-     - 3.26
+     - 16.11
+     - 2.76
+     - 3.24
 
-The mixer adds 0.47 to 0.80 dB to the receiver's noise figure. Other mixers are taken with ``python3 -m noar.cascade doc/records/gain_noise.csv --mixer-nf NF --mixer-gain G``.
+The mixer adds 0.48 to 0.83 dB to the receiver's noise figure. Other mixers are taken with ``python3 -m noar.cascade doc/records/gain_noise.csv --mixer-nf NF --mixer-gain G``.
 
 S-parameter files
 -----------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the NOAR specification in independent readings, each hunting one kind of fault. The table keeps every fault that a reading could show, with its failing case, the fix now in the design and the test or run that covers it. Rows P1 to P10 are from the first round of readings, rows S1 and S2 from a second round that read the plan and the specification again. Rows R11 to R21 are from the review of the first circuit, where R18 to R21 came from a reading of the layout plan and the revised bias by a reviewer who had no part in them. Rows R22 to R26 and R29 are from the review of the drawn core and of the centring and power plan. The last column names what covers each finding, and says so where nothing does yet.
+The plan was read against the NOAR specification in independent readings, each hunting one kind of fault. The table keeps every fault that a reading could show, with its failing case, the fix now in the design and the test or run that covers it. Rows P1 to P10 are from the first round of readings, rows S1 and S2 from a second round that read the plan and the specification again. Rows R11 to R21 are from the review of the first circuit, where R18 to R21 came from a reading of the layout plan and the revised bias by a reviewer who had no part in them. Rows R22 to R26 and R29 are from the review of the drawn core and of the centring and power plan, rows R27, R28, R30 and R31 from the review of the gain-step plan, and rows R32 to R35 from the review of the re-centred 1.0 mA core. The last column names what covers each finding, and says so where nothing does yet.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +148,7 @@ The plan was read against the NOAR specification in independent readings, each h
      - ``make design-current`` writes benches/design_current.csv from the operating point of the extracted core at every corner and crossing, and the file names that command.
      - The startup rows in CI, against the written table.
    * - R26
-     - The schematic alone lacks the wiring, so it peaked near 2.59 GHz at tt with K of 0.97, while the extracted core is the amplifier that was signed off. With the present tune it peaks at 2.55 GHz with K of 0.94 (``signoff sim signoff/noar.toml sp --corner tt --schematic``).
+     - The schematic alone lacks the wiring, so it peaked near 2.59 GHz at tt with K of 0.97, while the extracted core is the amplifier that was signed off. With the present tune it peaks at 2.60 GHz with K of 0.62 (``signoff sim signoff/noar.toml sp --corner tt --schematic``).
      - medium
      - ``make`` writes the extracted netlist to build/extracted/noar_core.spice, and the README and datasheet name it as the view to simulate.
      - The views table of the datasheet. The sp bench in CI runs on the same extraction.
@@ -157,3 +157,43 @@ The plan was read against the NOAR specification in independent readings, each h
      - medium
      - The stack current was set so that the worst in-band S21 at ss_cold over 20 mismatch samples is at least 11 dB with both models (11.8 dB with the signed-off model, 13.1 dB with the RF mode). The 117 fF between RFIN and L1A was not shortened in this revision.
      - ``make rfmode`` and s21_band_mismatch in CI.
+   * - R27
+     - The low-gain IIP3 rests on M1, which the step does not attenuate, so a larger step could tend to about -5.7 dBm.
+     - high
+     - M1's share has its own budget line: its IIP3 read from the IM3 at L1A is at least +3 dBm in low gain at tt, 6 dB above the low-gain row. It reads +8.5 dBm (-9.5 dBm in full gain, where it partly cancels M2's), so M1 was not resized. The intercept was instead limited by the shunt path, and falls as the step deepens (Design failures document); the shunt was lengthened to 3.0 um for -2.77 dBm.
+     - The twotone and lowgain_twotone benches print the IIP3 at L1A beside the one at RFOUT on the extracted core (``signoff sim signoff/noar.toml lowgain_twotone --corner tt``).
+   * - R28
+     - Low-gain IM3 at -45 and -40 dBm tones lies on the transient's floor, so a design at -5.3 dBm could read -3.0 dBm.
+     - high
+     - In low gain the tones are -35 and -30 dBm each, and the row lowgain_im3_slope holds the IM3 slope between the two at 2.7 to 3.3.
+     - lowgain_iip3 and lowgain_im3_slope at tt in CI (2.93 in ``signoff sim signoff/noar.toml lowgain_twotone --corner tt``).
+   * - R30
+     - The network's floating plate would step g2 down at the first GAIN fall after EN's rise and blank the output for 100 to 300 ns.
+     - medium
+     - A 54 kohm rhigh bleed holds the plate and the switch node at ground while the switch is off, and the shunt joins them, so every node of the network has a DC path.
+     - gain_switch_low and gain_switch_full ramp the supply and raise EN in full gain before the edge; on the extracted core the output settles 1.6 ns after the fall and 2.0 to 2.5 ns after the rise, and the stack current does not leave its 5% band, at ss_cold and ff_cold (``signoff sim signoff/noar.toml gain_switch_low gain_switch_full --corner ss_cold,ff_cold``).
+   * - R31
+     - A GAIN-edge row with a tone at every corner would cost as much CI time as all of CI.
+     - medium
+     - Each edge is its own deck, reached with coarse steps, with the tone started 20 ns before the edge and the stack current read as its mean over whole tone periods. One extracted run (gain_switch_low at ss_cold) took 8 min 6 s on one core, so the rows run at ss_cold and ff_cold, and say so in their reason.
+     - The CI time in the README's CI table.
+   * - R32
+     - The re-centring cost more gain and noise than the power it saved: G·f/((F-1)·P) fell from 59.3 to 39.7 at tt, power fell from 1.62 to 1.31 mW, the worst in-band S21 at tt from 16.09 to 14.16 dB, and NF rose from 3.08 to 3.46 dB.
+     - medium
+     - No limit is missed. The cause is the tanks' dependence on M1's and M2's gate capacitance, and a later revision of the tanks addresses it without more current. With the gain step drawn the figure is 38.9 at tt (14.03 dB, NF 3.438 dB, 1.31 mW, ``signoff sim signoff/noar.toml sp noise startup --corner tt``).
+     - sp and noise at the four corners with both models (``make rfmode``).
+   * - R33
+     - The gain step's NF allowance of 0.05 dB would take NF at tt past the 3.5 dB stretch row.
+     - medium
+     - The off network costs at most 0.03 dB. As first drawn it cost 0.034 dB (3.497 against 3.461 dB with the block removed from a copy of the extracted netlist). RG2 was raised from 1.4 to 2.1 kohm and the coils retuned, and NF at tt in full gain reads 3.438 dB with the network drawn, against 3.463 dB signed off for the 1.0 mA core before the step; the worst in-band S21 at tt reads 14.03 dB against 14.16 dB (Design failures document).
+     - nf_stretch and s21_band on the extracted core in full gain in CI.
+   * - R34
+     - The datasheet gave the previous coils (LS 2.8, L1 5.6, Ld 5.6 nH) while noar_lna held others, so an integrator would build the previous tune.
+     - high
+     - The datasheet's coils are those of noar_lna (now LS 2.9, L1 5.05, Ld 6.7 nH).
+     - tests/test_datasheet.py reads the coil values from circuits/noar_lna.sp and from the datasheet and fails when they differ.
+   * - R35
+     - The loop and function benches were not run again at the crossings after the retune, and make design and make sweep were last run on the 1.23 mA tune.
+     - low
+     - Every bench that a crossing can move was run again at the crossings on the final core, in both gain modes where the bench has one, and make design and make sweep were run again.
+     - ``signoff sim benches/crossings.toml`` with sp, noise, startup, function, loop, lowgain and lowgain_noise at its five crossings, in the Crossings document; make design and make sweep, in the Crossings document and doc/sweeps.

@@ -184,3 +184,72 @@ NF at tt above its 3.4 dB budget
 --------------------------------
 
 At 1.0 mA the noise bench reads 3.46 dB at tt with the signed-off model and 3.64 dB with the RF mode (``make rfmode``), against a budget of 3.4 dB. gm1 falls with the stack current, and RG2 was lowered from 1.7 to 1.4 kohm to flatten the band, which adds its own noise at g2. The limit of the NOAR specification (5.0 dB) and its stretch row (3.5 dB at tt) are met with the signed-off model.
+
+Gain step's off network detuning the interstage tank
+----------------------------------------------------
+
+With the network first drawn (blocking MIM 44.3 um square, shunt rppd 20 um by 1.6 um, 20 um switch) and the tune of the 1.0 mA core (L1 5.5 nH, Ld 6.5 nH, RG2 1.4 kohm), the extracted core in full gain read a worst in-band S21 of 12.87 dB at tt with its peak at 2.29 GHz, and NF 3.497 dB (``signoff sim signoff/noar.toml sp --corner tt`` and ``noise``), against 14.16 dB and 3.463 dB without the network. The off network puts about 55 fF on g2 (the block's lower plate carries 30 fF to the substrate, the off switch about 25 fF), in series with the 2.95 pF block, and g2 sits behind C4 on the interstage tank. Removing the block from a copy of the extracted netlist gave back 13.91 dB and 3.461 dB at the same tune, so the NF cost was 0.034 dB against the 0.03 dB allowed. The attempts below are scratch runs of the sp and noise decks that ``signoff sim`` configured, on copies with the coil parameters and RG2's length changed, at tt unless named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - S21 worst, tt (dB)
+     - NF, tt (dB)
+   * - 1
+     - coils alone: L1 4.6 to 5.5 nH, Ld 5.4 to 6.5 nH; best S21 at L1 4.8 nH, Ld 6.1 nH, best NF at L1 5.5 nH
+     - 14.75 (L1 4.8 nH)
+     - 3.63 (L1 4.8 nH), 3.497 at best
+   * - 2
+     - RG2 from 1.4 to 2.1 kohm (8 um), whose own noise at g2 falls, with L1 5.2 nH and Ld 6.0 nH
+     - 14.29
+     - 3.413
+   * - 3
+     - the same RG2 with L1 5.05 nH and Ld 6.7 nH, read over the four corners with both MOS models (``make rfmode`` decks), because attempt 2 left the RF mode's band 2.93 dB below its peak at ff_cold against 1.87 dB before
+     - 14.07
+     - 3.438
+
+The third attempt is the design. A grid of 60 points over RG2 (5.1 to 9 um), L1 (5.05 to 5.5 nH) and Ld (5.8 to 6.9 nH) gave no point with a worst in-band S21 below its peak under 1.55 dB with both models while S21 at tt stayed above 13.96 dB; the one taken lies 1.89 dB below its peak in the RF mode at ff_cold, where the 1.0 mA core read 1.87 dB, and K is 1.31 at its lowest against 1.32. With the shunt lengthened for the low-gain intercept (next failure) the extracted core reads 14.03 dB and NF 3.438 dB at tt (``signoff sim signoff/noar.toml sp noise --corner tt,ss_hot,ss_cold,ff_cold``), and ``make rfmode`` reads the band at most 1.57 dB below its peak with the default model (ss_cold) and 1.85 dB in the RF mode (ff_cold), against the 1.5 dB budget, which stays missed.
+
+Low-gain intercept below its row
+--------------------------------
+
+With the first drawn network (shunt 20 um by 1.6 um, about 24 ohm, 20 um switch) the low-gain IIP3 read -3.33 dBm at tt against at least -3 dBm, with a step of 12.13 dB (``signoff sim signoff/noar.toml lowgain_twotone --corner tt``, on the retuned core). The IM3 read at L1A gave M1's share at +5.2 dBm, so the distortion comes after M1. The attempts are scratch runs of the configured lowgain_twotone deck at tt on copies of the extracted netlist with the shunt's length, and in the third the switch's fingers, changed. The steps are from the lowgain deck on the same copies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - IIP3, tt (dBm)
+     - Step, tt (dB)
+   * - 1
+     - shunt shortened to 1.2 and 1.0 um, to attenuate M2's drive further
+     - -3.52 and -3.62
+     - 12.68 and 12.97
+   * - 2
+     - shunt lengthened to 2.2 and 3.0 um
+     - -3.09 and -2.77
+     - 11.37 and 10.49
+   * - 3
+     - switch widened to 30 and 40 um, shunt 2.4 and 3.0 um
+     - -3.28 and -3.46 (2.4 um), -3.04 and -3.18 (3.0 um)
+     - deeper than with 20 um at the same shunt
+
+The intercept falls as the step deepens, whatever carries the shunt current, so a wider switch did not help at an equal step. The shunt is 3.0 um (about 42 ohm): the drawn core reads -2.77 dBm with an IM3 slope of 2.93 at tt, and a step of 10.49 dB at tt, 9.60 dB at ss_hot, 10.36 dB at ss_cold and 11.29 dB at ff_cold (``signoff sim signoff/noar.toml lowgain lowgain_twotone``). Both rows hold with 0.23 dB and 0.60 dB to spare.
+
+Gain-step fault inside its window
+---------------------------------
+
+The planted layout fault draws the shunt 0.5 um long in place of 3.0 um. A decade short (0.3 um) is below the shortest rppd that the kit's PCell draws. On scratch copies of the extracted netlist the 0.5 um shunt gives a step of 13.75 dB at tt, 12.65 dB at ss_hot, 13.74 dB at ss_cold and 14.42 dB at ff_cold, all inside the 9 to 15 dB row, because the switch's 25 ohm and the block's 22 ohm remain in series with it. The gain_step row does not catch it, and that fault stays listed under faults in signoff/pending. The same patch lowers the low-gain IIP3 at tt to -3.88 dBm, and a second fault entry with the same patch is caught by lowgain_iip3. LVS of the drawn core also reports the body (rppd L 0.5 um against 3 um), so the resistor lengths are compared by LVS after all.
+
+RF-mode rewrite losing M2's gate
+--------------------------------
+
+``make rfmode`` stopped with "no sg13_lv_nmos finger with its gate on xgain_g2": with the gain step, g2 is a net of noar_core and the extraction names it g2. The rewrite now marks the fingers on xinput_g1 and g2.
+
+Fault builds removing each other's PCell files
+----------------------------------------------
+
+With two layout faults in signoff/noar.toml, the faults check drew two patched copies at once, and one drawing stopped with "No such file or directory: '/tmp/bondpad_code_pre.py'": the kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and deletes them after loading, so a second drawing deleted the first one's file. A crash is no catch, so that fault read as missed. layout/noar_core.py now points the temporary folder at a new folder of its own before it loads the library, and removes it on exit.

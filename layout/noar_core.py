@@ -1,5 +1,8 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -7,6 +10,10 @@ import klayout.db as db
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
 os.environ.setdefault("KLAYOUT_PATH", str(KIT))
 sys.path += [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/python")]
+# the kit's PCell library writes and deletes fixed file names in the temporary folder while it loads, so two drawings
+# at once (the fault builds of a sign-off run) remove each other's files; each drawing loads it in a folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="noar_pycell_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,7 +35,7 @@ CUTS = {
 }
 
 # outline, with a metal5 vss ring of width EDGE
-WIDTH = 234.5
+WIDTH = 294.6
 HEIGHT = 138.7
 EDGE = 3.0
 
@@ -58,7 +65,7 @@ M2_ARRAY = dict(name="m2", origin=(143.0, 33.58), half=12, finger=5.0, replica=2
 # lower left corner of each MIM, its width and its length
 CAPACITORS = {
     "CG1A": (3.6, 3.6, 57.7, 57.7), "CG1B": (3.6, 63.7, 57.7, 57.7),
-    "C3A": (173.2, 3.6, 57.7, 57.7), "C3B": (173.2, 63.7, 57.7, 57.7),
+    "C3A": (173.2, 3.6, 57.7, 57.7), "C3B": (233.3, 3.6, 57.7, 57.7),
     "C1": (64.1, 3.6, 25.8, 25.8),
     "C4": (96.0, 20.6, 44.3, 44.3),
     "C2": (143.0, 8.0, 18.4, 18.4), "C5": (163.8, 3.6, 6.2, 6.2),
@@ -73,13 +80,13 @@ CHANNEL = {"VG1": 67.0, "replica_source": 68.2, "replica_x": 69.4, "VG2": 70.6, 
 BIAS_REGION = (84.0, 73.5, 164.0, HEIGHT - 5.7)
 VDD_RAIL = (63.0, HEIGHT - 5.1, 171.0, HEIGHT - 3.6)
 
-VSS_CROSS = (61.5, 67.0, 173.0, 70.0)
+VSS_CROSS = (61.5, 67.0, 163.0, 70.0)
 VSS_SPINE = (92.2, EDGE, 94.7, 67.0)
 
 RG1_CORNER = (64.0, 74.0)
 RG2_CORNER = (158.0, 50.0)
 POWERDOWN_CORNER = (69.0, 73.5)
-PIN_X = {"EN": 72.1, "VG1": 82.8, "VG1D": 85.7, "VDD": 123.7}
+PIN_X = {"EN": 72.1, "VG1": 82.8, "VG1D": 85.7, "VDD": 123.7, "GAIN": 172.1}
 
 
 def grid(value):
@@ -920,8 +927,8 @@ CORE_RESISTOR = dict(w=1, l=76, b=0)
 REPLICA_RESISTOR = dict(w=10, l=3.09, b=0)
 
 
-def resistor(core, x, y, transform, w, l, b):
-    device = core.layout.create_cell("rppd", "SG13_dev", {"model": "res_rppd", "w": f"{w}u", "l": f"{l}u", "b": str(b)})
+def resistor(core, x, y, transform, w, l, b, kind="rppd"):
+    device = core.layout.create_cell(kind, "SG13_dev", {"model": f"res_{kind}", "w": f"{w}u", "l": f"{l}u", "b": str(b)})
     core.top.insert(db.CellInstArray(device.cell_index(), db.Trans(transform, grid(x), grid(y))))
     heads = db.Region(device.begin_shapes_rec(core.layers["m1"])).transformed(db.Trans(transform, grid(x), grid(y)))
     return sorted((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000) for box in (p.bbox() for p in heads.each()))
@@ -1047,13 +1054,121 @@ def bias(core):
     return taps
 
 
+# gain step: the blocking MIM takes the corner above C3A beside RG2, the free site nearest the M2 gate, which is why
+# C3B sits right of C3A. The shunt, switch and bleed share a ring on its right, and the nor sits above it.
+STEP_MIM = (164.6, 63.3)
+SHUNT_RESISTOR = dict(w=20, l=3.0, b=0)
+BLEED_RESISTOR = dict(w=0.5, l=20, b=0)
+SWITCH_RING = (210.0, 62.5, 224.0, 86.78)
+NOR_CORNER = (168.0, 112.0)
+
+
+def gain_step(core, rg2_bottom, collector):
+    x, y = STEP_MIM
+    core.pcell("cmim", x, y, model="cap_cmim", w="44.3u", l="44.3u")
+    plate_right = x + 44.3
+
+    # g2 from the rg2 riser up to topmetal1, held off the L1B bridge, and into the top plate across its lower edge
+    low = collector[3] + 1.75
+    left = rg2_bottom[0]
+    core.stack(left, low, left + 2.0, low + 2.0, "m2", "tm1")
+    core.box("tm1", left, low, x + 2.4, low + 2.0)
+    core.box("tm1", x + 0.2, low, x + 2.4, y + OVERLAP)
+
+    # shunt along the plate's right edge, its plate head on a full-length stack from the bottom plate
+    ring = SWITCH_RING
+    shunt_x, shunt_y = ring[0] + 2.4 + SHUNT_RESISTOR["l"], ring[1] + RING + 1.22
+    plate, node = resistor(core, shunt_x, shunt_y, db.Trans.R90, **SHUNT_RESISTOR)
+    inner = ring[0] + RING + 0.32
+    core.box("m1", inner, plate[1], plate[2], plate[3])
+    core.stack(inner, plate[1], plate[2], plate[3], "m1", "m5")
+    core.box("m5", plate_right, plate[1], plate[2], plate[3])
+
+    # switch fingers on the middle of the shunt, drains onto a metal2 plate from the node head
+    switch = Fingers(core, "nmos", ring[0] + 4.4 + SHUNT_RESISTOR["l"], shunt_y + 7.5, 5.0, 0.13, 4)
+    gate = switch.gate([0, 1, 2, 3], above=True)
+    switch.vias((1, 3), 0.1, 4.9)
+    core.box("m1", node[0], node[1], node[2] + 0.6, node[3])
+    core.cuts("m1", node[0], node[1], node[2] + 0.6, node[3])
+    core.box("m2", node[0], node[1], node[2] + 0.6, node[3])
+    core.box("m2", node[0], switch.y + 0.1, switch.strip(3) + 0.15, switch.y + 4.9)
+
+    # bleed beside the switch, strapped to the node head over the fingers
+    bottom, top = resistor(core, ring[2] - RING - 1.8, shunt_y, db.Trans.R0, kind="rhigh", **BLEED_RESISTOR)
+    core.box("m1", node[0], top[3] - 0.7, top[2], top[3])
+
+    # sources and bleed straight down to the ring, and the ring onto the C3A bottom plate
+    core.guard_ring(*ring)
+    floor = ring[1] + RING - 0.1
+    for k in (0, 2, 4):
+        core.box("m1", switch.strip(k) - 0.08, floor, switch.strip(k) + 0.08, switch.y + 0.1)
+    core.box("m1", bottom[0], floor, bottom[2], bottom[3])
+    core.stack(ring[0] + 1.5, ring[1], ring[2], ring[1] + RING, "m1", "m5")
+    core.box("m5", ring[0] + 1.5, ring[1] - 1.0, ring[2], ring[1] + RING)
+
+    # nor: nmos pair below the series pmos, GAIN gates contacted on the left, ENB gates on the right
+    ox, oy = NOR_CORNER
+    ax, ay = ox + 5.0, oy + 2.5
+    pull_down = Fingers(core, "nmos", ax, ay, 0.5, 0.13, 2)
+    pull_up = Fingers(core, "pmos", ax, ay + 3.5, 2.0, 0.13, 2)
+    py = pull_up.y
+    gain_low = pull_down.gate([0])
+    enable_low = pull_down.gate([1], above=True)
+    enable_high = pull_up.gate([1])
+    gain_high = pull_up.gate([0], above=True)
+    core.pcell("ntap1", ax - 2.6, py, w="1u", l="2u")
+    core.box("nwell", ax - 3.0, py - 1.0, ax + 1.92, py + 3.0)
+    core.guard_ring(ox, oy, ox + 8.78, oy + 10.78)
+
+    # nor supplies: nmos sources to the ring, pmos source and well tie up to the vdd rail
+    core.box("m1", ox + RING - 0.1, ay + 0.1, pull_down.strip(0) + 0.08, ay + 0.4)
+    core.box("m1", pull_down.strip(2) - 0.08, oy + RING - 0.1, pull_down.strip(2) + 0.08, ay + 0.1)
+    core.box("m1", ax - 2.6, py + 0.8, pull_up.strip(0) + 0.08, py + 1.2)
+    core.stack(ax - 2.6, py + 0.3, ax - 2.0, py + 1.9, "m1", "m3")
+    core.box("m3", ax - 2.6, py + 0.3, ax - 2.0, VDD_RAIL[3])
+    core.stack(ox + 5.5, oy + 10.0, ox + 8.78, oy + 10.78, "m1", "m5")
+    core.box("m5", ox + 5.5, oy + 10.0, ox + 8.78, HEIGHT - EDGE)
+
+    # GAIN: both left gates on metal2, up to the pin on metal4
+    gx = PIN_X["GAIN"]
+    core.cuts("m1", *gain_low)
+    core.cuts("m1", *gain_high)
+    core.box("m2", gx, gain_low[1], gain_low[2], gain_low[3])
+    core.box("m2", gx, gain_high[1], gain_high[2], gain_high[3])
+    core.box("m2", gx, gain_low[1], gx + LINE, py + 3.4)
+    core.stack(gx, py + 2.8, gx + LINE, py + 3.4, "m2", "m4")
+    core.box("m4", gx, py + 2.8, gx + LINE, HEIGHT)
+
+    # ENB: both right gates on metal1, out and down to a riser from the channel's end, which runs under the MIM
+    # just clear of the bank's metal4 lines
+    ex = ax + 2.0
+    core.box("m1", enable_low[0], enable_low[1], enable_low[2], enable_high[3])
+    core.box("m1", enable_low[0], ay + 1.7, ex + LINE, ay + 2.3)
+    core.stack(ex, ay + 1.7, ex + LINE, ay + 2.3, "m1", "m4")
+    riser = 166.5
+    core.box("m4", ex, oy - 1.5, ex + LINE, ay + 2.3)
+    core.box("m4", riser, oy - 1.5, ex + LINE, oy - 0.9)
+
+    # lowgain: nmos drain up to the pmos drain, then over to the switch gate
+    pull_down.vias((1,), 0.1, 0.4, bus=False)
+    pull_up.vias((2,), 0.2, 0.5, bus=False)
+    core.box("m2", pull_down.strip(1) - 0.15, ay + 0.1, pull_down.strip(1) + 0.15, py + 0.5)
+    core.box("m2", pull_down.strip(1) - 0.15, py + 0.2, pull_up.strip(2) + 0.15, py + 0.5)
+    lx = switch.x + switch.width + 0.26
+    core.box("m2", pull_up.strip(2) - 0.15, py, lx + 0.5, py + 0.5)
+    core.box("m2", lx, gate[1], lx + 0.5, py + 0.5)
+    core.box("m1", gate[0], gate[1], lx + 0.5, gate[3])
+    core.cuts("m1", lx, gate[1], lx + 0.5, gate[3])
+    return [("ENB", riser, riser + LINE, oy - 0.9)]
+
+
 def main():
     core = Core()
     plates = capacitors(core)
     m1 = transistor_array(core, M1_ARRAY)
     m2 = transistor_array(core, M2_ARRAY)
     _, rg1_bottom, rg1_top = gate_resistor(core, RG1_CORNER, 0.5, 9.6)
-    rg2_ring, rg2_bottom, rg2_top = gate_resistor(core, RG2_CORNER, 1.0, 5.1)
+    rg2_ring, rg2_bottom, rg2_top = gate_resistor(core, RG2_CORNER, 1.0, 8.0)
     exits = powerdown(core)
     vss_mesh(core, {"m1": m1["ring"], "m2": m2["ring"], "rg2": rg2_ring})
 
@@ -1094,7 +1209,7 @@ def main():
     # L1B: source collector onto C3A, C3A to C3B, and down to the edge
     s = m2["collectors"]["source"]
     core.box("tm1", s[2], s[1], plates["C3A"][0] + OVERLAP, s[3])
-    core.box("tm1", 185.0, plates["C3A"][3] - OVERLAP, 215.0, plates["C3B"][1] + OVERLAP)
+    core.box("tm1", plates["C3A"][2] - OVERLAP, 17.5, plates["C3B"][0] + OVERLAP, 47.5)
     pin("L1B", 202.0, "C3A")
 
     # LD: drain collector onto C2, C2 to C5, and down to the edge
@@ -1123,6 +1238,7 @@ def main():
     lines += [(net, *exits[net]) for net in ("VG1", "VG2", "ENB")]
     lines.append(("VG1", PIN_X["VG1"], PIN_X["VG1"] + LINE, HEIGHT))
     lines += bias(core)
+    lines += gain_step(core, rg2_bottom, m2["collectors"]["source"])
     channel(core, lines)
 
     # supply rail and the pins at the top edge
@@ -1136,7 +1252,7 @@ def main():
     core.box("m4", PIN_X["VG1D"], HEIGHT - EDGE, PIN_X["VG1D"] + LINE, HEIGHT)
 
     # labels
-    for net in ("EN", "VG1", "VG1D"):
+    for net in ("EN", "GAIN", "VG1", "VG1D"):
         core.label(net, "m4", PIN_X[net] + LINE / 2, HEIGHT - 0.5)
     core.label("VDD", "m3", PIN_X["VDD"] + LINE / 2, HEIGHT - 0.5)
     core.label("VSS", "m5", 30.0, HEIGHT - 1.5)

@@ -154,6 +154,71 @@ def fingers(core, drain, source):
     return found
 
 
+def terminals(words):
+    kind = words[0][0].lower()
+    nodes, _ = element(words)
+    return nodes[:-1] if kind == "x" else nodes[:2]
+
+
+def step_network(core, nets):
+    """The gain step's block capacitor from g2 and the nets behind it, reached through resistors and switch channels."""
+    g2 = next(net for net, name in nets.items() if name == "g2")
+    blocks = []
+    for words in core["lines"]:
+        nodes, _ = element(words)
+        ends = terminals(words)
+        if words[0][0] in "xX" and nodes[-1] == "cap_cmim" and g2 in ends[:2]:
+            far = ends[1] if ends[0] == g2 else ends[0]
+            if far not in nets and far not in core["ports"]:
+                blocks.append(words)
+    if not blocks:
+        return None
+    if len(blocks) > 1:
+        raise ModelError(f"{len(blocks)} capacitors from g2 to nets outside the model, expected the step's block")
+
+    ends = terminals(blocks[0])
+    step = {ends[1] if ends[0] == g2 else ends[0]}
+    grown = True
+    while grown:
+        grown = False
+        for words in core["lines"]:
+            kind = words[0][0].lower()
+            nodes, _ = element(words)
+            if kind == "x" and nodes[-1].startswith("sg13_"):
+                joined = [nodes[0], nodes[2]]
+            elif kind == "x" and nodes[-1] in ("rppd", "rhigh", "rsil"):
+                joined = nodes[:2]
+            else:
+                continue
+            if set(joined) & step:
+                for node in joined:
+                    if node not in step and node not in core["ports"] and node not in nets:
+                        step.add(node)
+                        grown = True
+    return {"block": blocks[0], "nets": step, "g2": g2}
+
+
+def step_lines(core, step):
+    """The step network off, as in full gain, with g2 driven and every other net at ground."""
+
+    def node(name):
+        if name == step["g2"]:
+            return "step_g2"
+        return f"step_{name}" if name in step["nets"] else "0"
+
+    lines = []
+    for words in core["lines"]:
+        ends = terminals(words)
+        if words is not step["block"] and not set(ends) & step["nets"]:
+            continue
+        if words[0][0].lower() not in "cx":
+            raise ModelError(f"{words[0]} in the gain step has no place in the model")
+        rest = words[1 + len(ends):]
+        lines.append(" ".join([f"{words[0][0]}step_{words[0][1:]}"] + [node(name) for name in ends] + rest))
+    lines.append("Vstep step_g2 0 dc 0 ac 1")
+    return lines
+
+
 def core_parts(core):
     missing = set(PINS) - set(core["ports"])
     if missing:
@@ -163,10 +228,15 @@ def core_parts(core):
     nets[gate_net(core, "ld", "l1b")] = "g2"
     devices = {"m1": ("l1a", "rfin"), "m2": ("ld", "l1b")}
 
+    # the gain step is taken in full gain, as its admittance at g2
+    step = step_network(core, nets)
+
     capacitors, resistors, wiring, lumped = [], [], {}, []
     for words in core["lines"]:
         kind = words[0][0].lower()
         nodes, parameters = element(words)
+        if step and (words is step["block"] or set(terminals(words)) & step["nets"]):
+            continue
         if kind == "c":
             a, b = nets.get(nodes[0]), nets.get(nodes[1])
             if a is None and b is None:
@@ -201,7 +271,8 @@ def core_parts(core):
     for name in ("rg1", "rg2"):
         if name not in [resistor for resistor, _ in resistors]:
             raise ModelError(f"the core holds no resistor for {name}")
-    return {"nets": nets, "capacitors": capacitors, "resistors": resistors, "wiring": wiring, "lumped": lumped}
+    return {"nets": nets, "capacitors": capacitors, "resistors": resistors, "wiring": wiring, "lumped": lumped,
+            "step": step_lines(core, step) if step else []}
 
 
 def coil_values(text):
@@ -386,7 +457,10 @@ def block_parameters(folder, header, cells, core, bias):
         lines.append(f"Xres{index} res{index} 0 0 rppd {sizes}")
         lines.append(f"Vres{index} res{index} 0 dc 1")
 
+    lines += core["step"]
+
     currents = [f"i(v{name}_{drive}_{terminal})" for name in instances for drive in "gds" for terminal in "dgs"]
+    currents += ["i(vstep)"] if core["step"] else []
     capacitors = [f"i(vcap{index})" for index in range(len(core["capacitors"]))]
     resistors = [f"i(vres{index})" for index in range(len(core["resistors"]))]
     control = [
@@ -430,6 +504,12 @@ def block_parameters(folder, header, cells, core, bias):
             raise ModelError(f"two resistors for {name}")
         parameters[name] = -1 / float(np.real(op.vector(f"i(vres{index})"))[0])
 
+    # the off step network loads g2 as a capacitance to ground and a conductance beside rg2
+    if core["step"]:
+        admittance = -complex(ac_plot.vector("i(vstep)")[0])
+        parameters["step_c"] = admittance.imag / omega
+        parameters["step_g"] = admittance.real
+
     tran = find_plot(read_raw(folder / "devices_tran.raw"), "im2", scale="time")
     parameters["gm3"] = cubic_term(tran.scale_vector, tran.vector("im2"))
     return parameters
@@ -469,6 +549,9 @@ def run(folder, header, netlist, tone=None):
     parameters = block_parameters(folder, header, cells, core, bias)
     for key, value in core["wiring"].items():
         parameters[WIRING[key]] = value
+    if "step_c" in parameters:
+        parameters["w_g2"] = parameters.get("w_g2", 0.0) + parameters.pop("step_c")
+        parameters["rg2"] = 1 / (1 / parameters["rg2"] + parameters.pop("step_g"))
     parameters.update(coil_values(COILS.read_text()))
     parameters.update(q_coil=Q_COIL, f_q=F_Q)
     (folder / "model_parameters.txt").write_text(model_card(parameters) + "\n")

@@ -72,6 +72,22 @@ def run_sp(options):
     return sparam.band_figures(*(part[order] for part in joined))
 
 
+def centre_s21_db(name):
+    frequency, _, _, s21, _ = sparam.s_parameters(load(name))
+    index = sparam.nearest(frequency, sparam.CENTRE, tolerance=1e3)
+    return float(sparam.db20(s21[index]))
+
+
+def run_lowgain(options):
+    figures = run_sp(options)
+
+    # the step at 2.44 GHz, full gain minus low gain, from sweeps of the same bench
+    low = centre_s21_db(options.centre_file)
+    full = centre_s21_db(options.full_file)
+    figures.update({"s21_low_db": low, "s21_full_db": full, "step_db": full - low})
+    return figures
+
+
 def run_noise(options):
     frequency, inoise = noise.noise_spectrum(load(options.file))
     return {"nf_db": noise.nf_db(frequency, inoise)}
@@ -100,11 +116,18 @@ def run_function(options):
 
 
 def run_twotone(options):
-    levels = []
+    levels, l1a_levels = [], []
     for name in (options.low, options.high):
-        time, (vsrc, vout) = transient_record(name, options.stop, "vsrc", "vout")
+        time, (vsrc, vout, vl1a) = transient_record(name, options.stop, "vsrc", "vout", "vl1a")
         levels.append(transient.two_tone_levels(time, vsrc, vout))
-    return transient.iip3_figures(*levels)
+        l1a_levels.append(transient.two_tone_levels(time, vsrc, vl1a))
+    figures = transient.iip3_figures(*levels)
+
+    # m1's share of the distortion, read at its drain and referred to the input
+    l1a = transient.iip3_figures(*l1a_levels)
+    figures.update({"l1a_iip3_dbm": l1a["iip3_dbm"], "l1a_iip3_high_dbm": l1a["iip3_high_dbm"],
+                    "l1a_im3_slope": l1a["im3_slope"]})
+    return figures
 
 
 def run_loop(options):
@@ -122,6 +145,14 @@ def run_loop(options):
     return loop.margins(frequency, loop.loop_gain(tv, ti))
 
 
+def run_gain_switch(options):
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not vdd:
+        raise UsageError("SIGNOFF_VDD is not set")
+    time, vectors = transient_record(options.file, options.stop, "vsrc", "vout", "istack", "gain")
+    return transient.gain_switch_figures(time, *vectors, float(vdd))
+
+
 def build_parser():
     parser = Parser(prog="python3 -m noar.post")
     benches = parser.add_subparsers(dest="bench", required=True, parser_class=Parser)
@@ -130,6 +161,13 @@ def build_parser():
     bench.add_argument("--file", required=True)
     bench.add_argument("--band-file", action="append", default=[])
     bench.set_defaults(run=run_sp)
+
+    bench = benches.add_parser("lowgain")
+    bench.add_argument("--file", required=True)
+    bench.add_argument("--band-file", action="append", default=[])
+    bench.add_argument("--centre-file", required=True)
+    bench.add_argument("--full-file", required=True)
+    bench.set_defaults(run=run_lowgain)
 
     bench = benches.add_parser("noise")
     bench.add_argument("--file", required=True)
@@ -161,6 +199,11 @@ def build_parser():
     bench.add_argument("--current", required=True)
     bench.add_argument("--stop", type=float, required=True)
     bench.set_defaults(run=run_loop)
+
+    bench = benches.add_parser("gain_switch")
+    bench.add_argument("--file", required=True)
+    bench.add_argument("--stop", type=float, required=True)
+    bench.set_defaults(run=run_gain_switch)
 
     return parser
 

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-GATES = ("xinput_g1", "xgain_g2")
+GATES = ("xinput_g1", "g2")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 FIGURES = (
     ("sp", "s21_min_db", "S21 min, dB"),

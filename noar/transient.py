@@ -183,3 +183,90 @@ def iip3_figures(first, second):
         "iip3_high_dbm": high["iip3_dbm"],
         "im3_slope": (high["pim3_dbm"] - low["pim3_dbm"]) / step,
     }
+
+
+SWITCH_BAND = 0.05
+SWITCH_RECORD = 1.1e-6
+TONE_RUN = 15e-9
+PERIOD_POINTS = 64
+TREND_SHARE = 0.1
+
+
+def _tone_start(time, vsrc):
+    peak = np.max(np.abs(vsrc))
+    if not peak > 0:
+        raise RawError("the source carries no tone")
+    # ngspice may step over a sin delay, so the tone is taken to start at the last silent point
+    first = int(np.argmax(np.abs(vsrc) > 0.01 * peak))
+    return float(time[max(first - 1, 0)])
+
+
+def _periods(time, signal, start, count, freq):
+    offsets = np.arange(PERIOD_POINTS) / (PERIOD_POINTS * freq)
+    grid = start + np.arange(count)[:, None] / freq + offsets
+    return np.interp(grid, time, signal), offsets
+
+
+def _settle_periods(values, final, tail, period, record_length):
+    band = SWITCH_BAND * abs(final)
+    deviation = np.abs(values - final)
+
+    # a tail still drifting by a tenth of the band counts as unsettled, because a slow exponential
+    # drags the tail's mean along with it and the band alone would pass it well before 1 us
+    count = values.size - tail
+    drift = abs(np.polyfit(np.arange(count), values[tail:], 1)[0]) * count if count > 1 else 0.0
+
+    if record_length < SWITCH_RECORD * (1 - 1e-6) or np.max(deviation[tail:]) > band or drift > TREND_SHARE * band:
+        return record_length
+    outside = np.flatnonzero(deviation > band)
+    if outside.size == 0:
+        return 0.0
+    return float((outside[-1] + 1) * period)
+
+
+def gain_switch_figures(time, vsrc, vout, istack, gain, vdd, freq=CENTRE):
+    time, (vsrc, vout, istack, gain) = _check_record(time, vsrc, vout, istack, gain)
+    vsrc, vout, istack, gain = (np.real(vector) for vector in (vsrc, vout, istack, gain))
+    period = 1 / freq
+
+    # the measured edge is the last GAIN crossing
+    edges = crossings(time, gain, vdd / 2)
+    if not edges:
+        raise RawError("GAIN never crosses vdd/2")
+    edge = edges[-1][0]
+    stop = float(time[-1])
+    record_length = stop - edge
+
+    # whole periods before the edge, once the tone has run
+    before = int(np.floor((edge - _tone_start(time, vsrc) - TONE_RUN) / period))
+    if before < 1:
+        raise RawError("the tone starts too late for a level before the GAIN edge")
+    grid, samples = _window(time, vout, float(time[0]), edge)
+    (level_before,) = tone_amplitudes(grid, samples, [freq], before * period)
+    current_before = window_mean(time, istack, edge - before * period, edge)
+
+    # final values over the whole periods in the last tenth of the record
+    after = int(np.floor(record_length / period))
+    tail = int(np.ceil((1 - TAIL) * record_length / period))
+    if after - tail < 1:
+        raise RawError(f"record ends {record_length * 1e9:.3g} ns after the GAIN edge, too short for a final value")
+    (level_final,) = tone_amplitudes(time, vout, [freq], (after - tail) * period)
+    current_final = window_mean(time, istack, stop - (after - tail) * period, stop)
+    if not (level_before > 0 and level_final > 0):
+        raise RawError("no output tone")
+
+    # per-period level and current from the edge on
+    samples, offsets = _periods(time, vout, edge, after, freq)
+    level = 2 * np.abs(samples @ np.exp(-2j * np.pi * freq * offsets)) / PERIOD_POINTS
+    current = _periods(time, istack, edge, after, freq)[0].mean(axis=1)
+    output_settle = _settle_periods(level, level_final, tail, period, record_length)
+    current_settle = _settle_periods(current, current_final, tail, period, record_length)
+
+    return {
+        "settle_us": max(output_settle, current_settle) * 1e6,
+        "output_settle_us": output_settle * 1e6,
+        "current_settle_us": current_settle * 1e6,
+        "step_db": float(20 * np.log10(level_before / level_final)),
+        "istack_before_ma": current_before * 1e3,
+        "istack_after_ma": current_final * 1e3,
+    }

@@ -56,7 +56,8 @@ def write_two_tone(path, amplitude, a1, a3, stop=120e-9):
     """A memoryless y = a1 x - a3 x^3 behind a matched 50 ohm input, so x is half the source EMF."""
     time = uneven_time(stop)
     x = sum(amplitude * np.cos(2 * np.pi * freq * time + 0.3 * index) for index, freq in enumerate((2.43e9, 2.45e9)))
-    vectors = {"time": time, "v(vsrc)": 2 * x, "v(vout)": a1 * x - a3 * x**3}
+    # the m1 drain is ten times as linear, so its input-referred intercept lies 10 dB higher
+    vectors = {"time": time, "v(vsrc)": 2 * x, "v(vout)": a1 * x - a3 * x**3, "v(vl1a)": a1 * x / 2 - a3 * x**3 / 20}
     return write_raw(path, [("Transient Analysis", "real", vectors)])
 
 

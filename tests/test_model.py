@@ -46,6 +46,26 @@ def test_core_nets_and_parts(core):
     assert parts["lumped"] == [(("l1a", "ld"), pytest.approx(0.4e-15))]
 
 
+def test_gain_step_taken_apart(core):
+    parts = model.core_parts(core)
+    names = [line.split()[0] for line in parts["step"]]
+    assert names == ["Xstep_15", "Xstep_16", "Xstep_17", "Xstep_18", "Cstep_w6", "Cstep_w7", "Vstep"]
+
+    # g2 is driven, the nets behind the block keep their names, and the switch's gate sits at ground
+    assert parts["step"][0].split()[1:3] == ["step_g2", "step_xstep_plate"]
+    assert parts["step"][2].split()[1:5] == ["step_xstep_switch", "0", "0", "0"]
+    assert parts["step"][5].split()[1:] == ["step_g2", "step_xstep_plate", "0.5f"]
+
+    # g2's own wiring stays in the model, the block's coupling does not
+    assert parts["wiring"][("g2", None)] == pytest.approx(3e-15)
+
+
+def test_second_block_on_g2_fails():
+    text = (CASES / "model_core.spice").read_text().replace("X10 LD VSS cap_cmim", "X10 xgain_g2 xstep_other cap_cmim")
+    with pytest.raises(model.ModelError, match="block"):
+        model.core_parts(model.subcircuits(text)["noar_core"])
+
+
 def test_capacitor_with_no_place_fails():
     text = (CASES / "model_core.spice").read_text().replace("X10 LD VSS cap_cmim", "X10 LD L1B cap_cmim")
     with pytest.raises(model.ModelError, match="no place"):

@@ -164,3 +164,5 @@ def test_twotone_labels_swapped(tmp_path):
     assert right == swapped
     assert right["iip3_dbm"] == pytest.approx(-10.0, abs=0.02)
     assert right["im3_slope"] == pytest.approx(3.0, abs=0.01)
+    assert right["l1a_iip3_dbm"] == pytest.approx(0.0, abs=0.05)
+    assert right["l1a_im3_slope"] == pytest.approx(3.0, abs=0.01)

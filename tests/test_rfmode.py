@@ -10,7 +10,7 @@ CORE = (CASES / "rfmode_core.spice").read_text()
 
 def test_rewrite_marks_only_the_rf_fingers():
     text, counts = rfmode.rewrite(CORE)
-    assert counts == {"xinput_g1": 2, "xgain_g2": 1}
+    assert counts == {"xinput_g1": 2, "g2": 1}
     lines = text.splitlines()
     assert lines[2].endswith("pre_layout=0 rfmode=1")
     assert lines[4].startswith("X2") and "rfmode" not in lines[4]
@@ -22,8 +22,8 @@ def test_rewrite_marks_only_the_rf_fingers():
 
 
 def test_rewrite_fails_without_fingers():
-    with pytest.raises(ValueError, match="xgain_g2"):
-        rfmode.rewrite(CORE.replace("xgain_g2", "xgain_gate"))
+    with pytest.raises(ValueError, match="g2"):
+        rfmode.rewrite(CORE.replace("g2", "xgain_gate"))
     with pytest.raises(ValueError, match="already"):
         rfmode.rewrite(CORE.replace("X0 L1A xinput_g1 RFIN VSS sg13_lv_nmos", "X0 L1A xinput_g1 RFIN VSS sg13_lv_nmos rfmode=0"))
 

@@ -1,5 +1,5 @@
 * made-up extracted core and schematic blocks for the model's netlist reader
-.subckt noar_core RFIN RFOUT EN L1A L1B LD VG1D VG1 VDD VSS
+.subckt noar_core RFIN RFOUT EN GAIN L1A L1B LD VG1D VG1 VDD VSS
 X0 L1A xinput_g1 RFIN VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
 X1 RFIN xinput_g1 L1A VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
 X2 LD xgain_g2 L1B VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
@@ -22,6 +22,14 @@ Cw2 L1A xbias_pbias 9f
 Cw3 VSS RFIN 2e-14
 Cw4 LD L1A 0.4f
 Cw5 EN VDD 1.6f
+X15 xgain_g2 xstep_plate cap_cmim l=44.3u w=44.3u
+X16 xstep_plate xstep_switch VSS rppd l=1.6u w=20u b=0
+X17 xstep_switch xstep_lowgain VSS VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
+X18 xstep_switch VSS VSS rhigh l=20u w=0.5u b=0
+X19 xstep_lowgain GAIN VSS VSS sg13_lv_nmos ad=0.1p pd=1.4u as=0.1p ps=1.4u w=0.5u l=0.13u pre_layout=0
+Cw6 xstep_plate VSS 14f
+Cw7 xgain_g2 xstep_plate 0.5f
+Cw8 xgain_g2 VSS 3f
 Rfloat0 net_1 0 1e15
 .ends noar_core
 

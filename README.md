@@ -27,17 +27,25 @@ The technique follows Baimei Liu and Chunhua Wang, "Low-Power LNA Drops Noise At
                         +-- C1 -- VSS
 
   EN -- power-down -- bias (constant gm, start-up, replica stack) -- VG1, VG2
+
+  gain step, at g2:
+  g2 -- CB -- RSH --+-- MSW -- VSS       MSW on in low gain
+                    +-- RBLEED -- VSS
+  GAIN, ENB -- nor -- MSW gate
 ```
+
+In low gain (GAIN low) the switch MSW closes a shunt of the block capacitor CB (2.95 pF) and RSH (about 42 ohm) from M2's gate to ground, which attenuates the signal ahead of M2 and raises the input-referred IIP3. Nothing sits in series with the RF current, the stack current is the same in both modes, and RBLEED (54 kohm) gives the plate between CB and RSH a DC path so that a GAIN edge finds no charge on it. The nor of GAIN and ENB keeps the switch off whenever EN is low, and GAIN sees two small gates. The block is circuits/noar_gain_step.sp.
 
 The coils are lumped models with Q = 10 at 2.4 GHz and stay outside the core. Everything else is the core (noar_core), which is drawn (layout/noar_core.py) and judged as extracted. noar_lna joins the core's pins to the coils and closes the bias loop by joining VG1D to VG1.
 
-The view to simulate is the extracted netlist, build/extracted/noar_core.spice, which `make` writes beside the GDS. The schematic in circuits/ lacks the wiring and is a different amplifier: with the present tune it peaks at 2.55 GHz at tt with Rollett K of 0.94 (`signoff sim signoff/noar.toml sp --corner tt --schematic`). The NOAR datasheet lists every view with the command that makes it.
+The view to simulate is the extracted netlist, build/extracted/noar_core.spice, which `make` writes beside the GDS. The schematic in circuits/ lacks the wiring and is a different amplifier: with the present tune it peaks at 2.60 GHz at tt with Rollett K of 0.62 (`signoff sim signoff/noar.toml sp --corner tt --schematic`). The NOAR datasheet lists every view with the command that makes it.
 
 | Pin | Direction | Description |
 |---|---|---|
 | RFIN | input | 50 ohm RF input, DC at ground through LS |
 | RFOUT | output | 50 ohm RF output, DC blocked by C2 |
 | EN | input | CMOS enable, high is on |
+| GAIN | input | CMOS gain select, high is full gain and low is the low-gain mode; ignored while EN is low |
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | substrate and RF ground |
 | L1A | coil | M1 drain, the lower end of L1 |
@@ -76,7 +84,7 @@ The tanks are centred between the kit's default MOS model, which every row judge
 
 Against the budgets the extracted core misses five. The worst in-band S21 lies up to 1.73 dB below its peak with the default model and 1.87 dB in the RF mode, against 1.5 dB. Supply power at tt is 1.31 mW against the 1.3 mW aim, the bias and replicas draw 0.094 mA against 0.08 mA, NF at tt is 3.46 dB against 3.4 dB, and settling is 1.2 us against 0.5 us. The causes and the attempts are given in the Design failures document. Every limit of the NOAR specification is met at every corner and over mismatch, and signoff/pending is empty. The model's S21 is within 0.09 dB of the extracted core at every corner, against a budget of 0.2 dB. The NOAR datasheet gives the model, the long records made with it, the cascade with a mixer and the plots.
 
-The bias holds gm1 within 13% of its tt value over the four corners and the four crossings, and the stack current moves by -2.7% and +2.2% at 1.08 V and 1.32 V at tt. These are schematic figures from `make design` on the previous tune (1.23 mA), which no row reads, and it was not run again for the 1.0 mA tune. NF and S11 against C1 and LS are recorded in doc/sweeps (`make sweep`, schematic at tt, on the previous tune and not run again). The crossings that CI does not run (fast and hot at 1.08 V and at 1.32 V, slow with low rppd at both temperatures, fast and cold with high rppd) were run once on the extracted core. The Crossings document holds the figures.
+The bias holds gm1 within 13% of its tt value over the four corners and the four crossings (-12.8% at ss_cold, +11.2% at ff_cold), and the stack current moves by -2.5% and +2.1% at 1.08 V and 1.32 V at tt. These are schematic figures from `make design` on the final core, which no row reads. NF and S11 against C1 and LS are recorded in doc/sweeps (`make sweep`, schematic at tt, on the final core). The crossings that CI does not run (fast and hot at 1.08 V and at 1.32 V, slow with low rppd at both temperatures, fast and cold with high rppd) were run on the final extracted core with sp, noise, startup, function and loop, and with the low-gain sp and noise decks. The Crossings document holds the figures.
 
 ## Use
 
@@ -105,10 +113,10 @@ The flow needs ngspice-45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 
 | Folder | Contents |
 |---|---|
-| circuits | one hand-written SPICE subcircuit a block: noar_input_stage, noar_gain_stage, noar_output_match, noar_bias, noar_powerdown, noar_coil, and the levels noar_core and noar_lna |
+| circuits | one hand-written SPICE subcircuit a block: noar_input_stage, noar_gain_stage, noar_gain_step, noar_output_match, noar_bias, noar_powerdown, noar_coil, and the levels noar_core and noar_lna |
 | layout | the klayout script that draws noar_core, the rules measurement and the PNG snapshot |
 | model | the Verilog-A model noar_lna.va |
-| benches | plain ngspice decks (sp, noise, startup, function, twotone, loop, model, current, design, sweep_c1_ls), the design current of each corner, the crossings configuration and the RF-mode configuration |
+| benches | plain ngspice decks (sp, noise, startup, function, twotone, loop, model, current, design, sweep_c1_ls, and the low-gain decks lowgain, lowgain_noise, lowgain_twotone, gain_switch_low and gain_switch_full), the design current of each corner, the crossings configuration and the RF-mode configuration |
 | noar | measurement code that reduces ngspice's raw files to figures, run as each bench's post script, the model bench's command, the mixer cascade, the Touchstone writer, the records and the plots |
 | signoff | the configurations of the core and of the block, the copies of the locked limits, and the pending list |
 | tests | measurement tests, their inputs in tests/cases, and planted faults in tests/faults |
@@ -116,13 +124,13 @@ The flow needs ngspice-45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 
 ## Layout
 
-The core is drawn by layout/noar_core.py, a klayout.db script that places the kit's PCells and draws the routes between them. M1 is four rows of 5 um fingers, each row holding a dummy, 20 fingers, two fingers of the M1 replica, 20 fingers and a dummy. M2 is one row of 12 fingers, its replica's two fingers and 12 more, so each replica sits inside its device's array. The RF nets run on TopMetal1 and leave at the bottom edge, and the bias pins EN, VG1, VG1D and VDD leave at the top edge. The constant-gm pair is one row (dummy, two wide cells, the unit, two wide cells, dummy). The PMOS mirror bank is two row pairs of the same 4 um by 0.5 um finger with dummies at the row ends, and the four divider legs are one row between two dummies. The error amplifier's input pair is drawn A B B A on its tail, and its NMOS mirror pair shares one diffusion. Every NMOS group has a ptap ring, and the 4 pF VG2 capacitor sits over the bias block. The resistor lengths in the script (the constant-gm resistor, the replica LS and the divider legs) must be changed with the netlist, because LVS does not compare resistor bodies.
+The core is drawn by layout/noar_core.py, a klayout.db script that places the kit's PCells and draws the routes between them. M1 is four rows of 5 um fingers, each row holding a dummy, 20 fingers, two fingers of the M1 replica, 20 fingers and a dummy. M2 is one row of 12 fingers, its replica's two fingers and 12 more, so each replica sits inside its device's array. The RF nets run on TopMetal1 and leave at the bottom edge, and the bias pins EN, VG1, VG1D and VDD leave at the top edge. The constant-gm pair is one row (dummy, two wide cells, the unit, two wide cells, dummy). The PMOS mirror bank is two row pairs of the same 4 um by 0.5 um finger with dummies at the row ends, and the four divider legs are one row between two dummies. The error amplifier's input pair is drawn A B B A on its tail, and its NMOS mirror pair shares one diffusion. Every NMOS group has a ptap ring, and the 4 pF VG2 capacitor sits over the bias block. The gain step's blocking MIM sits above C3A beside RG2, the free site nearest M2's gate, and its shunt, switch and bleed share one ring on its right, with the nor above. The resistor sizes in the script (the constant-gm resistor, the replica LS, the divider legs, RG2 and the gain step's shunt and bleed) must be changed with the netlist; LVS compares their width and length.
 
 ![noar_core](doc/layout.png)
 
 ## Benches
 
-Each deck loads noar_lna through a 50 ohm source and load, feeds the supply from `{vdd}` through 1 ohm and EN through 1 kohm, and saves only the nodes it needs. Every deck that a row reads probes only pins, nets at noar_core's own level and the coils' currents, because the extracted core is flat. The stack current is L1's own current, and the headroom figures are pin voltages (L1A minus RFIN for M1, LD minus L1B for M2, VDD minus VG2 for the VG2 feed). The startup bench ramps the supply in 1 us with EN high, takes EN low at 3 us and high again at 5 us. Settling is timed in both enabled phases against the corner's design current (benches/design_current.csv, the extracted core's stack current written by `make design-current`, within 20%), and power is averaged only while enabled and settled. The function bench ramps the supply, raises EN at 1 us, and applies a -40 dBm tone at 3 us. The twotone bench starts from the operating point with tones of -45 and then -40 dBm each, settles for 20 ns and reads a 100 ns window. The loop bench instantiates noar_core with its coils, opens the bias loop between VG1D and VG1, and injects a voltage and then a current at the break. The model bench is a command (`python3 -m noar.model`) that runs benches/model.sp on the extracted core and then on the Verilog-A model, with parameters that it derives at the corner from the operating point, M1's and M2's schematic blocks and the extracted netlist, and prints the difference of the two S21 at 2.44 GHz. The NOAR datasheet describes it.
+Each deck loads noar_lna through a 50 ohm source and load, feeds the supply from `{vdd}` through 1 ohm and EN and GAIN through 1 kohm each, and saves only the nodes it needs. GAIN is high (full gain) in every deck but the low-gain ones. Every deck that a row reads probes only pins, nets at noar_core's own level and the coils' currents, because the extracted core is flat. The stack current is L1's own current, and the headroom figures are pin voltages (L1A minus RFIN for M1, LD minus L1B for M2, VDD minus VG2 for the VG2 feed). The startup bench ramps the supply in 1 us with EN high, takes EN low at 3 us and high again at 5 us. Settling is timed in both enabled phases against the corner's design current (benches/design_current.csv, the extracted core's stack current written by `make design-current`, within 20%), and power is averaged only while enabled and settled. The function bench ramps the supply, raises EN at 1 us, and applies a -40 dBm tone at 3 us. The twotone bench starts from the operating point with tones of -45 and then -40 dBm each, settles for 20 ns and reads a 100 ns window, at RFOUT and at L1A, whose IM3 reads M1's share of the distortion. The lowgain deck runs S-parameters with GAIN low and then S21 at 2.44 GHz in full gain, whose difference is the step; lowgain_noise is the noise deck with GAIN low, and lowgain_twotone is the two-tone deck with GAIN low and tones of -35 and -30 dBm each. gain_switch_low and gain_switch_full each hold one GAIN edge: the supply ramps, EN rises in full gain, the deck reaches the edge with coarse steps and starts a -40 dBm tone 20 ns before it, and the post reads when the output envelope and the stack current (its mean over whole tone periods) settle within 5% of their final values. The loop bench instantiates noar_core with its coils, opens the bias loop between VG1D and VG1, and injects a voltage and then a current at the break. The model bench is a command (`python3 -m noar.model`) that runs benches/model.sp on the extracted core and then on the Verilog-A model, with parameters that it derives at the corner from the operating point, M1's and M2's schematic blocks and the extracted netlist, and prints the difference of the two S21 at 2.44 GHz. The NOAR datasheet describes it.
 
 The noise bench's source and load are noiseless (noisy=0) and the reduction adds 4kT0Rs with T0 = 290 K, so the figure is the standard one at every corner. A test checks that the kit's rppd makes the same noise in .noise as an ideal resistor of equal value.
 
@@ -130,6 +138,7 @@ The noise bench's source and load are noiseless (noisy=0) and the reduction adds
 
 | Patch | What it does | Caught by |
 |---|---|---|
-| tests/faults/ls_decimal_slip.patch | writes LS as 0.28 nH in noar_lna | s11_band in signoff/noar.toml |
+| tests/faults/ls_decimal_slip.patch | writes LS as 0.29 nH in noar_lna | s11_band in signoff/noar.toml |
 | tests/faults/coil_loss_q.patch | writes the coil's series loss as ωL·Q in place of ωL/Q in noar_coil | model_s21 in signoff/noar.toml, because the model keeps Q = 10 |
 | tests/faults/c1_layout_slip.patch | draws C1 25.8 um by 2.58 um in the layout script | lvs in signoff/noar_core.toml, and s11_band on the extracted core in signoff/noar.toml |
+| tests/faults/gain_step_resistor_short.patch | draws the gain step's shunt 0.5 um long in place of 3.0 um, the shortest rppd the kit's PCell draws (a decade short cannot be drawn) | lowgain_iip3 in signoff/noar.toml (its second entry). Its first entry expects gain_step, which misses it, because the step stays inside 9 to 15 dB at every corner (14.42 dB at ff_cold); that miss is listed in signoff/pending. LVS of the drawn core, run by hand on the patched copy, reports the shortened body. |
