@@ -1,7 +1,7 @@
 NOAR 2.4 GHz low-noise amplifier
 ================================
 
-NOAR is a low-noise amplifier hard block for the 2.4 GHz receiver of a wireless sensor node, in IHP SG13G2 with sg13_lv MOS. It runs from 1.08 to 1.32 V and from -40 to 85 C, takes 1.3 mW at 1.2 V, and gives 14 dB of gain with a 3.5 dB noise figure at the typical corner, with 50 ohm at both ports and no trimming.
+NOAR is a low-noise amplifier hard block for the 2.4 GHz receiver of a wireless sensor node, in IHP SG13G2 with sg13_lv MOS. It runs from 1.08 to 1.32 V and from -40 to 85 C, takes 1.3 mW at 1.2 V, and gives 14 dB of gain with a 3.5 dB noise figure at the typical corner, with 50 ohm at both ports and no trimming. A low-gain mode, selected by the GAIN pin, steps the gain down by about 10 dB for strong-signal sites and keeps the input matched.
 
 A common-gate stage M1 takes the input at its source and a common-source stage M2 sits above it in the same DC current, which flows through the interstage coil L1 from node X down to M1's drain. C3 grounds X at RF and C4 couples M1's drain to M2's gate. A shunt capacitor C1 at the input, beside the source coil LS, sets with LS the source susceptance that M1 sees, so that its noise match and power match meet at about 1.0 mA. The drain coil Ld, C5 and the series C2 match M2's drain to the 50 ohm load. A constant-gm generator holds the gm of a scaled copy of M1, and a replica stack with an error amplifier sets M1's gate so that X sits near 0.3 V. EN low pulls both RF gates and the bias off. The technique follows Baimei Liu and Chunhua Wang, "Low-Power LNA Drops Noise At 2.4 GHz", Electronic Design, February 2010.
 
@@ -66,7 +66,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure in this table is from the extracted core (Magic's netlist of the drawn core with its wiring capacitance, and the coils as lumped models), from the clean-clone CI run of ``signoff run signoff/noar.toml`` that ``make test`` made at commit 7590676, which ended in SIGNOFF PASS. The mismatch column is the worst of 20 fixed-seed samples at the corners the rows name (tt and ss_cold for S21 and S11, tt and ss_hot for NF, tt for power).
+Every figure in these tables is from the extracted core (Magic's netlist of the drawn core with its wiring capacitance, and the coils as lumped models), from the clean-clone CI run of ``signoff run signoff/noar.toml`` that ``make test`` made at commit 40baabb, in which every row was met and the one open item was a planted fault (SIGNOFF OPEN). The mismatch column is the worst of 20 fixed-seed samples at the corners the rows name (tt and ss_cold for S21 and S11, tt and ss_hot for NF, tt for power).
+
+Full gain (GAIN high):
 
 .. list-table::
    :header-rows: 1
@@ -80,38 +82,38 @@ Every figure in this table is from the extracted core (Magic's netlist of the dr
      - mismatch
    * - S21 in band, worst (dB)
      - at least 10
-     - 14.2
-     - 12.8
-     - 12.6
-     - 15.5
-     - 11.8
+     - 14.0
+     - 12.7
+     - 12.4
+     - 15.4
+     - 11.9
    * - S21 peak (dB) at (GHz)
      -
-     - 15.6 at 2.33
-     - 14.3 at 2.31
-     - 14.3 at 2.31
-     - 16.7 at 2.36
+     - 15.3 at 2.34
+     - 14.1 at 2.32
+     - 14.0 at 2.32
+     - 16.6 at 2.37
      -
    * - S11 in band, worst (dB)
      - at most -8
-     - -13.5
-     - -12.0
+     - -14.0
      - -12.3
-     - -13.0
-     - -11.5
+     - -12.6
+     - -13.4
+     - -11.9
    * - NF at 2.44 GHz (dB)
      - at most 5.0
-     - 3.46
-     - 4.12
-     - 3.23
-     - 2.80
-     - 4.26
+     - 3.44
+     - 4.10
+     - 3.21
+     - 2.78
+     - 4.22
    * - Rollett K from 0.1 to 10 GHz, lowest
      - above 1
      - 1.45
      - 1.57
-     - 1.44
-     - 1.34
+     - 1.42
+     - 1.33
      -
    * - Magnitude of delta, highest
      - below 1
@@ -122,24 +124,24 @@ Every figure in this table is from the extracted core (Magic's netlist of the dr
      -
    * - Settling after the supply ramp (us)
      - at most 2
-     - 1.18
-     - 1.45
-     - 1.54
-     - 1.13
+     - 1.37
+     - 1.58
+     - 1.79
+     - 0.98
      -
    * - Bias loop phase margin (deg)
      - at least 45
-     - 111.8
-     - 111.2
-     - 113.0
-     - 112.4
+     - 113.6
+     - 113.2
+     - 114.5
+     - 114.1
      -
    * - Transient gain at 2.44 GHz, -40 dBm (dB)
      - at least 10
-     - 14.5
-     - 13.1
+     - 14.4
      - 13.0
-     - 15.9
+     - 12.8
+     - 15.8
      -
    * - Stack current (mA)
      -
@@ -154,7 +156,7 @@ Every figure in this table is from the extracted core (Magic's netlist of the dr
      - 1.10
      - 0.79
      - 1.45
-     - 1.45
+     - 1.49
    * - Standby current, EN low (uA)
      -
      - below 0.01
@@ -164,22 +166,70 @@ Every figure in this table is from the extracted core (Magic's netlist of the dr
      -
    * - IIP3, tones of -45 dBm at 2.43 and 2.45 GHz (dBm)
      - stretch, at least -15 at tt
-     - -8.1
+     - -7.1
      -
      -
      -
      -
    * - Model S21 at 2.44 GHz minus the transistors' (dB)
      - at most 0.5
+     - 0.09
      - 0.08
-     - 0.08
-     - 0.08
-     - 0.08
+     - 0.09
+     - 0.09
      -
 
-The stretch row for NF (at most 3.5 dB at tt) is met with 3.46 dB. Settling is timed from the start of the 1 us supply ramp to within 1% of the final stack current, and the stack current rises once through half its final value at every corner, after the ramp and after re-enable. The stack current spreads by 4.6% (one sigma) over the 20 mismatch samples at tt. The standby current is the supply current with EN low, averaged over the last 10% of the power-down phase of the startup bench. Where the table gives a bound, the figure (0.008 uA at tt, -0.009 uA at ss_cold, -0.003 uA at ff_cold) lies at the resolution of that transient. Supply power and standby current are highest at the fast, hot, high-supply crossing (ff, 1.32 V, 85 C): 1.89 mW and 0.61 uA. The Crossings document gives them at every crossing.
+The stretch row for NF (at most 3.5 dB at tt) is met with 3.44 dB. Settling is timed from the start of the 1 us supply ramp to within 1% of the final stack current, and the stack current rises once through half its final value at every corner, after the ramp and after re-enable. The stack current spreads by 5.7% (one sigma) over the 20 mismatch samples at tt. The standby current is the supply current with EN low, averaged over the last 10% of the power-down phase of the startup bench. Where the table gives a bound, the figure (0.007 uA at tt, -0.008 uA at ss_cold, -0.004 uA at ff_cold) lies at the resolution of that transient. Supply power and standby current are highest at the fast, hot, high-supply crossing (ff, 1.32 V, 85 C): 1.90 mW and 0.62 uA. The Crossings document gives them at every crossing.
 
-The core is 234.5 um by 138.7 um (32,525 um²), as LVS of ``signoff run signoff/noar_core.toml`` reports it, without the coils.
+Low gain (GAIN low), rows of the project's own; the full low-gain section, with the model and the plots of this mode, is not written yet:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Gain step, S21 at 2.44 GHz full minus low (dB)
+     - 9 to 15
+     - 10.49
+     - 9.60
+     - 10.36
+     - 11.29
+   * - S11 in band, worst (dB)
+     - at most -8
+     - -18.7
+     - -17.0
+     - -16.9
+     - -19.1
+   * - Rollett K from 0.1 to 10 GHz, lowest
+     - above 1
+     - 22.1
+     - 20.1
+     - 22.6
+     - 23.0
+   * - NF at 2.44 GHz (dB)
+     - at most 15
+     - 7.97
+     - 8.60
+     - 7.64
+     - 6.97
+   * - IIP3, tones of -35 dBm (dBm), IM3 slope 2.93
+     - at least -3 at tt
+     - -2.77
+     -
+     -
+     -
+   * - Output settled after a GAIN edge, fall and rise (ns)
+     - at most 1000
+     -
+     -
+     - 1.6, 2.0
+     - 1.6, 2.5
+
+The stack current is the same in both modes. The core is 294.6 um by 138.7 um (40,861 um²), as LVS of ``signoff run signoff/noar_core.toml`` reports it, without the coils.
 
 Views
 -----
@@ -196,7 +246,7 @@ The extracted netlist is the view to simulate. The drawn blocks carry no wiring,
      - build/extracted/noar_core.spice
      - ``make extracted`` (part of ``make``), which runs ``signoff extract signoff/noar_core.toml``
    * - SPICE schematic, one subcircuit a block, and noar_lna with the coils
-     - circuits/*.sp
+     - ``circuits/*.sp``
      - hand-written
    * - Verilog-A model
      - model/noar_lna.va, compiled to build/model/noar_lna.osdi
@@ -259,7 +309,7 @@ Over 20 mismatch samples at ss_cold the worst in-band S21 is 11.9 dB with the de
 Model
 -----
 
-model/noar_lna.va is a small-signal Verilog-A model of the whole amplifier with its coils, compiled by OpenVAF (``make model``). Its pins are rfin, rfout and vdd, and ground is implicit. It is written from the circuit's own equations, with the internal nodes g1, l1a, x, g2 and ld of the schematic:
+model/noar_lna.va is a small-signal Verilog-A model of the whole amplifier with its coils, compiled by OpenVAF (``make model``). It describes full gain only: the gain step and the GAIN pin are not in it yet. Its pins are rfin, rfout and vdd, and ground is implicit. It is written from the circuit's own equations, with the internal nodes g1, l1a, x, g2 and ld of the schematic:
 
 - LS and C1 shunt rfin, and M1's gate g1 is held at RF by CG1 and fed through RG1.
 - M1 carries i = gm1·vgs + gmb1·vbs + gds1·vds from l1a to rfin, and its charge is the nine coefficients cxy = dQx/dVy of its gate, drain and source.

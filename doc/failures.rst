@@ -253,3 +253,8 @@ Fault builds removing each other's PCell files
 ----------------------------------------------
 
 With two layout faults in signoff/noar.toml, the faults check drew two patched copies at once, and one drawing stopped with "No such file or directory: '/tmp/bondpad_code_pre.py'": the kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and deletes them after loading, so a second drawing deleted the first one's file. A crash is no catch, so that fault read as missed. layout/noar_core.py now points the temporary folder at a new folder of its own before it loads the library, and removes it on exit.
+
+Stack current's mismatch spread above its 5% budget
+---------------------------------------------------
+
+In the clean-clone CI run at commit 40baabb the stack current at tt spreads by 5.7% (one sigma) over the 20 fixed-seed mismatch samples of the startup bench, against a budget of 5% and 4.6% on the core before the gain step (commit 7590676). The bias was not changed. The gain step adds devices to the extracted netlist, so each sample draws different mismatch for every device, and 20 samples resolve a sigma only to about 16%; the cause was not separated further, and no attempt to narrow the spread was made in this revision. The same run reads settling after the supply ramp at 1.79 us at ss_cold (1.54 us before), inside the 2 us row; that change was not analysed either.

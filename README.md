@@ -56,33 +56,56 @@ The view to simulate is the extracted netlist, build/extracted/noar_core.spice, 
 
 ## Results
 
-Every figure below is from the extracted core (Magic's netlist of build/gds/noar_core.gds with its wiring capacitance, and the coils as lumped models), from the run of `signoff run signoff/noar.toml` that `make test` made in CI on a clean clone at commit 7590676. Corners are those of the NOAR specification's lock: tt (1.20 V, 27 C), ss_hot (ss, 1.08 V, 85 C, high rppd and cap_cmim), ss_cold (ss, 1.08 V, -40 C, high) and ff_cold (ff, 1.32 V, -40 C, low).
+Every figure below is from the extracted core (Magic's netlist of build/gds/noar_core.gds with its wiring capacitance, and the coils as lumped models), from the run of `signoff run signoff/noar.toml` that `make test` made in CI on a clean clone at commit 40baabb. Corners are those of the NOAR specification's lock: tt (1.20 V, 27 C), ss_hot (ss, 1.08 V, 85 C, high rppd and cap_cmim), ss_cold (ss, 1.08 V, -40 C, high) and ff_cold (ff, 1.32 V, -40 C, low).
+
+Full gain (GAIN high):
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 in band, worst (dB) | at least 10 | 14.2 | 12.8 | 12.6 | 15.5 |
-| S21 peak (dB) and its frequency (GHz) | | 15.6 at 2.33 | 14.3 at 2.31 | 14.3 at 2.31 | 16.7 at 2.36 |
-| S11 in band, worst (dB) | at most -8 | -13.5 | -12.0 | -12.3 | -13.0 |
-| NF at 2.44 GHz (dB) | at most 5.0 (stretch 3.5 at tt) | 3.46 | 4.12 | 3.23 | 2.80 |
-| Rollett K, 0.1 to 10 GHz, lowest | above 1 | 1.45 | 1.57 | 1.44 | 1.34 |
+| S21 in band, worst (dB) | at least 10 | 14.03 | 12.66 | 12.43 | 15.38 |
+| S21 peak (dB) and its frequency (GHz) | | 15.3 at 2.34 | 14.1 at 2.32 | 14.0 at 2.32 | 16.6 at 2.37 |
+| S11 in band, worst (dB) | at most -8 | -14.0 | -12.3 | -12.6 | -13.4 |
+| NF at 2.44 GHz (dB) | at most 5.0 (stretch 3.5 at tt) | 3.44 | 4.10 | 3.21 | 2.78 |
+| Rollett K, 0.1 to 10 GHz, lowest | above 1 | 1.45 | 1.57 | 1.42 | 1.33 |
 | Magnitude of delta, highest | below 1 | 0.85 | 0.85 | 0.87 | 0.85 |
-| Settling after the supply ramp (us) | at most 2 | 1.18 | 1.45 | 1.54 | 1.13 |
+| Settling after the supply ramp (us) | at most 2 | 1.37 | 1.58 | 1.79 | 0.98 |
 | Rises of the stack current through half its final value | | 1 | 1 | 1 | 1 |
-| Bias loop phase margin (deg) | at least 45 | 111.8 | 111.2 | 113.0 | 112.4 |
-| Bias loop gain margin (dB) and unity gain (MHz) | | 27.9, 11.1 | 29.3, 7.9 | 26.5, 9.7 | 26.3, 15.9 |
-| Transient gain, -40 dBm tone (dB) | at least 10 | 14.5 | 13.1 | 13.0 | 15.9 |
+| Bias loop phase margin (deg) | at least 45 | 113.6 | 113.2 | 114.5 | 114.1 |
+| Bias loop gain margin (dB) and unity gain (MHz) | | 27.9, 11.1 | 29.3, 7.9 | 26.5, 9.7 | 26.3, 16.0 |
+| Transient gain, -40 dBm tone (dB) | at least 10 | 14.4 | 13.0 | 12.8 | 15.8 |
 | Supply power (mW) | at most 2.4 at tt | 1.31 | 1.10 | 0.79 | 1.45 |
 | Standby current, EN low (uA) | | below 0.01 | 0.03 | below 0.01 | below 0.01 |
-| IIP3 (dBm), IM3 slope 3.14 | stretch, at least -15 | -8.1 | | | |
-| Model S21 at 2.44 GHz minus the transistors' (dB) | at most 0.5 | 0.08 | 0.08 | 0.08 | 0.08 |
+| IIP3 (dBm), IM3 slope 3.26 | stretch, at least -15 | -7.1 | | | |
+| M1's share of IIP3, from the IM3 at L1A (dBm) | | -9.4 | | | |
+| Model S21 at 2.44 GHz minus the transistors' (dB) | at most 0.5 | 0.09 | 0.08 | 0.09 | 0.09 |
 | Stack current (mA) | | 1.00 | 0.93 | 0.67 | 1.00 |
 | Node X (V) | 0.30 within 80 mV | 0.33 | 0.30 | 0.29 | 0.36 |
 
-Over 20 fixed-seed mismatch samples the worst figures are S21 11.8 dB (ss_cold), S11 -11.5 dB (ss_cold), NF 4.26 dB (ss_hot) and power 1.45 mW (tt). The stack current spreads by 4.6% (one sigma) over mismatch at tt. Only the supply power at tt is a row. The other corners' power and the standby current come from the same startup runs, and at the fast, hot, high-supply crossing (ff, 1.32 V, 85 C) the block draws 1.89 mW enabled and 0.61 uA with EN low (Crossings document). The drawn core is 234.5 um by 138.7 um (32,525 um², reported by LVS), and `signoff run signoff/noar_core.toml` passes its DRC, LVS, extraction and its S21 row.
+Low gain (GAIN low), the project's own rows:
 
-The tanks are centred between the kit's default MOS model, which every row judges, and its RF mode (rfmode=1), whose peaks lie about 0.22 GHz higher. `make rfmode`, a design run that no row reads, gives every binding row met with both models at the four corners, S11 of -10.2 dB or better, and 11.8 dB (default) and 13.1 dB (RF mode) worst in-band S21 over 20 mismatch samples at ss_cold. The NOAR datasheet gives its figures.
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Gain step, S21 at 2.44 GHz full minus low (dB) | 9 to 15 | 10.49 | 9.60 | 10.36 | 11.29 |
+| S21 at 2.44 GHz (dB) | | 4.14 | 3.63 | 2.69 | 4.73 |
+| S11 in band, worst (dB) | at most -8 | -18.7 | -17.0 | -16.9 | -19.1 |
+| Rollett K, 0.1 to 10 GHz, lowest | above 1 | 22.1 | 20.1 | 22.6 | 23.0 |
+| Magnitude of delta, highest | below 1 | 0.85 | 0.85 | 0.87 | 0.85 |
+| NF at 2.44 GHz (dB) | at most 15 | 7.97 | 8.60 | 7.64 | 6.97 |
+| IIP3, tones of -35 dBm (dBm) | at least -3 at tt | -2.77 | | | |
+| IM3 slope, -35 to -30 dBm | 2.7 to 3.3 at tt | 2.93 | | | |
+| M1's share of IIP3, from the IM3 at L1A (dBm) | at least +3 (budget) | 8.5 | | | |
+| Output settled after GAIN falls (ns) | at most 1000 | | | 1.6 | 1.6 |
+| Output settled after GAIN rises (ns) | at most 1000 | | | 2.0 | 2.5 |
 
-Against the budgets the extracted core misses five. The worst in-band S21 lies up to 1.73 dB below its peak with the default model and 1.87 dB in the RF mode, against 1.5 dB. Supply power at tt is 1.31 mW against the 1.3 mW aim, the bias and replicas draw 0.094 mA against 0.08 mA, NF at tt is 3.46 dB against 3.4 dB, and settling is 1.2 us against 0.5 us. The causes and the attempts are given in the Design failures document. Every limit of the NOAR specification is met at every corner and over mismatch, and signoff/pending is empty. The model's S21 is within 0.09 dB of the extracted core at every corner, against a budget of 0.2 dB. The NOAR datasheet gives the model, the long records made with it, the cascade with a mixer and the plots.
+The stack current is the same in both modes: the lowgain bench reads it with GAIN low and high, and the GAIN-edge decks read 0.672 and 1.005 mA on both sides of each edge at ss_cold and ff_cold, where it never leaves its 5% band. The GAIN-edge rows run at ss_cold and ff_cold only, because one extracted run of an edge deck takes about 8 minutes. M1's share of the low-gain IIP3 has its own budget line (at least +3 dBm at tt, 6 dB above the low-gain row), read from the IM3 at L1A by the lowgain_twotone bench.
+
+Over 20 fixed-seed mismatch samples the worst figures are S21 11.9 dB (ss_cold), S11 -11.9 dB (ss_cold), NF 4.22 dB (ss_hot) and power 1.49 mW (tt). The stack current spreads by 5.7% (one sigma) over mismatch at tt, against a budget of 5% (4.6% on the core before the gain step; the added devices change which random draws each device takes, and no change to the bias was made). Only the supply power at tt is a row. The other corners' power and the standby current come from the same startup runs, and at the fast, hot, high-supply crossing (ff, 1.32 V, 85 C) the block draws 1.90 mW enabled and 0.62 uA with EN low (Crossings document). The drawn core is 294.6 um by 138.7 um (40,861 um², reported by LVS), and `signoff run signoff/noar_core.toml` passes its DRC, LVS, extraction and its S21 row.
+
+The off gain-step network and the retune that pays for it leave full gain at 14.03 dB worst in-band S21 and 3.44 dB NF at tt, against 14.16 dB and 3.46 dB on the 1.0 mA core before the step (commit 7590676): 0.13 dB of S21 and no NF, within the 0.2 dB and 0.03 dB allowed. As first drawn, with the previous tune, the network cost 1.29 dB of S21 and 0.034 dB of NF, and RG2 (1.4 to 2.1 kohm), L1 (5.5 to 5.05 nH) and Ld (6.5 to 6.7 nH) were changed (Design failures document).
+
+The tanks are centred between the kit's default MOS model, which every row judges, and its RF mode (rfmode=1), whose peaks lie about 0.2 GHz higher. `make rfmode`, a design run that no row reads, gives every binding row met with both models at the four corners in full gain, S11 of -10.4 dB or better, and 11.9 dB (default) and 12.9 dB (RF mode) worst in-band S21 over 20 mismatch samples at ss_cold. The NOAR datasheet gives its figures.
+
+Against the budgets the extracted core misses six. The worst in-band S21 lies up to 1.57 dB below its peak with the default model and 1.85 dB in the RF mode, against 1.5 dB. Supply power at tt is 1.31 mW against the 1.3 mW aim, the bias, replicas and gain-step nor draw 0.096 mA against 0.08 mA (supply current 1.097 mA against a 1.001 mA stack, from the current bench of `make design-current`), NF at tt is 3.44 dB against 3.4 dB, settling is 1.4 us against 0.5 us, and the stack current's mismatch spread is 5.7% against 5%. The causes and the attempts are given in the Design failures document. Every limit of the NOAR specification is met at every corner and over mismatch, and so is every low-gain row. signoff/pending holds one item: the gain-step layout fault, which the gain_step row does not catch (Planted faults). The model's S21 is within 0.09 dB of the extracted core at every corner, against a budget of 0.2 dB; the model has no gain step yet. The NOAR datasheet gives the model, the long records made with it, the cascade with a mixer and the plots.
 
 The bias holds gm1 within 13% of its tt value over the four corners and the four crossings (-12.8% at ss_cold, +11.2% at ff_cold), and the stack current moves by -2.5% and +2.1% at 1.08 V and 1.32 V at tt. These are schematic figures from `make design` on the final core, which no row reads. NF and S11 against C1 and LS are recorded in doc/sweeps (`make sweep`, schematic at tt, on the final core). The crossings that CI does not run (fast and hot at 1.08 V and at 1.32 V, slow with low rppd at both temperatures, fast and cold with high rppd) were run on the final extracted core with sp, noise, startup, function and loop, and with the low-gain sp and noise decks. The Crossings document holds the figures.
 
@@ -107,7 +130,15 @@ The flow needs ngspice-45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | `make records` | runs the model bench at the four corners and at nine two-tone levels from -60 to -20 dBm at tt, and records the band sweeps, IIP3 against input power, the model's parameters and the mixer cascade in doc/records |
 | `make plots` | draws the datasheet's plots into doc/plots from the runs of `make test` and the records |
 
-`make test` is what CI runs (.ci/run). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on signoff/pending. In a clean clone with an empty HOME, .ci/run took 22 min 30 s of wall time on 8 cores at commit 7590676, whose figures the tables give, of which the spec check of signoff/noar.toml took 506 s, its faults check 731 s and the whole of signoff/noar_core.toml about 20 s. The long records of `make records` shared the cores with that run at low priority, so the times are an upper bound. Both configurations ended in SIGNOFF PASS.
+`make test` is what CI runs (.ci/run). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on signoff/pending. In a clean clone at commit 40baabb with an empty HOME, .ci/run took 24 min 49 s of wall time on 8 cores and exited 0; signoff/noar_core.toml ended in SIGNOFF PASS and signoff/noar.toml in SIGNOFF OPEN, with every row met and its one open item the gain-step fault that the gain_step row misses (Planted faults).
+
+| Part of .ci/run | Wall time |
+|---|---|
+| spec check of signoff/noar.toml (24 rows, four corners, 20 mismatch samples), as signoff reports it | 897 s |
+| faults check of signoff/noar.toml (five planted faults and the clean reference run), as signoff reports it | 478 s |
+| the rest: venv, drawing, extraction and model compile (`make`), the whole of signoff/noar_core.toml, the other checks, Touchstone files, layout rules and 193 measurement tests (the whole run less the two checks above) | 114 s |
+| whole run | 24 min 49 s |
+| one extracted run of an edge deck (gain_switch_low at ss_cold, timed alone on one core before the rows were written) | 8 min 6 s |
 
 ## Layout of the project
 
