@@ -20,11 +20,15 @@ class Parser(argparse.ArgumentParser):
         raise UsageError(message)
 
 
+def signoff_env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise UsageError(f"{name} is not set")
+    return value
+
+
 def signoff_dir():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise UsageError("SIGNOFF_DIR is not set")
-    folder = Path(folder)
+    folder = Path(signoff_env("SIGNOFF_DIR"))
     if not folder.is_dir():
         raise UsageError(f"SIGNOFF_DIR {folder} is not a folder")
     return folder
@@ -94,10 +98,7 @@ def run_noise(options):
 
 
 def run_startup(options):
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not corner:
-        raise UsageError("SIGNOFF_CORNER is not set")
-    current = design_current(options.design_table, corner)
+    current = design_current(options.design_table, signoff_env("SIGNOFF_CORNER"))
     time, vectors = transient_record(options.file, options.stop, "istack", "isupply", "vdd", "en")
     return transient.startup_figures(time, *vectors, current)
 
@@ -146,11 +147,9 @@ def run_loop(options):
 
 
 def run_gain_switch(options):
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not vdd:
-        raise UsageError("SIGNOFF_VDD is not set")
+    vdd = float(signoff_env("SIGNOFF_VDD"))
     time, vectors = transient_record(options.file, options.stop, "vsrc", "vout", "istack", "gain")
-    return transient.gain_switch_figures(time, *vectors, float(vdd))
+    return transient.gain_switch_figures(time, *vectors, vdd)
 
 
 def build_parser():
