@@ -7,10 +7,11 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 GDS := build/gds/noar_core.gds
 EXTRACTED := build/extracted/noar_core.spice
 OSDI := build/model/noar_lna.osdi
+LEF := build/lef/noar_core.lef
 
-.PHONY: all gds extracted model tt test rules sweep design design-current rfmode layout-png records touchstone plots clean
+.PHONY: all gds extracted model tt test rules sweep design design-current rfmode layout-png records touchstone plots lef clean
 
-all: $(VENV)/installed gds extracted model
+all: $(VENV)/installed gds extracted model lef
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -35,6 +36,12 @@ model: $(OSDI)
 $(OSDI): model/noar_lna.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# the abstract for the level above: a pin on each port's labelled metal, the rest of the metal as obstruction
+lef: $(LEF)
+
+$(LEF): $(GDS) layout/lef.py circuits/noar_core.sp $(VENV)/installed
+	$(PYTHON) layout/lef.py $(GDS) $@
 
 # the project's own latch-up and wide-metal spacing measurement
 rules: $(GDS)
@@ -100,8 +107,9 @@ rfmode: all
 	$(PYTHON) -m noar.rfmode compare $(RFMODE_RUN)/default/spec $(RFMODE_RUN)/rf/spec \
 	    --samples $(RFMODE_RUN)/default_mismatch/spec $(RFMODE_RUN)/rf_mismatch/spec --out doc/records/rfmode.csv
 
-# long records on the model beside the transistors, into doc/records: S21, S11 and NF across 2.3 to 2.6 GHz
-# at the corners, and two tones from -60 to -20 dBm each at tt (peak source voltage of each tone)
+# long records on the model beside the transistors in both gain modes, into doc/records: S21, S11 and NF across
+# 2.3 to 2.6 GHz at the corners, and two tones at tt from -60 to -20 dBm each in full gain (peak source voltage of
+# each tone), 10 dB higher in low gain
 RECORDS_RUN := build/records
 TONES := 0.63246m,1.1247m,2m,3.5566m,6.3246m,11.247m,20m,35.566m,63.246m
 
@@ -111,20 +119,28 @@ records: all
 	$(PYTHON) -m noar.records --corners $(RECORDS_RUN)/corners/spec/model --tones $(RECORDS_RUN)/tones/spec/model --out doc/records
 	$(PYTHON) -m noar.cascade doc/records/gain_noise.csv --out doc/records/cascade.csv
 
-# s-parameters of the extracted core at each corner, from the sp runs of make test
+# s-parameters of the extracted core at each corner in both gain modes, from the sp and lowgain runs of make test
 SP_RUN := build/signoff/noar/spec/sp
+LOWGAIN_RUN := build/signoff/noar/spec/lowgain
 
 touchstone:
 	for corner in tt ss_hot ss_cold ff_cold; do \
 	    $(PYTHON) -m noar.touchstone $(SP_RUN)/$$corner/sp_wide.raw $(SP_RUN)/$$corner/sp_band.raw $(SP_RUN)/$$corner/sp_peak.raw \
-	        --out build/touchstone/noar_$$corner.s2p --comment "NOAR extracted core at $$corner, 50 ohm ports" || exit 1; \
+	        --out build/touchstone/noar_$${corner}_full.s2p --corner $$corner --mode full \
+	        --comment "NOAR extracted core with its coils, 50 ohm ports" || exit 1; \
+	    $(PYTHON) -m noar.touchstone $(LOWGAIN_RUN)/$$corner/lowgain_wide.raw $(LOWGAIN_RUN)/$$corner/lowgain_band.raw \
+	        $(LOWGAIN_RUN)/$$corner/lowgain_peak.raw $(LOWGAIN_RUN)/$$corner/lowgain_centre.raw \
+	        --out build/touchstone/noar_$${corner}_low.s2p --corner $$corner --mode low \
+	        --comment "NOAR extracted core with its coils, 50 ohm ports" || exit 1; \
 	done
 
-# datasheet plots from the runs of make test and the long records
+# datasheet plots from the runs of make test and the long records, the GAIN edge at ss_cold
 STARTUP_RUN := build/signoff/noar/spec/startup
+SWITCH_RUN := build/signoff/noar/spec/gain_switch_low
 
 plots:
-	$(PYTHON) -m noar.plots --sp-run $(SP_RUN) --startup-run $(STARTUP_RUN) --records doc/records --out doc/plots \
+	$(PYTHON) -m noar.plots --sp-run $(SP_RUN) --lowgain-run $(LOWGAIN_RUN) --startup-run $(STARTUP_RUN) \
+	    --switch-run $(SWITCH_RUN) --switch-corner ss_cold --records doc/records --spec signoff/noar.toml --out doc/plots \
 	    --note "extracted core, signoff run signoff/noar.toml and make records"
 
 clean:

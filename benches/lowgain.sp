@@ -26,6 +26,8 @@ sp lin 100 0.1e9 10e9 0
 write lowgain_wide.raw
 sp lin 34 2.4e9 2.4835e9 0
 write lowgain_band.raw
+sp lin 81 2.0e9 2.8e9 0
+write lowgain_peak.raw
 sp lin 1 2.44e9 2.44e9 0
 write lowgain_centre.raw
 

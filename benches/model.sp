@@ -1,11 +1,13 @@
-NOAR model bench, 50 ohm source and load, run once on the transistors and once on the model
+NOAR model bench, 50 ohm source and load, run on the transistors and on the model in each gain mode
 .options method=gear reltol=1e-4
 
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 Venable enable_drive 0 {vdd}
 Renable enable_drive en 1k
-Vgain gain_drive 0 {vdd}
+* gain_high = 0 selects low gain; the model command sets it and the tone for each mode
+.param gain_high = 1
+Vgain gain_drive 0 {gain_high*vdd}
 Rgain gain_drive gain 1k
 
 * the model command puts the model in place of this line

@@ -258,3 +258,8 @@ Stack current's mismatch spread above its 5% budget
 ---------------------------------------------------
 
 In the clean-clone CI run at commit 40baabb the stack current at tt spreads by 5.7% (one sigma) over the 20 fixed-seed mismatch samples of the startup bench, against a budget of 5% and 4.6% on the core before the gain step (commit 7590676). The bias was not changed. The gain step adds devices to the extracted netlist, so each sample draws different mismatch for every device, and 20 samples resolve a sigma only to about 16%; the cause was not separated further, and no attempt to narrow the spread was made in this revision. The same run reads settling after the supply ramp at 1.79 us at ss_cold (1.54 us before), inside the 2 us row; that change was not analysed either.
+
+Model's step network short of the block's capacitance
+-----------------------------------------------------
+
+The model first folded the off step network into g2 as one admittance from a block run of its kit devices, so it had no low-gain mode. Written from the circuit's own equations (CB, RSH, the switch as r_on or c_off, RBLEED, and the extracted wiring of the plate and the switch net), the model's full-gain S21 at tt read 14.827 dB against 14.624 dB on the extracted core, 0.20 dB off against a 0.2 dB budget, where the folded admittance had given 0.09 dB (``signoff sim signoff/noar.toml model --corner tt``). An AC run of the network's card values alone gave 60.8 fF at g2, against 69.8 fF that the block run of the kit devices had folded into g2 at tt (the card of ``make records`` at commit 40baabb). The difference is the rppd shunt's own area capacitance to the substrate, about 4 fF at each end, which the kit's r3_cmc card carries and a resistance from an operating point does not, and g2 moves S21 by about 0.01 dB a femtofarad. The model bench now drives each resistor from each end at 2.44 GHz and adds its capacitance at that end to the wiring of the net there. The same run then read 0.092 dB in full gain and 0.030 dB in low gain at tt.

@@ -4,7 +4,7 @@
 module noar_lna(rfin, rfout, vdd);
     inout rfin, rfout, vdd;
     electrical rfin, rfout, vdd;
-    electrical g1, l1a, x, g2, ld, supply;
+    electrical g1, l1a, x, g2, ld, supply, plate, switch;
     // the current of each coil, one volt per ampere
     electrical ls_i, l1_i, ld_i;
 
@@ -24,6 +24,15 @@ module noar_lna(rfin, rfout, vdd);
     parameter real rg2 = 1.7e3 from (0:inf);
     parameter real c5 = 44e-15 from [0:inf);
     parameter real c2 = 0.51e-12 from [0:inf);
+
+    // gain step: a block capacitor from g2 to the plate, the shunt to the switch, the switch and its bleed to ground
+    // gain = 1 is full gain (switch off), gain = 0 low gain (switch on)
+    parameter integer gain = 1 from [0:1];
+    parameter real cblock = 0 from [0:inf);
+    parameter real rshunt = 1 from (0:inf);
+    parameter real r_on = 1 from (0:inf);
+    parameter real c_off = 0 from [0:inf);
+    parameter real rbleed = 1e12 from (0:inf);
 
     // m1, common gate: source rfin, gate g1, drain l1a, bulk at ground
     // the device figures have no useful defaults, so every instance needs its corner's card
@@ -62,6 +71,10 @@ module noar_lna(rfin, rfout, vdd);
     parameter real w_x_ld = 0 from [0:inf);
     parameter real w_g2_ld = 0 from [0:inf);
     parameter real w_ld_rfout = 0 from [0:inf);
+    parameter real w_plate = 0 from [0:inf);
+    parameter real w_switch = 0 from [0:inf);
+    parameter real w_g2_plate = 0 from [0:inf);
+    parameter real w_plate_switch = 0 from [0:inf);
 
     real r_ls, r_l1, r_ld, vgs2;
 
@@ -95,6 +108,18 @@ module noar_lna(rfin, rfout, vdd);
         I(l1a, g2) <+ c4 * ddt(V(l1a, g2));
         I(g2) <+ V(g2) / rg2;
         I(g2) <+ white_noise(4 * `P_K * $temperature / rg2, "rg2");
+
+        // gain step
+        I(g2, plate) <+ cblock * ddt(V(g2, plate));
+        I(plate, switch) <+ V(plate, switch) / rshunt;
+        I(plate, switch) <+ white_noise(4 * `P_K * $temperature / rshunt, "rshunt");
+        I(switch) <+ V(switch) / rbleed;
+        I(switch) <+ white_noise(4 * `P_K * $temperature / rbleed, "rbleed");
+        if (gain == 0) begin
+            I(switch) <+ V(switch) / r_on;
+            I(switch) <+ white_noise(4 * `P_K * $temperature / r_on, "switch");
+        end else
+            I(switch) <+ c_off * ddt(V(switch));
 
         // m2
         vgs2 = V(g2, x);
@@ -130,5 +155,9 @@ module noar_lna(rfin, rfout, vdd);
         I(x, ld) <+ w_x_ld * ddt(V(x, ld));
         I(g2, ld) <+ w_g2_ld * ddt(V(g2, ld));
         I(ld, rfout) <+ w_ld_rfout * ddt(V(ld, rfout));
+        I(plate) <+ w_plate * ddt(V(plate));
+        I(switch) <+ w_switch * ddt(V(switch));
+        I(g2, plate) <+ w_g2_plate * ddt(V(g2, plate));
+        I(plate, switch) <+ w_plate_switch * ddt(V(plate, switch));
     end
 endmodule

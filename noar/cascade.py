@@ -4,8 +4,8 @@ import math
 import sys
 from pathlib import Path
 
-COLUMNS = ("corner", "s21_db", "nf_db")
-RESULTS = ("corner", "lna_gain_db", "lna_nf_db", "cascade_gain_db", "cascade_nf_db", "mixer_gain_db", "mixer_nf_db")
+COLUMNS = ("mode", "corner", "s21_db", "nf_db")
+RESULTS = ("mode", "corner", "lna_gain_db", "lna_nf_db", "cascade_gain_db", "cascade_nf_db", "mixer_gain_db", "mixer_nf_db")
 
 
 def from_db(value):
@@ -61,18 +61,18 @@ def read_corners(path):
 
         for row in reader:
             where = f"{path}, line {reader.line_num}"
-            corner = (row["corner"] or "").strip()
-            if not corner:
-                raise ValueError(f"{where}: no corner name")
-            if corner in corners:
-                raise ValueError(f"{where}: corner '{corner}' appears twice")
+            mode, corner = ((row[column] or "").strip() for column in ("mode", "corner"))
+            if not mode or not corner:
+                raise ValueError(f"{where}: no mode or corner name")
+            if (mode, corner) in corners:
+                raise ValueError(f"{where}: corner '{corner}' appears twice in {mode} gain")
             numbers = []
             for column in ("s21_db", "nf_db"):
                 try:
                     numbers.append(float(row[column]))
                 except (TypeError, ValueError):
                     raise ValueError(f"{where}: bad {column} '{row[column]}'") from None
-            corners[corner] = tuple(numbers)
+            corners[(mode, corner)] = tuple(numbers)
     if not corners:
         raise ValueError(f"{path}: empty table")
     return corners
@@ -80,13 +80,14 @@ def read_corners(path):
 
 def cascade_corners(corners, mixer_gain_db, mixer_nf_db):
     results = []
-    for corner, (gain_db, nf_db) in corners.items():
+    for (mode, corner), (gain_db, nf_db) in corners.items():
         try:
             total = cascade(gain_db, nf_db, mixer_gain_db, mixer_nf_db)
         except ValueError as error:
-            raise ValueError(f"corner '{corner}': {error}") from None
+            raise ValueError(f"corner '{corner}' in {mode} gain: {error}") from None
         results.append(
             {
+                "mode": mode,
                 "corner": corner,
                 "lna_gain_db": gain_db,
                 "lna_nf_db": nf_db,
@@ -106,7 +107,7 @@ def write_results(results, path):
         writer = csv.DictWriter(stream, fieldnames=RESULTS)
         writer.writeheader()
         for result in results:
-            writer.writerow({key: value if key == "corner" else f"{value:.4f}" for key, value in result.items()})
+            writer.writerow({key: value if key in ("mode", "corner") else f"{value:.4f}" for key, value in result.items()})
 
 
 def main(argv=None):
@@ -125,7 +126,7 @@ def main(argv=None):
         return 1
     for result in results:
         print(
-            f"{result['corner']}: lna gain {result['lna_gain_db']:.3f} dB, nf {result['lna_nf_db']:.3f} dB; "
+            f"{result['mode']} {result['corner']}: lna gain {result['lna_gain_db']:.3f} dB, nf {result['lna_nf_db']:.3f} dB; "
             f"cascade gain {result['cascade_gain_db']:.3f} dB, nf {result['cascade_nf_db']:.3f} dB"
         )
     return 0

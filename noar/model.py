@@ -34,6 +34,7 @@ NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?
 # model node of each core pin; every other net of the core is taken as ground at rf
 PINS = {"rfin": "rfin", "l1a": "l1a", "l1b": "x", "ld": "ld", "rfout": "rfout"}
 CAPACITORS = {
+    ("g2", "plate"): "cblock",
     ("rfin", None): "c1",
     ("g1", None): "cg1",
     ("x", None): "c3",
@@ -41,7 +42,8 @@ CAPACITORS = {
     ("ld", "rfout"): "c2",
     ("ld", None): "c5",
 }
-RESISTORS = {("g1", None): "rg1", ("g2", None): "rg2"}
+RESISTORS = {("g1", None): "rg1", ("g2", None): "rg2", ("plate", "switch"): "rshunt", ("switch", None): "rbleed"}
+RESISTOR_MODELS = ("rppd", "rhigh")
 WIRING = {
     ("rfin", None): "w_rfin",
     ("g1", None): "w_g1",
@@ -58,8 +60,18 @@ WIRING = {
     ("x", "ld"): "w_x_ld",
     ("g2", "ld"): "w_g2_ld",
     ("ld", "rfout"): "w_ld_rfout",
+    ("plate", None): "w_plate",
+    ("switch", None): "w_switch",
+    ("g2", "plate"): "w_g2_plate",
+    ("plate", "switch"): "w_plate_switch",
 }
-ORDER = ["rfin", "g1", "l1a", "x", "g2", "ld", "rfout"]
+ORDER = ["rfin", "g1", "l1a", "x", "g2", "plate", "switch", "ld", "rfout"]
+
+# gain pin of the bench in each mode, and the model's gain parameter
+MODES = {"full": 1, "low": 0}
+
+# low-gain tones are 10 dB above full gain's, to lift their IM3 off the transient's floor
+LOWGAIN_TONE_DB = 10.0
 
 # records of each run, read by noar.records and noar.plots
 BAND_COLUMNS = [
@@ -160,63 +172,34 @@ def terminals(words):
     return nodes[:-1] if kind == "x" else nodes[:2]
 
 
-def step_network(core, nets):
-    """The gain step's block capacitor from g2 and the nets behind it, reached through resistors and switch channels."""
+def step_nets(core, nets):
+    """The gain step's plate (behind the block capacitor from g2), its switch net and the switch's gate."""
     g2 = next(net for net, name in nets.items() if name == "g2")
-    blocks = []
+    plates = []
     for words in core["lines"]:
         nodes, _ = element(words)
         ends = terminals(words)
         if words[0][0] in "xX" and nodes[-1] == "cap_cmim" and g2 in ends[:2]:
             far = ends[1] if ends[0] == g2 else ends[0]
             if far not in nets and far not in core["ports"]:
-                blocks.append(words)
-    if not blocks:
-        return None
-    if len(blocks) > 1:
-        raise ModelError(f"{len(blocks)} capacitors from g2 to nets outside the model, expected the step's block")
+                plates.append(far)
+    if len(plates) != 1:
+        raise ModelError(f"{len(plates)} capacitors from g2 to nets outside the model, expected the step's block")
+    plate = plates[0]
 
-    ends = terminals(blocks[0])
-    step = {ends[1] if ends[0] == g2 else ends[0]}
-    grown = True
-    while grown:
-        grown = False
-        for words in core["lines"]:
-            kind = words[0][0].lower()
-            nodes, _ = element(words)
-            if kind == "x" and nodes[-1].startswith("sg13_"):
-                joined = [nodes[0], nodes[2]]
-            elif kind == "x" and nodes[-1] in ("rppd", "rhigh", "rsil"):
-                joined = nodes[:2]
-            else:
-                continue
-            if set(joined) & step:
-                for node in joined:
-                    if node not in step and node not in core["ports"] and node not in nets:
-                        step.add(node)
-                        grown = True
-    return {"block": blocks[0], "nets": step, "g2": g2}
-
-
-def step_lines(core, step):
-    """The step network off, as in full gain, with g2 driven and every other net at ground."""
-
-    def node(name):
-        if name == step["g2"]:
-            return "step_g2"
-        return f"step_{name}" if name in step["nets"] else "0"
-
-    lines = []
+    switches = set()
     for words in core["lines"]:
-        ends = terminals(words)
-        if words is not step["block"] and not set(ends) & step["nets"]:
-            continue
-        if words[0][0].lower() not in "cx":
-            raise ModelError(f"{words[0]} in the gain step has no place in the model")
-        rest = words[1 + len(ends):]
-        lines.append(" ".join([f"{words[0][0]}step_{words[0][1:]}"] + [node(name) for name in ends] + rest))
-    lines.append("Vstep step_g2 0 dc 0 ac 1")
-    return lines
+        nodes, _ = element(words)
+        if words[0][0] in "xX" and nodes[-1] == "rppd" and plate in nodes[:2]:
+            switches.add(nodes[1] if nodes[0] == plate else nodes[0])
+    if len(switches) != 1 or switches & (set(nets) | set(core["ports"])):
+        raise ModelError(f"the step's shunt from {plate} reaches {sorted(switches)}, expected one switch net")
+    switch = switches.pop()
+
+    gates = {nodes[1] for nodes, _ in fingers(core, switch, "vss")}
+    if len(gates) != 1:
+        raise ModelError(f"the step's switch has gates {sorted(gates)}")
+    return {"plate": plate, "switch": switch, "gate": gates.pop()}
 
 
 def core_parts(core):
@@ -226,17 +209,15 @@ def core_parts(core):
     nets = dict(PINS)
     nets[gate_net(core, "l1a", "rfin")] = "g1"
     nets[gate_net(core, "ld", "l1b")] = "g2"
-    devices = {"m1": ("l1a", "rfin"), "m2": ("ld", "l1b")}
-
-    # the gain step is taken in full gain, as its admittance at g2
-    step = step_network(core, nets)
+    step = step_nets(core, nets)
+    nets[step["plate"]] = "plate"
+    nets[step["switch"]] = "switch"
+    devices = {"m1": ("l1a", "rfin"), "m2": ("ld", "l1b"), "switch": (step["switch"], "vss")}
 
     capacitors, resistors, wiring, lumped = [], [], {}, []
     for words in core["lines"]:
         kind = words[0][0].lower()
         nodes, parameters = element(words)
-        if step and (words is step["block"] or set(terminals(words)) & step["nets"]):
-            continue
         if kind == "c":
             a, b = nets.get(nodes[0]), nets.get(nodes[1])
             if a is None and b is None:
@@ -260,19 +241,20 @@ def core_parts(core):
         key = pair(touched[0], touched[1]) if len(touched) >= 2 else None
         if model == "cap_cmim" and key in CAPACITORS:
             capacitors.append((CAPACITORS[key], parameters))
-        elif model == "rppd" and key in RESISTORS:
-            resistors.append((RESISTORS[key], parameters))
+        elif model in RESISTOR_MODELS and key in RESISTORS:
+            resistors.append((RESISTORS[key], model, parameters, tuple(touched[:2])))
         elif not (model.startswith("sg13_") and {nodes[0], nodes[2]} in [set(terminals) for terminals in devices.values()]):
             raise ModelError(f"{words[0]} on {' '.join(ends)} has no place in the model")
 
-    for name in ("c1", "cg1", "c3", "c4", "c2", "c5"):
+    for name in ("c1", "cg1", "c3", "c4", "c2", "c5", "cblock"):
         if name not in [capacitor for capacitor, _ in capacitors]:
             raise ModelError(f"the core holds no capacitor for {name}")
-    for name in ("rg1", "rg2"):
-        if name not in [resistor for resistor, _ in resistors]:
-            raise ModelError(f"the core holds no resistor for {name}")
+    found = [resistor for resistor, _, _, _ in resistors]
+    for name in ("rg1", "rg2", "rshunt", "rbleed"):
+        if found.count(name) != 1:
+            raise ModelError(f"the core holds {found.count(name)} resistors for {name}, expected one")
     return {"nets": nets, "capacitors": capacitors, "resistors": resistors, "wiring": wiring, "lumped": lumped,
-            "step": step_lines(core, step) if step else []}
+            "switch_gate": step["gate"]}
 
 
 def coil_values(text):
@@ -380,20 +362,45 @@ def run_ngspice(folder, name, text):
         raise ModelError(f"{deck.name}: {result.stderr.strip().splitlines()[0]}")
 
 
-def bench_text(header, includes, prefix="model", dut=None, control=(), tone=None):
+def bench_text(header, includes, prefix="model", dut=None, control=(), tone=None, gain=1, probe=False):
     lines = BENCH.read_text().replace("write model_", f"write {prefix}_").splitlines()
-    if tone is not None:
-        lines = [f".param tone = {tone}" if line.startswith(".param tone") else line for line in lines]
+    settings = {".param tone": tone, ".param gain_high": gain}
     body = [f".include {path}" for path in [header] + list(includes)]
     out = [lines[0]] + body
+    probed = 0
     for line in lines[1:]:
         if dut is not None and line.split()[:1] == ["Xdut"]:
             out.extend(dut)
             continue
+        setting = next((key for key in settings if line.startswith(key + " ")), None)
+        if setting and settings[setting] is not None:
+            line = f"{setting} = {settings[setting]}"
+
+        # the transistor runs also record m1's drain, whose im3 is m1's share of the distortion
+        if probe and line == "save v(source) v(rfout)":
+            line, probed = line + " v(xdut.l1a)", probed + 1
+        elif probe and line == f"write {prefix}_tran.raw time vsrc vout":
+            out.append("let vl1a = v(xdut.l1a)")
+            line, probed = line + " vl1a", probed + 1
         out.append(line)
         if line.strip().lower() == ".control":
             out.extend(control)
+    if probe and probed != 2:
+        raise ModelError(f"{BENCH.name}: no save and write lines for the probe at l1a")
     return "\n".join(out) + "\n"
+
+
+def bench_tone(tone):
+    """The full-gain tone of a run, and the low-gain tone 10 dB above it."""
+    if tone is None:
+        for line in BENCH.read_text().splitlines():
+            words = line.replace("=", " = ").split()
+            if words[:2] == [".param", "tone"]:
+                tone = words[3]
+                break
+        else:
+            raise ModelError(f"{BENCH.name}: no tone parameter")
+    return {"full": tone, "low": f"{spice_number(tone) * 10 ** (LOWGAIN_TONE_DB / 20):.6g}"}
 
 
 def bench_results(folder, prefix):
@@ -409,11 +416,12 @@ def bench_results(folder, prefix):
     if not np.allclose(spectrum_frequency, frequency):
         raise RawError("noise and ac sweeps differ")
 
-    tran = find_plot(read_raw(folder / f"{prefix}_tran.raw"), "vsrc", "vout", scale="time")
+    plots = read_raw(folder / f"{prefix}_tran.raw")
+    tran = find_plot(plots, "vsrc", "vout", scale="time")
     time = tran.scale_vector
     require_stop(time, TRAN_STOP)
     levels = transient.two_tone_levels(time, tran.vector("vsrc"), tran.vector("vout"))
-    return {
+    results = {
         "op": op,
         "frequency": frequency,
         "s21": s21,
@@ -422,6 +430,9 @@ def bench_results(folder, prefix):
         "iip3_dbm": levels["iip3_dbm"],
         "tones": levels,
     }
+    if tran.has("vl1a"):
+        results["iip3_l1a_dbm"] = transient.two_tone_levels(time, tran.vector("vsrc"), tran.vector("vl1a"))["iip3_dbm"]
+    return results
 
 
 def at_centre(values, frequency):
@@ -435,41 +446,56 @@ def db20(value):
     return 20 * math.log10(abs(value))
 
 
+# the switch in each mode: drain driven at its bias, gate where the transistor run of that mode holds it
+def switch_lines(instance, bias):
+    lines = []
+    for mode, terminals in bias.items():
+        prefix = f"switch_{mode}"
+        lines.append(f"X{prefix} {prefix}_d {prefix}_g 0 0 {instance}")
+        lines.append(f"V{prefix}_d {prefix}_d 0 dc {terminals['d']:.9g} ac 1")
+        lines.append(f"V{prefix}_g {prefix}_g 0 dc {terminals['g']:.9g}")
+    return lines
+
+
 def block_parameters(folder, header, cells, core, bias):
     omega = 2 * math.pi * CENTRE
     schematic = {
         "m1": find_device(cells["noar_input_stage"], "l1a", "rfin"),
         "m2": find_device(cells["noar_gain_stage"], "ld", "l1b"),
+        "switch": find_device(cells["noar_gain_step"], "switch", "vss"),
     }
     instances = {name: split_device(*device) for name, device in schematic.items()}
+    devices = ("m1", "m2")
 
     lines = [f".include {header}"]
-    for name, instance in instances.items():
-        lines += device_lines(name, instance, bias[name])
+    for name in devices:
+        lines += device_lines(name, instances[name], bias[name])
     lines += cubic_lines("m2", instances["m2"], bias["m2"])
+    lines += switch_lines(instances["switch"], bias["switch"])
 
     # the core's kit capacitors and resistors, each on its own at the corner
     for index, (_, parameters) in enumerate(core["capacitors"]):
         lines.append(f"Xcap{index} cap{index} 0 cap_cmim w={parameters['w']} l={parameters['l']}")
         lines.append(f"Vcap{index} cap{index} 0 dc 0 ac 1")
-    for index, (_, parameters) in enumerate(core["resistors"]):
+    # each resistor driven from either end, the other grounded, for its value and its own capacitance at that end
+    for index, (_, kind, parameters, _) in enumerate(core["resistors"]):
         sizes = " ".join(f"{key}={value}" for key, value in parameters.items())
-        lines.append(f"Xres{index} res{index} 0 0 rppd {sizes}")
-        lines.append(f"Vres{index} res{index} 0 dc 1")
+        lines.append(f"Xres{index}a res{index}a 0 0 {kind} {sizes}")
+        lines.append(f"Vres{index}a res{index}a 0 dc 1 ac 1")
+        lines.append(f"Xres{index}b 0 res{index}b 0 {kind} {sizes}")
+        lines.append(f"Vres{index}b res{index}b 0 dc 0 ac 1")
 
-    lines += core["step"]
-
-    currents = [f"i(v{name}_{drive}_{terminal})" for name in instances for drive in "gds" for terminal in "dgs"]
-    currents += ["i(vstep)"] if core["step"] else []
+    currents = [f"i(v{name}_{drive}_{terminal})" for name in devices for drive in "gds" for terminal in "dgs"]
+    currents += [f"i(vswitch_{mode}_d)" for mode in bias["switch"]]
     capacitors = [f"i(vcap{index})" for index in range(len(core["capacitors"]))]
-    resistors = [f"i(vres{index})" for index in range(len(core["resistors"]))]
+    resistors = [f"i(vres{index}{end})" for index in range(len(core["resistors"])) for end in "ab"]
     control = [
         ".control",
         "set num_threads=1",
         "op",
         "write devices_op.raw " + " ".join(resistors),
         f"ac lin 1 {CENTRE:g} {CENTRE:g}",
-        "write devices_ac.raw " + " ".join(currents + capacitors),
+        "write devices_ac.raw " + " ".join(currents + capacitors + resistors),
         f"noise v(m1_n_sense) vm1_n_g lin 1 {CENTRE:g} {CENTRE:g}",
         "write devices_noise_m1.raw",
         f"noise v(m2_n_sense) vm2_n_g lin 1 {CENTRE:g} {CENTRE:g}",
@@ -485,7 +511,7 @@ def block_parameters(folder, header, cells, core, bias):
     ac = read_raw(folder / "devices_ac.raw")
     ac_plot = find_plot(ac, *currents, scale="frequency")
     parameters = {}
-    for name in instances:
+    for name in devices:
         y = {}
         for drive in "gds":
             for terminal in "dgs":
@@ -495,49 +521,56 @@ def block_parameters(folder, header, cells, core, bias):
         spectrum = find_plot(read_raw(folder / f"devices_noise_{name}.raw"), "onoise_spectrum", scale="frequency")
         parameters["sid" + name[-1]] = float(np.real(spectrum.vector("onoise_spectrum"))[0]) ** 2
 
+    # the switch as a resistance when on and a capacitance when off
+    switch = {mode: -complex(ac_plot.vector(f"i(vswitch_{mode}_d)")[0]) for mode in bias["switch"]}
+    parameters["r_on"] = 1 / switch["low"].real
+    parameters["c_off"] = switch["full"].imag / omega
+
     for index, (name, _) in enumerate(core["capacitors"]):
         value = (-complex(ac_plot.vector(f"i(vcap{index})")[0])).imag / omega
         parameters[name] = parameters.get(name, 0.0) + value
     op = find_plot(read_raw(folder / "devices_op.raw"), *resistors)
-    for index, (name, _) in enumerate(core["resistors"]):
-        if name in parameters:
-            raise ModelError(f"two resistors for {name}")
-        parameters[name] = -1 / float(np.real(op.vector(f"i(vres{index})"))[0])
-
-    # the off step network loads g2 as a capacitance to ground and a conductance beside rg2
-    if core["step"]:
-        admittance = -complex(ac_plot.vector("i(vstep)")[0])
-        parameters["step_c"] = admittance.imag / omega
-        parameters["step_g"] = admittance.real
+    ends = {}
+    for index, (name, _, _, nets) in enumerate(core["resistors"]):
+        parameters[name] = -1 / float(np.real(op.vector(f"i(vres{index}a)"))[0])
+        for end, net in zip("ab", nets):
+            if net is not None:
+                capacitance = (-complex(ac_plot.vector(f"i(vres{index}{end})")[0])).imag / omega
+                ends[net] = ends.get(net, 0.0) + capacitance
+    parameters["resistor_ends"] = ends
 
     tran = find_plot(read_raw(folder / "devices_tran.raw"), "im2", scale="time")
     parameters["gm3"] = cubic_term(tran.scale_vector, tran.vector("im2"))
     return parameters
 
 
-def model_card(parameters):
-    return ".model noar_model noar_lna\n" + "\n".join(
-        f"+ {name}={value:.9g}" for name, value in sorted(parameters.items())
+def model_card(parameters, name="noar_model"):
+    return f".model {name} noar_lna\n" + "\n".join(
+        f"+ {key}={value:.9g}" for key, value in sorted(parameters.items())
     )
 
 
 def run(folder, header, netlist, tone=None):
     cells = subcircuits(Path(netlist).read_text())
-    for name in ("noar_core", "noar_input_stage", "noar_gain_stage"):
+    for name in ("noar_core", "noar_input_stage", "noar_gain_stage", "noar_gain_step"):
         if name not in cells:
             raise ModelError(f"{netlist}: no subcircuit {name}")
     core = core_parts(cells["noar_core"])
+    tones = bench_tone(tone)
 
-    # transistors: the extracted core with its coils
+    # transistors: the extracted core with its coils, in each mode
     includes = [netlist, ROOT / "circuits" / "noar_coil.sp", ROOT / "circuits" / "noar_lna.sp"]
-    run_ngspice(folder, "transistors", bench_text(header, includes, prefix="transistors", tone=tone))
-    transistors = bench_results(folder, "transistors")
+    transistors = {}
+    for mode, gain in MODES.items():
+        prefix = f"transistors_{mode}"
+        run_ngspice(folder, prefix, bench_text(header, includes, prefix=prefix, tone=tones[mode], gain=gain, probe=True))
+        transistors[mode] = bench_results(folder, prefix)
 
-    # operating point of m1 and m2 from the transistor run
+    # operating points of m1, m2 and the switch from the transistor runs
     nets = {model: net for net, model in core["nets"].items()}
-    op = transistors["op"]
 
-    def voltage(node):
+    def voltage(node, mode="full"):
+        op = transistors[mode]["op"]
         if node in PINS:
             return float(np.real(op.vector(f"xdut.{node}" if node != "rfin" else "rfin"))[0])
         return float(np.real(op.vector(f"xdut.xcore.{node}"))[0])
@@ -545,59 +578,72 @@ def run(folder, header, netlist, tone=None):
     bias = {
         "m1": {"d": voltage("l1a"), "g": voltage(nets["g1"]), "s": voltage("rfin")},
         "m2": {"d": voltage("ld"), "g": voltage(nets["g2"]), "s": voltage("l1b")},
+        "switch": {mode: {"d": voltage(nets["switch"], mode), "g": voltage(core["switch_gate"], mode)} for mode in MODES},
     }
     parameters = block_parameters(folder, header, cells, core, bias)
     for key, value in core["wiring"].items():
         parameters[WIRING[key]] = value
-    if "step_c" in parameters:
-        parameters["w_g2"] = parameters.get("w_g2", 0.0) + parameters.pop("step_c")
-        parameters["rg2"] = 1 / (1 / parameters["rg2"] + parameters.pop("step_g"))
+
+    # a resistor's own capacitance to the substrate goes with its nets' wiring
+    for net, value in parameters.pop("resistor_ends").items():
+        parameters[WIRING[(net, None)]] = parameters.get(WIRING[(net, None)], 0.0) + value
     parameters.update(coil_values(COILS.read_text()))
     parameters.update(q_coil=Q_COIL, f_q=F_Q)
     (folder / "model_parameters.txt").write_text(model_card(parameters) + "\n")
 
     if not OSDI.is_file():
         raise ModelError(f"{OSDI}: not built (make model)")
-    dut = ["Ndut rfin rfout vdd noar_model", model_card(parameters)]
-    run_ngspice(folder, "model", bench_text(header, [], dut=dut, control=[f"pre_osdi {OSDI}"], tone=tone))
-    model = bench_results(folder, "model")
+    models = {}
+    for mode, gain in MODES.items():
+        prefix = f"model_{mode}"
+        dut = ["Ndut rfin rfout vdd noar_model", model_card(dict(parameters, gain=gain))]
+        run_ngspice(folder, prefix, bench_text(header, [], prefix=prefix, dut=dut, control=[f"pre_osdi {OSDI}"],
+                                               tone=tones[mode], gain=gain))
+        models[mode] = bench_results(folder, prefix)
 
-    write_band(folder / "model_band.csv", transistors, model)
-    write_tones(folder / "model_tones.csv", transistors, model)
-    s21_transistors = db20(at_centre(transistors["s21"], transistors["frequency"]))
-    s21_model = db20(at_centre(model["s21"], model["frequency"]))
-    return {
-        "s21_error_db": abs(s21_model - s21_transistors),
-        "s21_transistors_db": s21_transistors,
-        "s21_model_db": s21_model,
-        "s11_transistors_db": db20(at_centre(transistors["s11"], transistors["frequency"])),
-        "s11_model_db": db20(at_centre(model["s11"], model["frequency"])),
-        "nf_transistors_db": float(at_centre(transistors["nf_db"], transistors["frequency"])),
-        "nf_model_db": float(at_centre(model["nf_db"], model["frequency"])),
-        "iip3_transistors_dbm": transistors["iip3_dbm"],
-        "iip3_model_dbm": model["iip3_dbm"],
-    }
+    write_band(folder / "model_band.csv", transistors, models)
+    write_tones(folder / "model_tones.csv", transistors, models)
+    figures = {}
+    for mode in MODES:
+        name = "" if mode == "full" else "lowgain_"
+        views = {"transistors": transistors[mode], "model": models[mode]}
+        s21 = {view: db20(at_centre(results["s21"], results["frequency"])) for view, results in views.items()}
+        figures[f"s21_{name}error_db"] = abs(s21["model"] - s21["transistors"])
+        for view, results in views.items():
+            figures[f"s21_{name}{view}_db"] = s21[view]
+            figures[f"s11_{name}{view}_db"] = db20(at_centre(results["s11"], results["frequency"]))
+            figures[f"nf_{name}{view}_db"] = float(at_centre(results["nf_db"], results["frequency"]))
+            figures[f"iip3_{name}{view}_dbm"] = results["iip3_dbm"]
+        figures[f"iip3_{name}m1_dbm"] = transistors[mode]["iip3_l1a_dbm"]
+    figures["step_transistors_db"] = figures["s21_transistors_db"] - figures["s21_lowgain_transistors_db"]
+    figures["step_model_db"] = figures["s21_model_db"] - figures["s21_lowgain_model_db"]
+    return figures
 
 
-def write_band(path, transistors, model):
-    rows = [",".join(BAND_COLUMNS)]
-    for index, frequency in enumerate(transistors["frequency"]):
-        values = [
-            db20(transistors["s21"][index]),
-            db20(model["s21"][index]),
-            db20(transistors["s11"][index]),
-            db20(model["s11"][index]),
-            transistors["nf_db"][index],
-            model["nf_db"][index],
-        ]
-        rows.append(f"{frequency:.6g}," + ",".join(f"{value:.4f}" for value in values))
+def write_band(path, transistors, models):
+    rows = [",".join(["mode"] + BAND_COLUMNS)]
+    for mode in MODES:
+        measured, model = transistors[mode], models[mode]
+        if not np.allclose(measured["frequency"], model["frequency"]):
+            raise RawError("the transistor and model sweeps differ")
+        for index, frequency in enumerate(measured["frequency"]):
+            values = [
+                db20(measured["s21"][index]),
+                db20(model["s21"][index]),
+                db20(measured["s11"][index]),
+                db20(model["s11"][index]),
+                measured["nf_db"][index],
+                model["nf_db"][index],
+            ]
+            rows.append(f"{mode},{frequency:.6g}," + ",".join(f"{value:.4f}" for value in values))
     Path(path).write_text("\n".join(rows) + "\n")
 
 
-def write_tones(path, transistors, model):
-    rows = ["view," + ",".join(TONE_COLUMNS)]
-    for view, results in (("transistors", transistors), ("model", model)):
-        rows.append(view + "," + ",".join(f"{results['tones'][column]:.4f}" for column in TONE_COLUMNS))
+def write_tones(path, transistors, models):
+    rows = ["mode,view," + ",".join(TONE_COLUMNS)]
+    for mode in MODES:
+        for view, results in (("transistors", transistors[mode]), ("model", models[mode])):
+            rows.append(f"{mode},{view}," + ",".join(f"{results['tones'][column]:.4f}" for column in TONE_COLUMNS))
     Path(path).write_text("\n".join(rows) + "\n")
 
 

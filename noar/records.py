@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from .model import BAND_COLUMNS, TONE_COLUMNS
+from .model import BAND_COLUMNS, MODES, TONE_COLUMNS
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 CENTRE = 2.44e9
@@ -51,22 +51,27 @@ def corner_records(folder):
         if not (run / "model_band.csv").is_file():
             failed.append((f"model at {corner}", failure(run)))
             continue
-        rows = read_table(run / "model_band.csv", BAND_COLUMNS)
-        band += [dict(corner=corner, **row) for row in rows]
-        centre = min(rows, key=lambda row: abs(float(row["frequency_hz"]) - CENTRE))
-        if abs(float(centre["frequency_hz"]) - CENTRE) > 1e6:
-            raise ValueError(f"{run}: no point at 2.44 GHz")
-        gain.append(
-            {
-                "corner": corner,
-                "s21_db": centre["s21_model_db"],
-                "nf_db": centre["nf_model_db"],
-                "s21_transistors_db": centre["s21_transistors_db"],
-                "nf_transistors_db": centre["nf_transistors_db"],
-            }
-        )
+        rows = read_table(run / "model_band.csv", ["mode"] + BAND_COLUMNS)
+        for mode in MODES:
+            chosen = [row for row in rows if row["mode"] == mode]
+            if not chosen:
+                raise ValueError(f"{run}: no {mode} gain rows")
+            band += [dict(mode=mode, corner=corner, **{column: row[column] for column in BAND_COLUMNS}) for row in chosen]
+            centre = min(chosen, key=lambda row: abs(float(row["frequency_hz"]) - CENTRE))
+            if abs(float(centre["frequency_hz"]) - CENTRE) > 1e6:
+                raise ValueError(f"{run}: no point at 2.44 GHz in {mode} gain")
+            gain.append(
+                {
+                    "mode": mode,
+                    "corner": corner,
+                    "s21_db": centre["s21_model_db"],
+                    "nf_db": centre["nf_model_db"],
+                    "s21_transistors_db": centre["s21_transistors_db"],
+                    "nf_transistors_db": centre["nf_transistors_db"],
+                }
+            )
         parameters[corner] = model_card(run / "model_parameters.txt")
-    if "tt" in [name for name, _ in failed]:
+    if "model at tt" in [name for name, _ in failed]:
         raise ValueError("no model record at tt")
     return band, gain, parameters, failed
 
@@ -81,9 +86,12 @@ def tone_records(folder):
         if not (run / "model_tones.csv").is_file():
             failed.append((f"two tones of {level} peak at tt", failure(run)))
             continue
-        for row in read_table(run / "model_tones.csv", ["view"] + TONE_COLUMNS):
-            rows.append({"view": row["view"], **{column: row[column] for column in TONE_COLUMNS}})
-    rows.sort(key=lambda row: (row["view"], float(row["pin_dbm"])))
+        for row in read_table(run / "model_tones.csv", ["mode", "view"] + TONE_COLUMNS):
+            if row["mode"] not in MODES:
+                raise ValueError(f"{run}: unknown mode '{row['mode']}'")
+            rows.append({"mode": row["mode"], "view": row["view"], **{column: row[column] for column in TONE_COLUMNS}})
+    order = list(MODES)
+    rows.sort(key=lambda row: (order.index(row["mode"]), row["view"], float(row["pin_dbm"])))
     return rows, failed
 
 
@@ -109,9 +117,9 @@ def main(argv=None):
 
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
-    write_table(out / "band.csv", ["corner"] + BAND_COLUMNS, band)
+    write_table(out / "band.csv", ["mode", "corner"] + BAND_COLUMNS, band)
     write_table(out / "gain_noise.csv", list(gain[0]), gain)
-    write_table(out / "iip3.csv", ["view"] + TONE_COLUMNS, tones)
+    write_table(out / "iip3.csv", ["mode", "view"] + TONE_COLUMNS, tones)
     names = sorted({name for values in parameters.values() for name in values})
     write_table(
         out / "model_parameters.csv",

@@ -11,6 +11,8 @@ from .sparam import s_parameters
 SHARED_POINT = 1e-9
 AGREEMENT = 1e-9
 
+MODES = {"full": "GAIN high (full gain)", "low": "GAIN low (low gain)"}
+
 
 def _check(frequency_hz, parameters, z0):
     frequency = np.asarray(frequency_hz, dtype=float)
@@ -72,11 +74,25 @@ def main(argv=None):
     parser.add_argument("raw", nargs="+")
     parser.add_argument("--out", required=True)
     parser.add_argument("--comment", action="append", default=[])
+    parser.add_argument("--corner")
+    parser.add_argument("--mode", choices=MODES)
     options = parser.parse_args(argv)
+    if options.corner is not None and not options.corner.strip():
+        parser.error("--corner is empty")
+
+    # corner and gain mode
+    state = []
+    if options.corner:
+        state.append(f"corner {options.corner.strip()}")
+    if options.mode:
+        state.append(MODES[options.mode])
+
     try:
         sweeps = [s_parameters(read_raw(path)) for path in options.raw]
         frequency, s11, s12, s21, s22 = join_sweeps(sweeps)
         comments = [f"made by python3 -m noar.touchstone from {' '.join(options.raw)}", *options.comment]
+        if state:
+            comments.append(", ".join(state))
         out = Path(options.out)
         out.parent.mkdir(parents=True, exist_ok=True)
         write_s2p(out, frequency, s11, s12, s21, s22, comment_lines=comments)

@@ -5,7 +5,7 @@ import pytest
 from noar.cascade import cascade, friis
 from support import run_module
 
-TABLE = "corner,s21_db,nf_db,s11_db\ntt,16,3,-12\n ss_hot, 12, 1.5, -9\n"
+TABLE = "mode,corner,s21_db,nf_db,s11_db\nfull,tt,16,3,-12\n full, ss_hot, 12, 1.5, -9\nlow,tt,5,8,-20\n"
 
 
 def run(*arguments):
@@ -66,8 +66,10 @@ def test_command_line(tmp_path):
     result = run(table(tmp_path, TABLE))
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == [
-        "tt: lna gain 16.000 dB, nf 3.000 dB; cascade gain 16.000 dB, nf 3.466 dB",
-        "ss_hot: lna gain 12.000 dB, nf 1.500 dB; cascade gain 12.000 dB, nf 2.968 dB",
+        "full tt: lna gain 16.000 dB, nf 3.000 dB; cascade gain 16.000 dB, nf 3.466 dB",
+        "full ss_hot: lna gain 12.000 dB, nf 1.500 dB; cascade gain 12.000 dB, nf 2.968 dB",
+        # G1 = 3.16228, F1 = 6.30957, F2 = 10: F = 6.30957 + 9/3.16228 = 9.15561
+        "low tt: lna gain 5.000 dB, nf 8.000 dB; cascade gain 5.000 dB, nf 9.617 dB",
     ]
 
 
@@ -76,8 +78,8 @@ def test_mixer_options_and_table(tmp_path):
     result = run(table(tmp_path, TABLE), "--mixer-gain", 6, "--mixer-nf", 8, "--out", out)
     assert result.returncode == 0, result.stderr
     with open(out, newline="") as stream:
-        rows = {row["corner"]: row for row in csv.DictReader(stream)}
-    assert list(rows["ss_hot"]) == ["corner", "lna_gain_db", "lna_nf_db", "cascade_gain_db", "cascade_nf_db", "mixer_gain_db", "mixer_nf_db"]
+        rows = {row["corner"]: row for row in csv.DictReader(stream) if row["mode"] == "full"}
+    assert list(rows["ss_hot"]) == ["mode", "corner", "lna_gain_db", "lna_nf_db", "cascade_gain_db", "cascade_nf_db", "mixer_gain_db", "mixer_nf_db"]
     assert float(rows["ss_hot"]["cascade_gain_db"]) == pytest.approx(18.0, abs=1e-3)
     assert float(rows["ss_hot"]["cascade_nf_db"]) == pytest.approx(2.42429, abs=1e-3)
     # F = 1.99526 + 5.30957/39.8107 = 2.12863
@@ -88,13 +90,15 @@ def test_mixer_options_and_table(tmp_path):
 @pytest.mark.parametrize(
     "text, message",
     [
-        ("corner,s21_db,nf_db\ntt,16,3\nss_hot,1x2,1.5\n", "bad s21_db"),
-        ("corner,s21_db,nf_db\ntt,16\n", "bad nf_db"),
-        ("corner,s21_db\ntt,16\n", "no column nf_db"),
-        ("corner,s21_db,nf_db\n", "empty table"),
+        ("mode,corner,s21_db,nf_db\nfull,tt,16,3\nfull,ss_hot,1x2,1.5\n", "bad s21_db"),
+        ("mode,corner,s21_db,nf_db\nfull,tt,16\n", "bad nf_db"),
+        ("mode,corner,s21_db\nfull,tt,16\n", "no column nf_db"),
+        ("corner,s21_db,nf_db\ntt,16,3\n", "no column mode"),
+        ("mode,corner,s21_db,nf_db\n", "empty table"),
         ("", "empty table"),
-        ("corner,s21_db,nf_db\ntt,16,3\ntt,12,1.5\n", "appears twice"),
-        ("corner,s21_db,nf_db\ntt,nan,3\n", "must be finite"),
+        ("mode,corner,s21_db,nf_db\nfull,tt,16,3\nfull,tt,12,1.5\n", "appears twice"),
+        ("mode,corner,s21_db,nf_db\n,tt,16,3\n", "no mode or corner"),
+        ("mode,corner,s21_db,nf_db\nfull,tt,nan,3\n", "must be finite"),
     ],
 )
 def test_bad_table(tmp_path, text, message):

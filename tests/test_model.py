@@ -31,8 +31,8 @@ def test_garbled_number_fails():
 def test_core_nets_and_parts(core):
     parts = model.core_parts(core)
     assert parts["nets"]["xinput_g1"] == "g1" and parts["nets"]["xgain_g2"] == "g2"
-    assert sorted(name for name, _ in parts["capacitors"]) == ["c1", "c2", "c3", "c4", "c5", "cg1", "cg1"]
-    assert sorted(name for name, _ in parts["resistors"]) == ["rg1", "rg2"]
+    assert sorted(name for name, _ in parts["capacitors"]) == ["c1", "c2", "c3", "c4", "c5", "cblock", "cg1", "cg1"]
+    assert sorted(name for name, _, _, _ in parts["resistors"]) == ["rbleed", "rg1", "rg2", "rshunt"]
 
     # a continuation line carries c2's size
     assert dict(parts["capacitors"])["c2"] == {"l": "18.4u", "w": "18.4u"}
@@ -48,16 +48,30 @@ def test_core_nets_and_parts(core):
 
 def test_gain_step_taken_apart(core):
     parts = model.core_parts(core)
-    names = [line.split()[0] for line in parts["step"]]
-    assert names == ["Xstep_15", "Xstep_16", "Xstep_17", "Xstep_18", "Cstep_w6", "Cstep_w7", "Vstep"]
+    assert parts["nets"]["xstep_plate"] == "plate" and parts["nets"]["xstep_switch"] == "switch"
+    assert parts["switch_gate"] == "xstep_lowgain"
 
-    # g2 is driven, the nets behind the block keep their names, and the switch's gate sits at ground
-    assert parts["step"][0].split()[1:3] == ["step_g2", "step_xstep_plate"]
-    assert parts["step"][2].split()[1:5] == ["step_xstep_switch", "0", "0", "0"]
-    assert parts["step"][5].split()[1:] == ["step_g2", "step_xstep_plate", "0.5f"]
+    # the shunt joins plate and switch, the bleed holds the switch net, each with the model name the kit gives it
+    resistors = {name: (kind, nets) for name, kind, _, nets in parts["resistors"]}
+    assert resistors["rshunt"] == ("rppd", ("plate", "switch"))
+    assert resistors["rbleed"] == ("rhigh", ("switch", None))
 
-    # g2's own wiring stays in the model, the block's coupling does not
+    # the block's coupling is a wiring pair of the model, and g2 keeps its own wiring
+    assert parts["wiring"][("g2", "plate")] == pytest.approx(0.5e-15)
+    assert parts["wiring"][("plate", None)] == pytest.approx(14e-15)
     assert parts["wiring"][("g2", None)] == pytest.approx(3e-15)
+
+
+def test_shunt_to_a_pin_fails():
+    text = (CASES / "model_core.spice").read_text().replace("X16 xstep_plate xstep_switch VSS rppd", "X16 xstep_plate VSS VSS rppd")
+    with pytest.raises(model.ModelError, match="switch net"):
+        model.core_parts(model.subcircuits(text)["noar_core"])
+
+
+def test_missing_bleed_fails():
+    text = (CASES / "model_core.spice").read_text().replace("X18 xstep_switch VSS VSS rhigh l=20u w=0.5u b=0\n", "")
+    with pytest.raises(model.ModelError, match="rbleed"):
+        model.core_parts(model.subcircuits(text)["noar_core"])
 
 
 def test_second_block_on_g2_fails():
@@ -167,3 +181,26 @@ def test_short_transient_record_fails(tmp_path):
     write_bench(tmp_path, "model", stop=0.4 * model.TRAN_STOP)
     with pytest.raises(RawError, match="short of the requested stop"):
         model.bench_results(tmp_path, "model")
+
+
+def test_bench_text_for_low_gain_with_probe():
+    text = model.bench_text("header.spice", [], prefix="transistors_low", tone="11.247m", gain=0, probe=True)
+    lines = text.splitlines()
+    assert ".param gain_high = 0" in lines and ".param tone = 11.247m" in lines
+    assert "save v(source) v(rfout) v(xdut.l1a)" in lines
+    assert lines[lines.index("write transistors_low_tran.raw time vsrc vout vl1a") - 1] == "let vl1a = v(xdut.l1a)"
+
+
+def test_bench_text_keeps_the_deck_for_the_model():
+    text = model.bench_text("header.spice", [], prefix="model_full", dut=["Ndut rfin rfout vdd noar_model"])
+    lines = text.splitlines()
+    assert ".param gain_high = 1" in lines and "Ndut rfin rfout vdd noar_model" in lines
+    assert not any(line.startswith("Xdut") for line in lines)
+    assert "write model_full_tran.raw time vsrc vout" in lines
+
+
+def test_low_gain_tone_is_10_db_up():
+    tones = model.bench_tone(None)
+    assert model.spice_number(tones["full"]) == pytest.approx(3.5566e-3)
+    assert model.spice_number(tones["low"]) == pytest.approx(11.247e-3, rel=1e-4)
+    assert model.spice_number(model.bench_tone("2m")["low"]) == pytest.approx(6.3246e-3, rel=1e-4)

@@ -124,3 +124,23 @@ def test_truncated_raw(tmp_path, rlc_raw):
     assert result.returncode != 0
     assert result.stderr.startswith("error:") and "truncated" in result.stderr
     assert not out.exists()
+
+
+@pytest.mark.parametrize("mode, state", [("full", "GAIN high (full gain)"), ("low", "GAIN low (low gain)")])
+def test_corner_and_mode(tmp_path, rlc_raw, mode, state):
+    out = tmp_path / f"rlc_{mode}.s2p"
+    result = run(rlc_raw, "--out", out, "--comment", "series RLC test deck", "--corner", "ss_cold", "--mode", mode)
+    assert result.returncode == 0, result.stderr
+    assert out.read_text().splitlines()[1:4] == ["! series RLC test deck", f"! corner ss_cold, {state}", "# HZ S RI R 50"]
+
+    frequency, s11, s12, s21, s22 = s_parameters(read_raw(rlc_raw))
+    assert_network(out, frequency, s11, s12, s21, s22)
+
+
+@pytest.mark.parametrize("arguments", [["--mode", "high"], ["--corner", " "]])
+def test_bad_corner_or_mode(tmp_path, rlc_raw, arguments):
+    out = tmp_path / "rlc.s2p"
+    result = run(rlc_raw, "--out", out, *arguments)
+    assert result.returncode != 0
+    assert "error:" in result.stderr
+    assert not out.exists()
