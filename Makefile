@@ -94,14 +94,14 @@ design-current: all
 	    --out benches/design_current.csv --command "make design-current"
 
 # design run, judged by no row: the extracted core with m1 and m2 in the kit's rf mode beside the signed-off model,
-# sp and noise at the corners and sp over mismatch at ss_cold, into doc/records/rfmode.csv
+# sp and noise in both gain modes at the corners and sp over mismatch at ss_cold, into doc/records/rfmode.csv
 RFMODE_RUN := build/rfmode
 CORNERS := tt,ss_hot,ss_cold,ff_cold
 
 rfmode: all
 	$(PYTHON) -m noar.rfmode rewrite $(EXTRACTED) --out $(RFMODE_RUN)/noar_core.spice
-	signoff sim signoff/noar.toml sp noise --corner $(CORNERS) --samples 0 -j 8 --out $(RFMODE_RUN)/default
-	signoff sim benches/rfmode.toml sp noise --corner $(CORNERS) --samples 0 -j 8 --out $(RFMODE_RUN)/rf
+	signoff sim signoff/noar.toml sp noise lowgain lowgain_noise --corner $(CORNERS) --samples 0 -j 8 --out $(RFMODE_RUN)/default
+	signoff sim benches/rfmode.toml sp noise lowgain lowgain_noise --corner $(CORNERS) --samples 0 -j 8 --out $(RFMODE_RUN)/rf
 	signoff sim signoff/noar.toml sp --corner ss_cold --samples 20 -j 8 --out $(RFMODE_RUN)/default_mismatch
 	signoff sim benches/rfmode.toml sp --corner ss_cold --samples 20 -j 8 --out $(RFMODE_RUN)/rf_mismatch
 	$(PYTHON) -m noar.rfmode compare $(RFMODE_RUN)/default/spec $(RFMODE_RUN)/rf/spec \

@@ -66,7 +66,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure in these tables is from the extracted core (Magic's netlist of the drawn core with its wiring capacitance, and the coils as lumped models), from the clean-clone CI run of ``signoff run signoff/noar.toml`` that ``make test`` made at commit 40baabb, in which every row was met and the one open item was a planted fault (SIGNOFF OPEN). The mismatch column is the worst of 20 fixed-seed samples at the corners the rows name (tt and ss_cold for S21 and S11, tt and ss_hot for NF, tt for power).
+Every figure in these tables is from the extracted core (Magic's netlist of the drawn core with its wiring capacitance, and the coils as lumped models), from the clean-clone CI run of ``signoff run signoff/noar.toml`` that ``make test`` made at commit fabbff6, in which every row was met and the one open item was a planted fault (SIGNOFF OPEN). The mismatch column is the worst of 20 fixed-seed samples at the corners the rows name (tt and ss_cold for S21 and S11, tt and ss_hot for NF, tt for power).
 
 Full gain (GAIN high):
 
@@ -174,14 +174,25 @@ Full gain (GAIN high):
    * - Model S21 at 2.44 GHz minus the transistors' (dB)
      - at most 0.5
      - 0.09
-     - 0.08
+     - 0.09
      - 0.09
      - 0.09
      -
 
 The stretch row for NF (at most 3.5 dB at tt) is met with 3.44 dB. Settling is timed from the start of the 1 us supply ramp to within 1% of the final stack current, and the stack current rises once through half its final value at every corner, after the ramp and after re-enable. The stack current spreads by 5.7% (one sigma) over the 20 mismatch samples at tt. The standby current is the supply current with EN low, averaged over the last 10% of the power-down phase of the startup bench. Where the table gives a bound, the figure (0.007 uA at tt, -0.008 uA at ss_cold, -0.004 uA at ff_cold) lies at the resolution of that transient. Supply power and standby current are highest at the fast, hot, high-supply crossing (ff, 1.32 V, 85 C): 1.90 mW and 0.62 uA. The Crossings document gives them at every crossing.
 
-Low gain (GAIN low), rows of the project's own; the full low-gain section, with the model and the plots of this mode, is not written yet:
+The core is 294.6 um by 138.7 um (40,861 um²), as LVS of ``signoff run signoff/noar_core.toml`` reports it, without the coils.
+
+Low-gain mode
+-------------
+
+GAIN low selects a gain about 10 dB lower for sites where a strong signal would overload the receiver. The step is made at M2's gate. A switch MSW (20 um, four fingers) closes a shunt from g2 to ground through the block capacitor CB (2.95 pF) and the rppd shunt RSH (about 42 ohm), which attenuates the signal ahead of M2 and so raises the input-referred IIP3. M1 and the input network are untouched, so the input stays matched, and nothing is placed in series with the RF current. The stack current is the same in both modes. RBLEED (about 54 kohm of rhigh) holds the switch net and the plate between CB and RSH at ground while the switch is open, so that no charge is left on the plate to step g2 at the next edge. With the retune of the tanks that pays for it, the open network leaves full gain at 14.03 dB worst in-band S21 and 3.44 dB NF at tt, against 14.16 dB and 3.46 dB on the core before the step.
+
+GAIN is a static CMOS input that loads the pin with two small gates. A nor of GAIN and the inverted enable drives the switch, so the switch is open whenever EN is low and the block powers up in whichever mode GAIN selects once the bias has settled. GAIN may change at any time while the block runs. After an edge the output and the stack current settle within 1.6 to 2.5 ns (5% of their final values, the stack current taken as its mean over whole tone periods), and the stack current does not move: the GAIN-edge benches read 0.672 mA at ss_cold and 1.005 mA at ff_cold on both sides of each edge. In those benches the supply ramps, EN rises in full gain, and GAIN then falls or rises through 1 kohm with a 1 ns edge under a -40 dBm tone. The edge rows run at ss_cold and ff_cold only, because one extracted run of an edge deck takes about 8 minutes. With GAIN held low through the whole startup deck at tt (a scratch copy of the deck that the CI run at commit fabbff6 configured, judged by no row), the block draws 1.315 mW enabled and 0.007 uA with EN low, against 1.313 mW and 0.007 uA with GAIN high, and the stack current settles in 1.15 us with one rise.
+
+.. image:: plots/gain_switch.png
+
+Low gain (GAIN low), the project's own rows on the extracted core, from the same CI run:
 
 .. list-table::
    :header-rows: 1
@@ -192,44 +203,95 @@ Low gain (GAIN low), rows of the project's own; the full low-gain section, with 
      - ss_hot
      - ss_cold
      - ff_cold
+     - mismatch
    * - Gain step, S21 at 2.44 GHz full minus low (dB)
      - 9 to 15
      - 10.49
      - 9.60
      - 10.36
      - 11.29
+     - 9.38
+   * - S21 at 2.44 GHz (dB)
+     -
+     - 4.14
+     - 3.63
+     - 2.69
+     - 4.73
+     -
    * - S11 in band, worst (dB)
      - at most -8
      - -18.7
      - -17.0
      - -16.9
      - -19.1
+     - -16.6
    * - Rollett K from 0.1 to 10 GHz, lowest
      - above 1
      - 22.1
      - 20.1
      - 22.6
      - 23.0
+     -
+   * - Magnitude of delta, highest
+     - below 1
+     - 0.85
+     - 0.85
+     - 0.87
+     - 0.85
+     -
    * - NF at 2.44 GHz (dB)
      - at most 15
      - 7.97
      - 8.60
      - 7.64
      - 6.97
-   * - IIP3, tones of -35 dBm (dBm), IM3 slope 2.93
+     - 8.82
+   * - IIP3, tones of -35 dBm at 2.43 and 2.45 GHz (dBm)
      - at least -3 at tt
      - -2.77
      -
      -
      -
-   * - Output settled after a GAIN edge, fall and rise (ns)
+     -
+   * - IM3 slope, tones of -35 to -30 dBm
+     - 2.7 to 3.3 at tt
+     - 2.93
+     -
+     -
+     -
+     -
+   * - M1's share of IIP3, from the IM3 at L1A (dBm)
+     - at least +3 at tt (budget)
+     - 8.5
+     -
+     -
+     -
+     -
+   * - Output settled after GAIN falls (ns)
      - at most 1000
      -
      -
-     - 1.6, 2.0
-     - 1.6, 2.5
+     - 1.6
+     - 1.6
+     -
+   * - Output settled after GAIN rises (ns)
+     - at most 1000
+     -
+     -
+     - 2.0
+     - 2.5
+     -
+   * - Model S21 at 2.44 GHz minus the transistors' (dB)
+     - at most 0.5
+     - 0.030
+     - 0.036
+     - 0.035
+     - 0.025
+     -
 
-The stack current is the same in both modes. The core is 294.6 um by 138.7 um (40,861 um²), as LVS of ``signoff run signoff/noar_core.toml`` reports it, without the coils.
+The mismatch column is the worst of 20 fixed-seed samples at tt and ss_hot for the step and NF and at tt and ss_cold for S11. The smallest step lies at ss_hot, where the switch's on-resistance and the shunt are highest (about 43 and 47 ohm in the model bench's block runs, against 31 and 42 ohm at tt). The low-gain intercept is a row at tt only, as the NOAR specification reads the full-gain intercept. The model bench reads it on the transistors at the other corners too, with the same -35 dBm tones: -2.9 dBm at ss_hot, -5.8 dBm at ss_cold and -2.8 dBm at ff_cold (``make records``, not judged by any row). At ss_cold M2 runs at its lowest current and sets the intercept, and M1's share lies 10.6 dB above it there.
+
+.. image:: plots/gain_step.png
 
 Views
 -----
@@ -248,22 +310,27 @@ The extracted netlist is the view to simulate. The drawn blocks carry no wiring,
    * - SPICE schematic, one subcircuit a block, and noar_lna with the coils
      - ``circuits/*.sp``
      - hand-written
-   * - Verilog-A model
-     - model/noar_lna.va, compiled to build/model/noar_lna.osdi
-     - ``make model``
-   * - Touchstone files at the four corners
-     - build/touchstone/noar_CORNER.s2p
+   * - Verilog-A model, both gain modes
+     - model/noar_lna.va, compiled to build/model/noar_lna.osdi, with a card for each corner in doc/records/model_parameters.csv
+     - ``make model``, cards by ``make records``
+   * - Touchstone files at the four corners in both gain modes
+     - build/touchstone/noar_CORNER_full.s2p and noar_CORNER_low.s2p
      - ``make touchstone`` after ``make test``
+   * - LEF abstract of noar_core
+     - build/lef/noar_core.lef
+     - ``make lef`` (part of ``make``), judged by the lef check of ``signoff run signoff/noar_core.toml``
    * - GDS of the core
      - build/gds/noar_core.gds
      - ``make gds``
 
 The coils stay lumped models (noar_coil, Q = 10 at 2.4 GHz) in every view. noar_lna joins them to the core and joins VG1D to VG1.
 
+The LEF is written from the built GDS by layout/lef.py. It gives the macro as a CLASS BLOCK of 294.6 um by 138.7 um with its origin at the lower left corner, and each of the eleven pins as the whole piece of metal its label sits on: RFIN, RFOUT, L1A, L1B and LD on TopMetal1, EN, GAIN, VG1 and VG1D on Metal4, VDD on Metal3 and VSS on Metal5. Every other shape of Metal1 to Metal5 and TopMetal1 is an obstruction. Nothing is drawn on TopMetal2, so the LEF leaves that layer free over the core, and a chip team that must keep TopMetal2 routes off the RF nets and the MIM capacitors has to add that blockage at the level above. The pins hold no antenna figures.
+
 Both MOS models of the kit
 --------------------------
 
-The kit describes its MOS in a default model, which the extraction emits and every row judges, and in an RF mode (rfmode=1: non-quasi-static charge, gate resistance and the substrate network), in which M1's fingers carry about 0.2 pF less gate capacitance. The tanks are centred between the two. ``make rfmode`` is a design run that no row reads and that judges nothing. It copies the extracted netlist, sets rfmode=1 on every finger whose gate is M1's or M2's, and runs the sp and noise benches on both netlists. The figures below are from that run on the core of this datasheet, in full gain (doc/records/rfmode.csv).
+The kit describes its MOS in a default model, which the extraction emits and every row judges, and in an RF mode (rfmode=1: non-quasi-static charge, gate resistance and the substrate network), in which M1's fingers carry about 0.2 pF less gate capacitance. The tanks are centred between the two. ``make rfmode`` is a design run that no row reads and that judges nothing. It copies the extracted netlist, sets rfmode=1 on every finger whose gate is M1's or M2's, and runs the sp and noise benches on both netlists. The figures below are from that run on the core of this datasheet at commit fabbff6, in both gain modes (doc/records/rfmode.csv).
 
 .. list-table::
    :header-rows: 1
@@ -303,29 +370,50 @@ The kit describes its MOS in a default model, which the extraction emits and eve
      - 4.10, 4.29
      - 3.21, 3.38
      - 2.78, 2.96
+   * - Low gain: gain step at 2.44 GHz (dB)
+     - 10.49, 10.52
+     - 9.60, 9.81
+     - 10.36, 10.70
+     - 11.29, 11.01
+   * - Low gain: S11 in band, worst (dB)
+     - -18.7, -22.6
+     - -17.0, -22.3
+     - -16.9, -21.5
+     - -19.1, -19.8
+   * - Low gain: Rollett K, lowest
+     - 22.1, 26.1
+     - 20.1, 24.0
+     - 22.6, 25.4
+     - 22.9, 26.2
+   * - Low gain: NF at 2.44 GHz (dB)
+     - 7.97, 7.74
+     - 8.60, 8.41
+     - 7.64, 7.44
+     - 6.97, 6.72
 
-Over 20 mismatch samples at ss_cold the worst in-band S21 is 11.9 dB with the default model and 12.9 dB in the RF mode. Every limit of the NOAR specification with a bench in this run is met with both models.
+Over 20 mismatch samples at ss_cold the worst in-band S21 is 11.9 dB with the default model and 12.9 dB in the RF mode. Every limit of the NOAR specification with a bench in this run is met with both models, and so are the low-gain rows that it runs (step, S11, K and NF). The low-gain intercept and the GAIN edges were not run in the RF mode.
 
 Model
 -----
 
-model/noar_lna.va is a small-signal Verilog-A model of the whole amplifier with its coils, compiled by OpenVAF (``make model``). It describes full gain only: the gain step and the GAIN pin are not in it yet. Its pins are rfin, rfout and vdd, and ground is implicit. It is written from the circuit's own equations, with the internal nodes g1, l1a, x, g2 and ld of the schematic:
+model/noar_lna.va is a small-signal Verilog-A model of the whole amplifier with its coils in both gain modes, compiled by OpenVAF (``make model``). Its pins are rfin, rfout and vdd, and ground is implicit. The mode is the integer parameter gain, 1 for full gain (the default) and 0 for low gain, so a receiver's AGC model selects it on the model card. The model is written from the circuit's own equations, with the internal nodes g1, l1a, x, g2, plate, switch and ld of the schematic:
 
 - LS and C1 shunt rfin, and M1's gate g1 is held at RF by CG1 and fed through RG1.
 - M1 carries i = gm1·vgs + gmb1·vbs + gds1·vds from l1a to rfin, and its charge is the nine coefficients cxy = dQx/dVy of its gate, drain and source.
 - L1 runs from l1a to x, and x is a node of the model with C3 and its wiring to ground, so the signal that X carries is kept (12% of L1A's at 2.44 GHz in an AC run of the transistors' deck at tt).
 - C4 couples l1a to M2's gate g2, which RG2 feeds.
+- The gain step hangs from g2: cblock to the plate, rshunt from the plate to the switch net, and rbleed from the switch net to ground. The switch is the resistance r_on from the switch net to ground when gain = 0 and the capacitance c_off when gain = 1.
 - M2 carries i = gm2·vgs + gm3·vgs³ + gmb2·vbs + gds2·vds from ld to x, with its nine charge coefficients.
 - Ld runs from the vdd pin to ld, with C5 to ground and C2 in series to rfout.
-- The wiring of the drawn core is fifteen capacitances, to ground at each node and between the pairs of nodes that the extraction couples.
+- The wiring of the drawn core is nineteen capacitances, to ground at each node and between the pairs of nodes that the extraction couples. Each resistor's own capacitance to the substrate is added to the wiring of the nets at its ends.
 
-Each coil has the series loss 2π·f_q·L/q_coil, with q_coil = 10 at f_q = 2.4 GHz as the NOAR specification defines the coils, and each coil is written as the equation of a node that carries its current. Noise comes from the drain noise of M1 and M2 (sid1, sid2) and the thermal noise of RG1, RG2 and the three coil losses. The model holds no DC operating point, so the vdd pin is coupled at RF only, through an ideal 1 nF block, and the supply's own impedance then loads Ld as it does in the circuit. It is continuous-time only.
+Each coil has the series loss 2π·f_q·L/q_coil, with q_coil = 10 at f_q = 2.4 GHz as the NOAR specification defines the coils, and each coil is written as the equation of a node that carries its current. Noise comes from the drain noise of M1 and M2 (sid1, sid2), the thermal noise of RG1, RG2, rshunt, rbleed and, in low gain, r_on, and the three coil losses. The model holds no DC operating point, so the vdd pin is coupled at RF only, through an ideal 1 nF block, and the supply's own impedance then loads Ld as it does in the circuit. It is continuous-time only. A change of gain is a new operating state, not an edge in time: the GAIN-edge response is that of the transistors (Low-gain mode).
 
-The model bench (``model`` in signoff/noar.toml, run by ``python3 -m noar.model``) derives a card at each corner and compares. It runs the extracted core in benches/model.sp (AC and noise from 2.3 to 2.6 GHz and two tones of -45 dBm), takes the operating point of M1 and M2 from that run, and simulates M1 and M2 from their schematic blocks at those terminal voltages, driven at one terminal at a time at 2.44 GHz, once for their drain noise, and with two 10 mV tones at M2's gate for gm3. Each device is simulated as the fingers that the layout draws, with pre_layout=0, because the kit's fringe capacitance belongs to each device, and the wiring comes from the extracted netlist instead. The capacitors and resistors of the core are sized from the extracted netlist and simulated at the corner, the coils are read from the netlist, and the wiring capacitances are summed from it. The bench then runs the model in the same deck and prints s21_error_db, the magnitude of the difference of the two S21 at 2.44 GHz. It fails on any ngspice error line, a missing plot or a record short of its stop. The transistors' S21 at 2.44 GHz equals the sp bench's at every corner (14.62 dB at tt in both). signoff labels the model_s21 figure as schematic, because the bench lists the schematic blocks of M1 and M2 among its cells, while the transistors it compares with are the extracted core.
+The model bench (``model`` in signoff/noar.toml, run by ``python3 -m noar.model``) derives a card at each corner and compares in both modes. It runs the extracted core in benches/model.sp twice, with GAIN high and two tones of -45 dBm and with GAIN low and two tones of -35 dBm (AC and noise from 2.3 to 2.6 GHz, and the two tones read at RFOUT and at L1A), and takes the operating points from those runs. M1 and M2 are simulated from their schematic blocks at their terminal voltages, driven at one terminal at a time at 2.44 GHz, once for their drain noise, and with two 10 mV tones at M2's gate for gm3. The switch is simulated from its schematic block at the voltages of its gate and drain in each mode's run and driven at its drain at 2.44 GHz: r_on is the inverse of the real part of its admittance with the gate high, and c_off the imaginary part over ω with the gate low. Each device is simulated as the fingers that the layout draws, with pre_layout=0, because the kit's fringe capacitance belongs to each device, and the wiring comes from the extracted netlist instead. The capacitors and resistors of the core are sized from the extracted netlist and simulated at the corner, each resistor driven from each end for its value and its capacitance there, the coils are read from the netlist, and the wiring capacitances are summed from it. The bench then runs the model in the same deck in each mode and prints s21_error_db (full gain) and s21_lowgain_error_db (low gain), the magnitude of the difference of the two S21 at 2.44 GHz, with the step, S11, NF and IIP3 of both views and M1's share of the transistors' IIP3. It fails on any ngspice error line, a missing plot or a record short of its stop. The transistors' S21 at 2.44 GHz equals the sp and lowgain benches' at every corner (14.62 and 4.14 dB at tt). signoff labels the model figures as schematic, because the bench lists the schematic blocks of M1, M2 and the gain step among its cells, while the transistors it compares with are the extracted core.
 
-The cards of the four corners are recorded in doc/records/model_parameters.csv. To use the model in a receiver netlist, load build/model/noar_lna.osdi with ``pre_osdi`` and instance it as ``N1 rfin rfout vdd noar_model`` with a card from a model bench run (model_parameters.txt in its run folder).
+The cards of the four corners are recorded in doc/records/model_parameters.csv. To use the model in a receiver netlist, load build/model/noar_lna.osdi with ``pre_osdi`` and instance it as ``N1 rfin rfout vdd noar_model`` with a card from a model bench run (model_parameters.txt in its run folder), adding ``gain=0`` for low gain.
 
-.. list-table:: Model against the transistors at 2.44 GHz (``make records``, extracted core and model in the same deck)
+.. list-table:: Model against the transistors at 2.44 GHz (``make records`` at commit fabbff6, extracted core and model in the same deck)
    :header-rows: 1
 
    * - Figure
@@ -333,43 +421,67 @@ The cards of the four corners are recorded in doc/records/model_parameters.csv. 
      - ss_hot
      - ss_cold
      - ff_cold
-   * - S21, transistors (dB)
-     - 14.62
-     - 13.23
-     - 13.05
-     - 16.03
-   * - S21, model (dB)
-     - 14.71
-     - 13.31
-     - 13.14
-     - 16.11
-   * - NF, transistors (dB)
-     - 3.44
-     - 4.10
-     - 3.21
-     - 2.78
-   * - NF, model (dB)
-     - 3.41
-     - 4.06
-     - 3.18
-     - 2.76
-   * - IIP3 at -45 dBm, transistors (dBm)
-     - -7.1
-     - -6.8
-     - -11.0
-     - -10.5
-   * - IIP3 at -45 dBm, model (dBm)
-     - -10.7
-     - -9.3
-     - -12.0
-     - -13.0
+   * - Full gain: S21, transistors and model (dB)
+     - 14.62, 14.72
+     - 13.23, 13.32
+     - 13.05, 13.15
+     - 16.03, 16.12
+   * - Full gain: NF, transistors and model (dB)
+     - 3.44, 3.41
+     - 4.10, 4.06
+     - 3.21, 3.18
+     - 2.78, 2.76
+   * - Full gain: IIP3 at -45 dBm, transistors and model (dBm)
+     - -7.1, -10.7
+     - -6.8, -9.3
+     - -11.0, -12.0
+     - -10.5, -13.0
+   * - Full gain: M1's share of the transistors' IIP3 (dBm)
+     - -9.4
+     - -9.5
+     - -12.9
+     - -11.7
+   * - Low gain: S21, transistors and model (dB)
+     - 4.14, 4.17
+     - 3.63, 3.66
+     - 2.69, 2.73
+     - 4.73, 4.76
+   * - Low gain: step, transistors and model (dB)
+     - 10.49, 10.55
+     - 9.60, 9.65
+     - 10.36, 10.42
+     - 11.29, 11.36
+   * - Low gain: NF, transistors and model (dB)
+     - 7.97, 7.95
+     - 8.60, 8.57
+     - 7.64, 7.62
+     - 6.97, 6.96
+   * - Low gain: IIP3 at -35 dBm, transistors and model (dBm)
+     - -2.8, -1.2
+     - -2.9, -0.4
+     - -5.8, -2.7
+     - -2.8, -2.6
+   * - Low gain: M1's share of the transistors' IIP3 (dBm)
+     - 8.5
+     - 6.8
+     - 4.8
+     - 6.2
+   * - Switch r_on and c_off in the card (ohm, fF)
+     - 31.1, 13.7
+     - 42.9, 13.9
+     - 35.8, 13.7
+     - 25.1, 13.5
 
-At 2.44 GHz the model's S21 lies 0.08 to 0.09 dB above the transistors' at every corner, against a budget of 0.2 dB. Across 2.3 to 2.6 GHz its S21 is within 0.1 dB, its S11 within 0.3 dB and its NF within 0.04 dB. That remaining difference was not broken down. The model leaves out the gate noise of M1 and M2, the devices' non-quasi-static delay and the bias nets, which it takes as RF ground. Its IIP3 comes from M2's cubic term alone, with M1 and the capacitances linear, and it lies 1.0 to 3.6 dB below the transistors' across the corners, which is why IIP3 is printed beside the transistors' and judged by no row.
+At 2.44 GHz the model's S21 lies 0.09 dB above the transistors' in full gain and 0.02 to 0.04 dB above in low gain at every corner, against a budget of 0.2 dB. Across 2.3 to 2.6 GHz its S21 is within 0.1 dB in both modes, its NF within 0.04 dB, and its S11 within 0.3 dB in full gain and within 0.006 in magnitude in low gain, where S11 lies between -18 and -32 dB and the same magnitude moves it by up to 1.4 dB. That remaining difference was not broken down. The model leaves out the gate noise of M1 and M2, the devices' non-quasi-static delay and the bias nets, which it takes as RF ground. Its IIP3 comes from M2's cubic term alone, with M1, the switch and the capacitances linear, so IIP3 is printed beside the transistors' and judged by no row. In full gain it lies 1.0 to 3.6 dB below the transistors'. In low gain, where the step attenuates M2's distortion and M1's share counts, it lies 0.2 to 3.1 dB above them, and a receiver's AGC model should take the transistors' intercept from the table above.
 
 Linearity
 ---------
 
-IIP3 against input power per tone (``make records``, tt) is recorded in doc/records/iip3.csv. From -45 to -35 dBm per tone the transistors read -7.1 to -8.6 dBm and the model -10.7 to -10.5 dBm. At -50 dBm and below both records reach the numerical floor of the transient (reltol 1e-4), where the third-order products lie below -110 dBm and the IIP3 figures are not valid. From -30 dBm the transistors' IIP3 falls as they compress, and the model, which holds no higher-order term, reads higher.
+IIP3 against input power per tone (``make records`` at tt) is recorded in doc/records/iip3.csv, in full gain from -60 to -20 dBm and in low gain 10 dB higher, from -50 to -10 dBm.
+
+In full gain, from -45 to -35 dBm per tone the transistors read -7.1 to -8.6 dBm and the model -10.7 to -10.5 dBm. At -50 dBm and below both records reach the numerical floor of the transient (reltol 1e-4), where the third-order products lie below -110 dBm and the IIP3 figures are not valid. From -30 dBm the transistors' IIP3 falls as they compress, and the model, which holds no higher-order term, reads higher.
+
+In low gain, from -40 to -25 dBm per tone the transistors read -3.0 to -2.2 dBm and the model -1.6 to -1.0 dBm. At -45 dBm and below the products again lie near the floor (below -120 dBm). From -20 dBm the transistors' IIP3 rises to +6.3 dBm at -10 dBm, because their third-order product flattens (-53, -43 and -38 dBm at -20, -15 and -10 dBm) while the fundamental still grows, which is the higher-order distortion of M1 and M2 and not an intercept. The -35 dBm row figure lies on the straight part of both records.
 
 Cascade with a mixer
 --------------------
@@ -380,32 +492,32 @@ noar/cascade.py puts the model in front of a mixer load on a 50 ohm input and ad
    :header-rows: 1
 
    * - Corner
-     - NOAR gain (dB)
-     - NOAR NF (dB)
-     - Cascade NF (dB)
+     - NOAR gain (dB), full and low
+     - NOAR NF (dB), full and low
+     - Cascade NF (dB), full and low
    * - tt
-     - 14.71
-     - 3.41
-     - 3.97
+     - 14.72, 4.17
+     - 3.41, 7.95
+     - 3.97, 9.86
    * - ss_hot
-     - 13.31
-     - 4.06
-     - 4.73
+     - 13.32, 3.66
+     - 4.06, 8.57
+     - 4.72, 10.44
    * - ss_cold
-     - 13.14
-     - 3.18
-     - 4.01
+     - 13.15, 2.73
+     - 3.18, 7.62
+     - 4.01, 10.25
    * - ff_cold
-     - 16.11
-     - 2.76
-     - 3.24
+     - 16.12, 4.76
+     - 2.76, 6.96
+     - 3.23, 9.02
 
-The mixer adds 0.48 to 0.83 dB to the receiver's noise figure. Other mixers are taken with ``python3 -m noar.cascade doc/records/gain_noise.csv --mixer-nf NF --mixer-gain G``.
+In full gain the mixer adds 0.48 to 0.83 dB to the receiver's noise figure. In low gain it adds 1.9 to 2.6 dB, so the cascade's noise figure rises by 5.7 to 6.2 dB with the 9.6 to 11.3 dB step, which is the price of the strong-signal mode. Other mixers are taken with ``python3 -m noar.cascade doc/records/gain_noise.csv --mixer-nf NF --mixer-gain G``.
 
 S-parameter files
 -----------------
 
-``make touchstone`` writes build/touchstone/noar_CORNER.s2p for each corner from the sp runs of ``make test``: the extracted core with its coils from 0.1 to 10 GHz in 100 MHz steps, with 10 MHz steps from 2.0 to 2.8 GHz and 2.5 MHz steps across the band, in real and imaginary parts on 50 ohm. ``make test`` writes them in CI.
+``make touchstone`` writes build/touchstone/noar_CORNER_full.s2p and noar_CORNER_low.s2p for each corner from the sp and lowgain runs of ``make test``: the extracted core with its coils from 0.1 to 10 GHz in 100 MHz steps, with 10 MHz steps from 2.0 to 2.8 GHz and 2.5 MHz steps across the band, in real and imaginary parts on 50 ohm. Each file's comment lines name the raw files, the corner and the gain mode. ``make test`` writes them in CI.
 
 Curves
 ------
@@ -422,9 +534,11 @@ The plots are drawn by ``make plots`` from the CI run of ``make test`` and from 
 
 .. image:: plots/iip3.png
 
+The gain step and the GAIN edge are plotted in Low-gain mode.
+
 .. image:: layout.png
 
 What was run
 ------------
 
-The table of electrical characteristics comes from the sign-off run in CI, on the extracted core at the four corners of the lock and over 20 mismatch samples. The model, linearity and cascade tables come from ``make records``, which ran the model bench at the four corners and at nine two-tone levels at tt. The crossings of the specification's ranges that CI does not run were run once, and the Crossings document holds them. ``make rfmode`` ran the sp and noise benches at the four corners and S21 over 20 mismatch samples at ss_cold on both MOS models of the kit, as a design run that no row reads. Not run: the coils as drawn inductors (they are lumped models with Q = 10), pads and ESD, and any silicon.
+The tables of electrical characteristics in both modes come from the sign-off run in CI, on the extracted core at the four corners of the lock and over 20 mismatch samples, with the GAIN edges at ss_cold and ff_cold only. The model, linearity and cascade tables come from ``make records``, which ran the model bench in both modes at the four corners and at nine two-tone levels at tt. The crossings of the specification's ranges that CI does not run were run once, and the Crossings document holds them, without the two-tone and GAIN-edge benches. ``make rfmode`` ran the sp and noise benches in both gain modes at the four corners and S21 over 20 mismatch samples at ss_cold on both MOS models of the kit, as a design run that no row reads. Not run: the low-gain intercept and the GAIN edges with the kit's RF mode, the startup deck with GAIN low at any corner but tt, the GAIN-edge benches at tt and ss_hot, the coils as drawn inductors (they are lumped models with Q = 10), pads and ESD, and any silicon.

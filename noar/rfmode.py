@@ -6,14 +6,19 @@ from pathlib import Path
 
 GATES = ("xinput_g1", "g2")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+# bench, figure as the post prints it, column name in the record, label
 FIGURES = (
-    ("sp", "s21_min_db", "S21 min, dB"),
-    ("sp", "s21_below_peak_db", "below peak, dB"),
-    ("sp", "s21_peak_ghz", "peak, GHz"),
-    ("sp", "s11_max_db", "S11 max, dB"),
-    ("sp", "k_min", "K min"),
-    ("sp", "delta_max", "|delta| max"),
-    ("noise", "nf_db", "NF, dB"),
+    ("sp", "s21_min_db", "s21_min_db", "S21 min, dB"),
+    ("sp", "s21_below_peak_db", "s21_below_peak_db", "below peak, dB"),
+    ("sp", "s21_peak_ghz", "s21_peak_ghz", "peak, GHz"),
+    ("sp", "s11_max_db", "s11_max_db", "S11 max, dB"),
+    ("sp", "k_min", "k_min", "K min"),
+    ("sp", "delta_max", "delta_max", "|delta| max"),
+    ("noise", "nf_db", "nf_db", "NF, dB"),
+    ("lowgain", "step_db", "lowgain_step_db", "low: step, dB"),
+    ("lowgain", "s11_max_db", "lowgain_s11_max_db", "low: S11 max, dB"),
+    ("lowgain", "k_min", "lowgain_k_min", "low: K min"),
+    ("lowgain_noise", "nf_db", "lowgain_nf_db", "low: NF, dB"),
 )
 NOTE = ("Design run on a copy of the extracted netlist with the fingers of M1 and M2 in the kit's RF mode "
         "(rfmode=1). No row reads it, and it judges nothing.")
@@ -62,12 +67,13 @@ def read_figures(path):
 
 
 def corner_figures(spec, corner):
-    figures = {}
-    for bench, name, _ in FIGURES:
-        if name not in figures:
-            figures.update(read_figures(Path(spec) / bench / corner / "post.log"))
-        if name not in figures:
+    figures, logs = {}, {}
+    for bench, name, column, _ in FIGURES:
+        if bench not in logs:
+            logs[bench] = read_figures(Path(spec) / bench / corner / "post.log")
+        if name not in logs[bench]:
             raise ValueError(f"{spec}/{bench}/{corner}: no figure {name}")
+        figures[column] = logs[bench][name]
     return figures
 
 
@@ -82,9 +88,9 @@ def compare(default, rfmode, corners=CORNERS):
     rows = []
     for corner in corners:
         pair = corner_figures(default, corner), corner_figures(rfmode, corner)
-        for bench, name, label in FIGURES:
-            rows.append(dict(corner=corner, figure=name, label=label,
-                             default=pair[0][name], rfmode=pair[1][name]))
+        for _, _, column, label in FIGURES:
+            rows.append(dict(corner=corner, figure=column, label=label,
+                             default=pair[0][column], rfmode=pair[1][column]))
     return rows
 
 
@@ -99,9 +105,9 @@ def main_rewrite(options):
 def main_compare(options):
     rows = compare(options.default, options.rfmode)
     print(NOTE)
-    print(f"{'corner':8} {'figure':16} {'default':>9} {'rf mode':>9}")
+    print(f"{'corner':8} {'figure':18} {'default':>9} {'rf mode':>9}")
     for row in rows:
-        print(f"{row['corner']:8} {row['label']:16} {row['default']:9.3f} {row['rfmode']:9.3f}")
+        print(f"{row['corner']:8} {row['label']:18} {row['default']:9.3f} {row['rfmode']:9.3f}")
 
     mismatch = None
     if options.samples:

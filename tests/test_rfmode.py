@@ -44,6 +44,11 @@ def write_run(spec, corners, scale):
             f"s21_min_db = {14 * scale}\ns11_max_db = -11.0\nk_min = 1.5\ndelta_max = 0.85\n"
             f"s21_peak_ghz = 2.4\ns21_below_peak_db = {scale}\n")
         (spec / "noise" / corner / "post.log").write_text(f"nf_db = {3 * scale}\n")
+        (spec / "lowgain" / corner).mkdir(parents=True)
+        (spec / "lowgain_noise" / corner).mkdir(parents=True)
+        (spec / "lowgain" / corner / "post.log").write_text(
+            f"s11_max_db = -18.0\nk_min = 20.0\nstep_db = {10 * scale}\n")
+        (spec / "lowgain_noise" / corner / "post.log").write_text(f"nf_db = {8 * scale}\n")
 
 
 def write_samples(spec, values):
@@ -70,6 +75,12 @@ def test_compare(tmp_path):
     assert len(rows) == 4 * len(rfmode.FIGURES) + 1
     nf = [row for row in rows if row["corner"] == "ss_hot" and row["figure"] == "nf_db"][0]
     assert float(nf["default"]) == 3.0 and float(nf["rfmode"]) == pytest.approx(3.3)
+
+    # the low-gain figures keep their own columns where the two posts print the same names
+    low = {row["figure"]: row for row in rows if row["corner"] == "tt"}
+    assert float(low["lowgain_nf_db"]["rfmode"]) == pytest.approx(8.8)
+    assert float(low["lowgain_s11_max_db"]["default"]) == -18.0 and float(low["s11_max_db"]["default"]) == -11.0
+    assert float(low["lowgain_step_db"]["rfmode"]) == pytest.approx(11.0)
     assert rows[-1] == {"corner": "ss_cold_mismatch", "figure": "s21_min_db", "default": "11.9", "rfmode": "12"}
 
 

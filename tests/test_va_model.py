@@ -25,16 +25,29 @@ def folder(tmp_path_factory):
     return folder
 
 
-def test_model_gain_matches_its_equations(folder):
-    plot = find_plot(read_raw(folder / "va_ac.raw"), "rfout1", "rfout", scale="frequency")
-    model, plain = plot.vector("rfout1"), plot.vector("rfout")
-    assert np.all(np.abs(plain) > 2)
-    np.testing.assert_allclose(model, plain, rtol=1e-6)
-    np.testing.assert_allclose(plot.vector("rfin1"), plot.vector("rfin"), rtol=1e-6)
+# model and plain nodes of each gain mode
+MODES = {"full": ("1", ""), "low": ("3", "4")}
 
 
-def test_model_noise_matches_its_resistors(folder):
-    _, model = noise_spectrum(read_raw(folder / "va_noise_model.raw"))
-    _, plain = noise_spectrum(read_raw(folder / "va_noise_plain.raw"))
+@pytest.mark.parametrize("mode", MODES)
+def test_model_gain_matches_its_equations(folder, mode):
+    model, plain = MODES[mode]
+    plot = find_plot(read_raw(folder / "va_ac.raw"), f"rfout{model}", f"rfout{plain}", scale="frequency")
+    output = plot.vector(f"rfout{plain}")
+    assert np.all(np.abs(output) > (2 if mode == "full" else 0.5))
+    np.testing.assert_allclose(plot.vector(f"rfout{model}"), output, rtol=1e-6)
+    np.testing.assert_allclose(plot.vector(f"rfin{model}"), plot.vector(f"rfin{plain}"), rtol=1e-6)
+
+
+def test_low_gain_steps_down(folder):
+    plot = find_plot(read_raw(folder / "va_ac.raw"), "rfout1", "rfout3", scale="frequency")
+    step = 20 * np.log10(np.abs(plot.vector("rfout1") / plot.vector("rfout3")))
+    assert np.all(step > 5)
+
+
+@pytest.mark.parametrize("suffix", ["", "_low"])
+def test_model_noise_matches_its_resistors(folder, suffix):
+    _, model = noise_spectrum(read_raw(folder / f"va_noise_model{suffix}.raw"))
+    _, plain = noise_spectrum(read_raw(folder / f"va_noise_plain{suffix}.raw"))
     assert plain[0] > 0
     np.testing.assert_allclose(model, plain, rtol=1e-4)

@@ -1,7 +1,7 @@
 Records
 =======
 
-These tables are written by ``make records`` (noar/records.py and noar/cascade.py) from the model bench of signoff/noar.toml, run by ``signoff sim`` at the four corners and, at tt, at nine two-tone levels. Each run simulates the extracted core and the model in the same deck. They are generated files, so they are remade, never edited.
+These tables are written by ``make records`` (noar/records.py and noar/cascade.py) from the model bench of signoff/noar.toml, run by ``signoff sim`` at the four corners and, at tt, at nine two-tone levels. Each run simulates the extracted core and the model in the same deck, in full gain (GAIN high, gain = 1 on the model) and in low gain (GAIN low, gain = 0), and the mode column names which. They are generated files, so they are remade, never edited. The present tables come from ``make records`` at commit fabbff6.
 
 .. list-table::
    :header-rows: 1
@@ -9,16 +9,16 @@ These tables are written by ``make records`` (noar/records.py and noar/cascade.p
    * - File
      - Contents
    * - band.csv
-     - S21, S11 and NF of the transistors and the model from 2.3 to 2.6 GHz at each corner
+     - S21, S11 and NF of the transistors and the model from 2.3 to 2.6 GHz at each corner in both modes
    * - gain_noise.csv
-     - the model's S21 and NF at 2.44 GHz at each corner, with the transistors' beside them
+     - the model's S21 and NF at 2.44 GHz at each corner in both modes, with the transistors' beside them
    * - cascade.csv
-     - the model in front of a mixer of 10 dB NF and 0 dB gain on a 50 ohm input
+     - the model in front of a mixer of 10 dB NF and 0 dB gain on a 50 ohm input, in both modes
    * - iip3.csv
-     - output power of one tone and of one third-order product, and IIP3, against input power per tone from -60 to -20 dBm at tt
+     - output power of one tone and of one third-order product, and IIP3, against input power per tone at tt, from -60 to -20 dBm in full gain and from -50 to -10 dBm in low gain
    * - model_parameters.csv
-     - the model card of each corner, as the model bench derived it
+     - the model card of each corner, as the model bench derived it (gain is set on the card for each mode and is not listed)
    * - rfmode.csv
-     - written by ``make rfmode``, not by ``make records``: the sp and noise figures at each corner with the kit's default MOS model and with M1 and M2 in its RF mode, and the worst S21 over 20 mismatch samples at ss_cold, from a design run that judges nothing
+     - written by ``make rfmode``, not by ``make records``: the sp and noise figures in both gain modes (the low-gain figures are named lowgain_*) at each corner with the kit's default MOS model and with M1 and M2 in its RF mode, and the worst S21 over 20 mismatch samples at ss_cold, from a design run that judges nothing
    * - failures.txt
      - the runs that wrote no record, with the error each gave
