@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import sparam
+from . import sparam, transient
 from .model import BAND_COLUMNS, TONE_COLUMNS
 from .raw import RawError, find_plot, read_raw
 from .records import CORNERS
@@ -28,10 +28,8 @@ STEP_ROW = "gain_step"
 LABEL_LEVELS = {"full": -45.0, "low": -35.0}
 
 # output and current of the GAIN edge are shown per period of the 2.44 GHz tone
-SWITCH_TONE = 2.44e9
+SWITCH_TONE = transient.CENTRE
 SWITCH_WINDOW = (-15e-9, 100e-9)
-PERIOD_POINTS = 64
-SOURCE_RESISTANCE = 50.0
 
 
 class TableError(ValueError):
@@ -187,11 +185,8 @@ def row_step(low, full_centre):
 
 def tone_envelope(time, signal, start, stop, freq=SWITCH_TONE):
     count = int(np.floor((stop - start) * freq))
-    offsets = np.arange(PERIOD_POINTS) / (PERIOD_POINTS * freq)
-    grid = start + np.arange(count)[:, None] / freq + offsets
-    samples = np.interp(grid, time, signal)
-    amplitude = 2 * np.abs(samples @ np.exp(-2j * np.pi * freq * offsets)) / PERIOD_POINTS
-    return grid[:, 0] + 0.5 / freq, amplitude, samples.mean(axis=1)
+    amplitude, mean = transient.period_levels(time, signal, start, count, freq)
+    return start + (np.arange(count) + 0.5) / freq, amplitude, mean
 
 
 def switch_record(folder, corner):
@@ -205,15 +200,12 @@ def switch_record(folder, corner):
     vsrc, vout, istack, gain = (np.real(plot.vector(name)) for name in ("vsrc", "vout", "istack", "gain"))
 
     # the measured edge is the last crossing of GAIN's mid level, and it must fall
-    middle = (gain.max() + gain.min()) / 2
-    high = gain > middle
-    changes = np.flatnonzero(high[1:] != high[:-1])
-    if changes.size == 0:
+    edges = transient.crossings(time, gain, (gain.max() + gain.min()) / 2)
+    if not edges:
         raise RawError(f"{path}: GAIN never changes")
-    last = changes[-1]
-    if high[last + 1]:
+    edge, direction = edges[-1]
+    if direction > 0:
         raise RawError(f"{path}: the last GAIN edge rises, expected full to low gain")
-    edge = time[last] + (time[last + 1] - time[last]) * (middle - gain[last]) / (gain[last + 1] - gain[last])
 
     start, stop = max(edge + SWITCH_WINDOW[0], time[0]), min(edge + SWITCH_WINDOW[1], time[-1])
     if stop - edge < 10 / SWITCH_TONE or edge - start < 10 / SWITCH_TONE:
@@ -227,7 +219,7 @@ def switch_record(folder, corner):
     if not np.median(source) > 0:
         raise RawError(f"{path}: the source carries no tone after the GAIN edge")
     return {
-        "pin_dbm": float(10 * np.log10(np.median(source) ** 2 / (8 * SOURCE_RESISTANCE) / 1e-3)),
+        "pin_dbm": float(transient.dbm(np.median(source) ** 2 / (8 * transient.LOAD))),
         "time": time[inside] - edge,
         "vout": vout[inside],
         "istack": istack[inside],

@@ -201,10 +201,13 @@ def _tone_start(time, vsrc):
     return float(time[max(first - 1, 0)])
 
 
-def _periods(time, signal, start, count, freq):
+def period_levels(time, signal, start, count, freq=CENTRE):
+    """Tone amplitude and mean of each of count whole periods from start."""
     offsets = np.arange(PERIOD_POINTS) / (PERIOD_POINTS * freq)
     grid = start + np.arange(count)[:, None] / freq + offsets
-    return np.interp(grid, time, signal), offsets
+    samples = np.interp(grid, time, signal)
+    amplitude = 2 * np.abs(samples @ np.exp(-2j * np.pi * freq * offsets)) / PERIOD_POINTS
+    return amplitude, samples.mean(axis=1)
 
 
 def _settle_periods(values, final, tail, period, record_length):
@@ -256,9 +259,8 @@ def gain_switch_figures(time, vsrc, vout, istack, gain, vdd, freq=CENTRE):
         raise RawError("no output tone")
 
     # per-period level and current from the edge on
-    samples, offsets = _periods(time, vout, edge, after, freq)
-    level = 2 * np.abs(samples @ np.exp(-2j * np.pi * freq * offsets)) / PERIOD_POINTS
-    current = _periods(time, istack, edge, after, freq)[0].mean(axis=1)
+    level, _ = period_levels(time, vout, edge, after, freq)
+    _, current = period_levels(time, istack, edge, after, freq)
     output_settle = _settle_periods(level, level_final, tail, period, record_length)
     current_settle = _settle_periods(current, current_final, tail, period, record_length)
 
