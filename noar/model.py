@@ -416,8 +416,7 @@ def bench_results(folder, prefix):
     if not np.allclose(spectrum_frequency, frequency):
         raise RawError("noise and ac sweeps differ")
 
-    plots = read_raw(folder / f"{prefix}_tran.raw")
-    tran = find_plot(plots, "vsrc", "vout", scale="time")
+    tran = find_plot(read_raw(folder / f"{prefix}_tran.raw"), "vsrc", "vout", scale="time")
     time = tran.scale_vector
     require_stop(time, TRAN_STOP)
     levels = transient.two_tone_levels(time, tran.vector("vsrc"), tran.vector("vout"))
@@ -537,16 +536,15 @@ def block_parameters(folder, header, cells, core, bias):
             if net is not None:
                 capacitance = (-complex(ac_plot.vector(f"i(vres{index}{end})")[0])).imag / omega
                 ends[net] = ends.get(net, 0.0) + capacitance
-    parameters["resistor_ends"] = ends
 
     tran = find_plot(read_raw(folder / "devices_tran.raw"), "im2", scale="time")
     parameters["gm3"] = cubic_term(tran.scale_vector, tran.vector("im2"))
-    return parameters
+    return parameters, ends
 
 
-def model_card(parameters, name="noar_model"):
-    return f".model {name} noar_lna\n" + "\n".join(
-        f"+ {key}={value:.9g}" for key, value in sorted(parameters.items())
+def model_card(parameters):
+    return ".model noar_model noar_lna\n" + "\n".join(
+        f"+ {name}={value:.9g}" for name, value in sorted(parameters.items())
     )
 
 
@@ -580,12 +578,12 @@ def run(folder, header, netlist, tone=None):
         "m2": {"d": voltage("ld"), "g": voltage(nets["g2"]), "s": voltage("l1b")},
         "switch": {mode: {"d": voltage(nets["switch"], mode), "g": voltage(core["switch_gate"], mode)} for mode in MODES},
     }
-    parameters = block_parameters(folder, header, cells, core, bias)
+    parameters, ends = block_parameters(folder, header, cells, core, bias)
     for key, value in core["wiring"].items():
         parameters[WIRING[key]] = value
 
     # a resistor's own capacitance to the substrate goes with its nets' wiring
-    for net, value in parameters.pop("resistor_ends").items():
+    for net, value in ends.items():
         parameters[WIRING[(net, None)]] = parameters.get(WIRING[(net, None)], 0.0) + value
     parameters.update(coil_values(COILS.read_text()))
     parameters.update(q_coil=Q_COIL, f_q=F_Q)
