@@ -47,11 +47,13 @@ $(LEF): $(GDS) layout/lef.py circuits/noar_core.sp $(VENV)/installed
 rules: $(GDS)
 	$(PYTHON) layout/rules.py $(GDS)
 
-# main benches at the typical corner on the extracted core, figures as each bench prints them
+# the benches of both gain modes at the typical corner on the extracted core, one run a core; the GAIN-edge decks
+# take longer than all of these together and are left to make test
+TT_BENCHES := sp noise startup function twotone loop model lowgain lowgain_noise lowgain_twotone
+CORES := $(shell nproc)
+
 tt: all
-	for bench in sp noise startup function twotone loop model; do \
-	    signoff sim signoff/noar.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
+	signoff sim signoff/noar.toml $(TT_BENCHES) --corner tt --samples 0 -j $(CORES) --out build/tt
 
 # sign-off of the drawn core and of the whole block, the touchstone files, the layout rules, the open items,
 # then the measurement tests; pending is printed whatever the verdict
@@ -114,9 +116,10 @@ RECORDS_RUN := build/records
 TONES := 0.63246m,1.1247m,2m,3.5566m,6.3246m,11.247m,20m,35.566m,63.246m
 
 records: all
-	-signoff sim signoff/noar.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out $(RECORDS_RUN)/corners
-	-signoff sim signoff/noar.toml model --corner tt --samples 0 --at tone=$(TONES) -j 8 --out $(RECORDS_RUN)/tones
-	$(PYTHON) -m noar.records --corners $(RECORDS_RUN)/corners/spec/model --tones $(RECORDS_RUN)/tones/spec/model --out doc/records
+	-signoff sim signoff/noar.toml model_twotone --corner $(CORNERS) --samples 0 -j 4 --out $(RECORDS_RUN)/corners
+	-signoff sim signoff/noar.toml model_twotone --corner tt --samples 0 --at tone=$(TONES) -j $(CORES) --out $(RECORDS_RUN)/tones
+	$(PYTHON) -m noar.records --corners $(RECORDS_RUN)/corners/spec/model_twotone --tones $(RECORDS_RUN)/tones/spec/model_twotone \
+	    --out doc/records
 	$(PYTHON) -m noar.cascade doc/records/gain_noise.csv --out doc/records/cascade.csv
 
 # s-parameters of the extracted core at each corner in both gain modes, from the sp and lowgain runs of make test

@@ -1,4 +1,4 @@
-NOAR low-gain s-parameters from 0.1 to 10 GHz, and the full-gain S21 at 2.44 GHz for the step
+NOAR low-gain s-parameters from 0.1 to 10 GHz, and the full-gain S21 across the band for the step
 .include $ROOT/circuits/noar_coil.sp
 .include $ROOT/circuits/noar_lna.sp
 
@@ -39,5 +39,7 @@ let istack_full_ma = 1e3*i(l.xdut.xl1.lcoil)
 echo "istack_full_ma = $&istack_full_ma"
 sp lin 1 2.44e9 2.44e9 0
 write fullgain_centre.raw
+sp lin 34 2.4e9 2.4835e9 0
+write fullgain_band.raw
 .endc
 .end

@@ -31,10 +31,13 @@ noise v(rfout) Vtone1 lin 31 2.3e9 2.6e9
 * the spectrum, not the integrated noise that ngspice leaves as the current plot
 setplot noise1
 write model_noise.raw
+* the two tones only where the command sets two_tone (make records), since the transient is most of the run
+if $?two_tone
 save v(source) v(rfout)
 tran 5p 120n
 let vsrc = v(source)
 let vout = v(rfout)
 write model_tran.raw time vsrc vout
+end
 .endc
 .end

@@ -21,7 +21,7 @@ xrshunt plate switch VSS rppd w=20u l=3u b=0
 * about 25 ohm on at 1.08 V; 20 um keeps its off capacitance small, and 30 or 40 um lowered the low-gain intercept
 xmswitch switch lowgain VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 + as=4.2p ad=3.4p ps=26.72u pd=21.36u
-* 54 kohm holds the plate at 0 V while the switch is off, so a gain edge finds no charge on it
+* 65 kohm holds the plate at 0 V while the switch is off, so a gain edge finds no charge on it
 xrbleed switch VSS VSS rhigh w=0.5u l=20u b=0
 
 .ends noar_gain_step

@@ -8,31 +8,32 @@ module noar_lna(rfin, rfout, vdd);
     // the current of each coil, one volt per ampere
     electrical ls_i, l1_i, ld_i;
 
-    // coils, with the series loss of their quality factor at f_q
-    parameter real ls = 2.8e-9 from (0:inf);
-    parameter real l1 = 5.6e-9 from (0:inf);
-    parameter real ldrain = 5.6e-9 from (0:inf);
+    // coils, with the series loss of their quality factor at f_q; the defaults are noar_lna's
+    parameter real ls = 2.9e-9 from (0:inf);
+    parameter real l1 = 5.05e-9 from (0:inf);
+    parameter real ldrain = 6.7e-9 from (0:inf);
     parameter real q_coil = 10 from (0:inf);
     parameter real f_q = 2.4e9 from (0:inf);
 
-    // capacitors and gate feeds
-    parameter real c1 = 1e-12 from [0:inf);
-    parameter real cg1 = 10e-12 from [0:inf);
-    parameter real rg1 = 5e3 from (0:inf);
-    parameter real c3 = 10e-12 from [0:inf);
-    parameter real c4 = 2.85e-12 from [0:inf);
-    parameter real rg2 = 1.7e3 from (0:inf);
-    parameter real c5 = 44e-15 from [0:inf);
-    parameter real c2 = 0.51e-12 from [0:inf);
+    // capacitors and gate feeds, the circuits' devices at tt by default
+    parameter real c1 = 1.00e-12 from [0:inf);
+    parameter real cg1 = 10.0e-12 from [0:inf);
+    parameter real rg1 = 5.02e3 from (0:inf);
+    parameter real c3 = 10.0e-12 from [0:inf);
+    parameter real c4 = 2.95e-12 from [0:inf);
+    parameter real rg2 = 2.13e3 from (0:inf);
+    parameter real c5 = 58.7e-15 from [0:inf);
+    parameter real c2 = 0.511e-12 from [0:inf);
 
     // gain step: a block capacitor from g2 to the plate, the shunt to the switch, the switch and its bleed to ground
     // gain = 1 is full gain (switch off), gain = 0 low gain (switch on)
+    // r_on and c_off are device figures, like m1's and m2's below
     parameter integer gain = 1 from [0:1];
-    parameter real cblock = 0 from [0:inf);
-    parameter real rshunt = 1 from (0:inf);
+    parameter real cblock = 2.95e-12 from [0:inf);
+    parameter real rshunt = 42.5 from (0:inf);
     parameter real r_on = 1 from (0:inf);
     parameter real c_off = 0 from [0:inf);
-    parameter real rbleed = 1e12 from (0:inf);
+    parameter real rbleed = 65.1e3 from (0:inf);
 
     // m1, common gate: source rfin, gate g1, drain l1a, bulk at ground
     // the device figures have no useful defaults, so every instance needs its corner's card

@@ -362,7 +362,7 @@ def run_ngspice(folder, name, text):
         raise ModelError(f"{deck.name}: {result.stderr.strip().splitlines()[0]}")
 
 
-def bench_text(header, includes, prefix="model", dut=None, control=(), tone=None, gain=1, probe=False):
+def bench_text(header, includes, prefix="model", dut=None, control=(), tone=None, gain=1, probe=False, two_tone=False):
     lines = BENCH.read_text().replace("write model_", f"write {prefix}_").splitlines()
     settings = {".param tone": tone, ".param gain_high": gain}
     body = [f".include {path}" for path in [header] + list(includes)]
@@ -385,6 +385,8 @@ def bench_text(header, includes, prefix="model", dut=None, control=(), tone=None
         out.append(line)
         if line.strip().lower() == ".control":
             out.extend(control)
+            if two_tone:
+                out.append("set two_tone")
     if probe and probed != 2:
         raise ModelError(f"{BENCH.name}: no save and write lines for the probe at l1a")
     return "\n".join(out) + "\n"
@@ -403,7 +405,7 @@ def bench_tone(tone):
     return {"full": tone, "low": f"{spice_number(tone) * 10 ** (LOWGAIN_TONE_DB / 20):.6g}"}
 
 
-def bench_results(folder, prefix):
+def bench_results(folder, prefix, two_tone=False):
     op = find_plot(read_raw(folder / f"{prefix}_op.raw"), "rfout")
     ac = find_plot(read_raw(folder / f"{prefix}_ac.raw"), "source", "port1", "rfout", scale="frequency")
     frequency = np.real(ac.scale_vector)
@@ -416,19 +418,21 @@ def bench_results(folder, prefix):
     if not np.allclose(spectrum_frequency, frequency):
         raise RawError("noise and ac sweeps differ")
 
-    tran = find_plot(read_raw(folder / f"{prefix}_tran.raw"), "vsrc", "vout", scale="time")
-    time = tran.scale_vector
-    require_stop(time, TRAN_STOP)
-    levels = transient.two_tone_levels(time, tran.vector("vsrc"), tran.vector("vout"))
     results = {
         "op": op,
         "frequency": frequency,
         "s21": s21,
         "s11": s11,
         "nf_db": 10 * np.log10(noise.noise_factor(inoise)),
-        "iip3_dbm": levels["iip3_dbm"],
-        "tones": levels,
     }
+    if not two_tone:
+        return results
+
+    tran = find_plot(read_raw(folder / f"{prefix}_tran.raw"), "vsrc", "vout", scale="time")
+    time = tran.scale_vector
+    require_stop(time, TRAN_STOP)
+    levels = transient.two_tone_levels(time, tran.vector("vsrc"), tran.vector("vout"))
+    results.update(iip3_dbm=levels["iip3_dbm"], tones=levels)
     if tran.has("vl1a"):
         results["iip3_l1a_dbm"] = transient.two_tone_levels(time, tran.vector("vsrc"), tran.vector("vl1a"))["iip3_dbm"]
     return results
@@ -548,7 +552,7 @@ def model_card(parameters):
     )
 
 
-def run(folder, header, netlist, tone=None):
+def run(folder, header, netlist, tone=None, two_tone=False):
     cells = subcircuits(Path(netlist).read_text())
     for name in ("noar_core", "noar_input_stage", "noar_gain_stage", "noar_gain_step"):
         if name not in cells:
@@ -561,8 +565,9 @@ def run(folder, header, netlist, tone=None):
     transistors = {}
     for mode, gain in MODES.items():
         prefix = f"transistors_{mode}"
-        run_ngspice(folder, prefix, bench_text(header, includes, prefix=prefix, tone=tones[mode], gain=gain, probe=True))
-        transistors[mode] = bench_results(folder, prefix)
+        run_ngspice(folder, prefix, bench_text(header, includes, prefix=prefix, tone=tones[mode], gain=gain, probe=True,
+                                               two_tone=two_tone))
+        transistors[mode] = bench_results(folder, prefix, two_tone)
 
     # operating points of m1, m2 and the switch from the transistor runs
     nets = {model: net for net, model in core["nets"].items()}
@@ -596,11 +601,12 @@ def run(folder, header, netlist, tone=None):
         prefix = f"model_{mode}"
         dut = ["Ndut rfin rfout vdd noar_model", model_card(dict(parameters, gain=gain))]
         run_ngspice(folder, prefix, bench_text(header, [], prefix=prefix, dut=dut, control=[f"pre_osdi {OSDI}"],
-                                               tone=tones[mode], gain=gain))
-        models[mode] = bench_results(folder, prefix)
+                                               tone=tones[mode], gain=gain, two_tone=two_tone))
+        models[mode] = bench_results(folder, prefix, two_tone)
 
     write_band(folder / "model_band.csv", transistors, models)
-    write_tones(folder / "model_tones.csv", transistors, models)
+    if two_tone:
+        write_tones(folder / "model_tones.csv", transistors, models)
     figures = {}
     for mode in MODES:
         name = "" if mode == "full" else "lowgain_"
@@ -611,8 +617,10 @@ def run(folder, header, netlist, tone=None):
             figures[f"s21_{name}{view}_db"] = s21[view]
             figures[f"s11_{name}{view}_db"] = db20(at_centre(results["s11"], results["frequency"]))
             figures[f"nf_{name}{view}_db"] = float(at_centre(results["nf_db"], results["frequency"]))
-            figures[f"iip3_{name}{view}_dbm"] = results["iip3_dbm"]
-        figures[f"iip3_{name}m1_dbm"] = transistors[mode]["iip3_l1a_dbm"]
+            if two_tone:
+                figures[f"iip3_{name}{view}_dbm"] = results["iip3_dbm"]
+        if two_tone:
+            figures[f"iip3_{name}m1_dbm"] = transistors[mode]["iip3_l1a_dbm"]
     figures["step_transistors_db"] = figures["s21_transistors_db"] - figures["s21_lowgain_transistors_db"]
     figures["step_model_db"] = figures["s21_model_db"] - figures["s21_lowgain_model_db"]
     return figures
@@ -647,7 +655,8 @@ def write_tones(path, transistors, models):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m noar.model")
-    parser.parse_args(argv)
+    parser.add_argument("--two-tone", action="store_true", help="also run two tones on both views (make records)")
+    options = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -656,7 +665,7 @@ def main(argv=None):
         print(f"error: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        figures = run(folder, header, netlist, tone=os.environ.get("SIGNOFF_TONE"))
+        figures = run(folder, header, netlist, tone=os.environ.get("SIGNOFF_TONE"), two_tone=options.two_tone)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise RawError(f"{name} is not a number")

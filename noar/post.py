@@ -82,6 +82,13 @@ def centre_s21_db(name):
     return float(sparam.db20(s21[index]))
 
 
+def band_s21_db(name):
+    frequency, _, _, s21, _ = sparam.s_parameters(load(name))
+    require_stop(frequency, sparam.BAND[1])
+    band = sparam.in_range(frequency, *sparam.BAND)
+    return frequency[band], sparam.db20(s21[band])
+
+
 def run_lowgain(options):
     figures = run_sp(options)
 
@@ -89,6 +96,14 @@ def run_lowgain(options):
     low = centre_s21_db(options.centre_file)
     full = centre_s21_db(options.full_file)
     figures.update({"s21_low_db": low, "s21_full_db": full, "step_db": full - low})
+
+    # and across the band, on the same points in both modes
+    low_frequency, low_band = band_s21_db(options.low_band_file)
+    full_frequency, full_band = band_s21_db(options.full_band_file)
+    if len(low_frequency) != len(full_frequency) or not np.allclose(low_frequency, full_frequency, rtol=1e-9):
+        raise RawError("the two gain modes were not swept over the same band points")
+    steps = np.append(full_band - low_band, full - low)
+    figures.update({"step_min_db": float(np.min(steps)), "step_max_db": float(np.max(steps))})
     return figures
 
 
@@ -166,6 +181,8 @@ def build_parser():
     bench.add_argument("--band-file", action="append", default=[])
     bench.add_argument("--centre-file", required=True)
     bench.add_argument("--full-file", required=True)
+    bench.add_argument("--low-band-file", required=True)
+    bench.add_argument("--full-band-file", required=True)
     bench.set_defaults(run=run_lowgain)
 
     bench = benches.add_parser("noise")

@@ -174,13 +174,27 @@ def test_bench_results_from_ac_and_noise(tmp_path):
     assert model.db20(model.at_centre(results["s11"], results["frequency"])) == pytest.approx(20 * math.log10(0.1))
     factor = 1 + 1e-18 / (4 * 1.380649e-23 * 290 * 50)
     assert results["nf_db"][0] == pytest.approx(10 * math.log10(factor))
+    assert "iip3_dbm" not in results
+
+
+def test_bench_results_with_two_tones(tmp_path):
+    write_bench(tmp_path, "model")
+    results = model.bench_results(tmp_path, "model", two_tone=True)
+    assert math.isfinite(results["iip3_dbm"])
+    assert results["tones"]["iip3_dbm"] == results["iip3_dbm"]
+
+    # without the transient record the two-tone run fails, and the plain run does not need it
+    (tmp_path / "model_tran.raw").unlink()
+    with pytest.raises(RawError):
+        model.bench_results(tmp_path, "model", two_tone=True)
+    assert "tones" not in model.bench_results(tmp_path, "model")
 
 
 def test_short_transient_record_fails(tmp_path):
     # the raw file is closed cleanly but ends at 40% of the requested stop
     write_bench(tmp_path, "model", stop=0.4 * model.TRAN_STOP)
     with pytest.raises(RawError, match="short of the requested stop"):
-        model.bench_results(tmp_path, "model")
+        model.bench_results(tmp_path, "model", two_tone=True)
 
 
 def test_bench_text_for_low_gain_with_probe():
@@ -197,6 +211,13 @@ def test_bench_text_keeps_the_deck_for_the_model():
     assert ".param gain_high = 1" in lines and "Ndut rfin rfout vdd noar_model" in lines
     assert not any(line.startswith("Xdut") for line in lines)
     assert "write model_full_tran.raw time vsrc vout" in lines
+    assert "set two_tone" not in lines
+
+
+def test_bench_text_sets_two_tone_inside_control():
+    lines = model.bench_text("header.spice", [], prefix="model_full", two_tone=True).splitlines()
+    assert lines[lines.index("set two_tone") - 1] == ".control"
+    assert "if $?two_tone" in lines
 
 
 def test_low_gain_tone_is_10_db_up():

@@ -93,6 +93,30 @@ def test_sp_band_file_joins_wide_sweep(tmp_path):
     failed(post("sp", "--file", "wide.raw", "--band-file", "band.raw", folder=tmp_path), "short")
 
 
+def test_lowgain_step_across_band(tmp_path):
+    band = np.linspace(2.4e9, 2.4835e9, 34)
+    centre = np.array([2.44e9])
+    flat_sweep(tmp_path / "wide.raw", np.linspace(0.1e9, 10e9, 100), 1.0)
+    flat_sweep(tmp_path / "low_band.raw", band, 1.0)
+    flat_sweep(tmp_path / "low_centre.raw", centre, 1.0)
+    flat_sweep(tmp_path / "full_centre.raw", centre, 3.5)
+
+    # the full-gain sweep falls toward the upper band edge, so the step does too
+    flat_sweep(tmp_path / "full_band.raw", band, np.where(band > 2.48e9, 2.5, 4.0))
+    arguments = ("lowgain", "--file", "wide.raw", "--band-file", "low_band.raw", "--centre-file", "low_centre.raw",
+                 "--full-file", "full_centre.raw", "--low-band-file", "low_band.raw", "--full-band-file", "full_band.raw")
+    printed = figures(post(*arguments, folder=tmp_path))
+    assert printed["step_db"] == pytest.approx(20 * np.log10(3.5))
+    assert printed["step_min_db"] == pytest.approx(20 * np.log10(2.5))
+    assert printed["step_max_db"] == pytest.approx(20 * np.log10(4.0))
+
+    # a full-gain sweep on other points, and one cut short of the upper edge
+    flat_sweep(tmp_path / "full_band.raw", np.linspace(2.4e9, 2.4835e9, 30), 4.0)
+    failed(post(*arguments, folder=tmp_path), "same band points")
+    flat_sweep(tmp_path / "full_band.raw", band[:20], 4.0)
+    failed(post(*arguments, folder=tmp_path), "short")
+
+
 def test_bad_arguments(tmp_path):
     failed(post("sp", folder=tmp_path))
     failed(post("bogus", folder=tmp_path))
