@@ -66,7 +66,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure in these tables is from the extracted core (Magic's netlist of the drawn core with its wiring capacitance, and the coils as lumped models), from the clean-clone CI run of ``signoff run signoff/noar.toml`` that ``make test`` made at commit fabbff6, in which every row was met and the one open item was a planted fault (SIGNOFF OPEN). The mismatch column is the worst of 20 fixed-seed samples at the corners the rows name (tt and ss_cold for S21 and S11, tt and ss_hot for NF, tt for power).
+Every figure in these tables is from the extracted core (Magic's netlist of the drawn core with its wiring capacitance, and the coils as lumped models), from the clean-clone CI run of ``signoff run signoff/noar.toml`` that ``make test`` made at commit daa9d30, which met every row, caught every planted fault and ended in SIGNOFF PASS. The mismatch column is the worst of 20 fixed-seed samples at the corners the rows name (tt and ss_cold for S21 and S11, tt and ss_hot for NF, tt for power).
 
 Full gain (GAIN high):
 
@@ -186,9 +186,9 @@ The core is 294.6 um by 138.7 um (40,861 um²), as LVS of ``signoff run signoff/
 Low-gain mode
 -------------
 
-GAIN low selects a gain about 10 dB lower for sites where a strong signal would overload the receiver. The step is made at M2's gate. A switch MSW (20 um, four fingers) closes a shunt from g2 to ground through the block capacitor CB (2.95 pF) and the rppd shunt RSH (about 42 ohm), which attenuates the signal ahead of M2 and so raises the input-referred IIP3. M1 and the input network are untouched, so the input stays matched, and nothing is placed in series with the RF current. The stack current is the same in both modes. RBLEED (about 54 kohm of rhigh) holds the switch net and the plate between CB and RSH at ground while the switch is open, so that no charge is left on the plate to step g2 at the next edge. With the retune of the tanks that pays for it, the open network leaves full gain at 14.03 dB worst in-band S21 and 3.44 dB NF at tt, against 14.16 dB and 3.46 dB on the core before the step.
+GAIN low selects a gain about 10 dB lower for sites where a strong signal would overload the receiver. The step is made at M2's gate. A switch MSW (20 um, four fingers) closes a shunt from g2 to ground through the block capacitor CB (2.95 pF) and the rppd shunt RSH (about 42 ohm), which attenuates the signal ahead of M2 and so raises the input-referred IIP3. M1 and the input network are untouched, so the input stays matched, and nothing is placed in series with the RF current. The stack current is the same in both modes. RBLEED (about 65 kohm of rhigh) holds the switch net and the plate between CB and RSH at ground while the switch is open, so that no charge is left on the plate to step g2 at the next edge. With the retune of the tanks that pays for it, the open network leaves full gain at 14.03 dB worst in-band S21 and 3.44 dB NF at tt, against 14.16 dB and 3.46 dB on the core before the step.
 
-GAIN is a static CMOS input that loads the pin with two small gates. A nor of GAIN and the inverted enable drives the switch, so the switch is open whenever EN is low and the block powers up in whichever mode GAIN selects once the bias has settled. GAIN may change at any time while the block runs. After an edge the output and the stack current settle within 1.6 to 2.5 ns (5% of their final values, the stack current taken as its mean over whole tone periods), and the stack current does not move: the GAIN-edge benches read 0.672 mA at ss_cold and 1.005 mA at ff_cold on both sides of each edge. In those benches the supply ramps, EN rises in full gain, and GAIN then falls or rises through 1 kohm with a 1 ns edge under a -40 dBm tone. The edge rows run at ss_cold and ff_cold only, because one extracted run of an edge deck takes about 8 minutes. With GAIN held low through the whole startup deck at tt (a scratch copy of the deck that the CI run at commit fabbff6 configured, judged by no row), the block draws 1.315 mW enabled and 0.007 uA with EN low, against 1.313 mW and 0.007 uA with GAIN high, and the stack current settles in 1.15 us with one rise.
+GAIN is a static CMOS input that loads the pin with two small gates. A nor of GAIN and the inverted enable drives the switch, so the switch is open whenever EN is low and the block powers up in whichever mode GAIN selects once the bias has settled. GAIN may change at any time while the block runs. After an edge the output and the stack current settle within 1.6 to 2.5 ns (5% of their final values, the stack current taken as its mean over whole tone periods), and the stack current does not move: the GAIN-edge benches read 0.672 mA at ss_cold and 1.005 mA at ff_cold on both sides of each edge. In those benches the supply ramps, EN rises in full gain, and GAIN then falls or rises through 1 kohm with a 1 ns edge under a -40 dBm tone. The edge rows run at ss_cold and ff_cold only, because one extracted run of an edge deck takes 8 to 18 minutes on one core. With GAIN held low through the whole startup deck at tt (a scratch copy of the deck that the CI run at commit fabbff6 configured, judged by no row), the block draws 1.315 mW enabled and 0.007 uA with EN low, against 1.313 mW and 0.007 uA with GAIN high, and the stack current settles in 1.15 us with one rise.
 
 .. image:: plots/gain_switch.png
 
@@ -205,12 +205,26 @@ Low gain (GAIN low), the project's own rows on the extracted core, from the same
      - ff_cold
      - mismatch
    * - Gain step, S21 at 2.44 GHz full minus low (dB)
-     - 9 to 15
+     - 9 to 13
      - 10.49
      - 9.60
      - 10.36
      - 11.29
      - 9.38
+   * - Gain step from 2.400 to 2.4835 GHz, lowest (dB)
+     - at least 9
+     - 10.08
+     - 9.26
+     - 9.99
+     - 10.77
+     -
+   * - Gain step from 2.400 to 2.4835 GHz, highest (dB)
+     - at most 13
+     - 10.79
+     - 9.86
+     - 10.66
+     - 11.66
+     -
    * - S21 at 2.44 GHz (dB)
      -
      - 4.14
@@ -289,7 +303,7 @@ Low gain (GAIN low), the project's own rows on the extracted core, from the same
      - 0.025
      -
 
-The mismatch column is the worst of 20 fixed-seed samples at tt and ss_hot for the step and NF and at tt and ss_cold for S11. The smallest step lies at ss_hot, where the switch's on-resistance and the shunt are highest (about 43 and 47 ohm in the model bench's block runs, against 31 and 42 ohm at tt). The low-gain intercept is a row at tt only, as the NOAR specification reads the full-gain intercept. The model bench reads it on the transistors at the other corners too, with the same -35 dBm tones: -2.9 dBm at ss_hot, -5.8 dBm at ss_cold and -2.8 dBm at ff_cold (``make records``, not judged by any row). At ss_cold M2 runs at its lowest current and sets the intercept, and M1's share lies 10.6 dB above it there.
+The mismatch column is the worst of 20 fixed-seed samples at tt and ss_hot for the step and NF and at tt and ss_cold for S11. The step is held to 9 to 13 dB at 2.44 GHz and across the band, so an AGC knows it within 2 dB of 11 dB on every channel at every corner. It falls toward the upper band edge, by 0.40 dB at tt and 0.34 dB at ss_hot from its 2.44 GHz value, and lies within 0.71 dB across the band at tt. The smallest step lies at ss_hot, where the switch's on-resistance and the shunt are highest (about 43 and 47 ohm in the model bench's block runs, against 31 and 42 ohm at tt). The low-gain intercept is a row at tt only, as the NOAR specification reads the full-gain intercept. The model bench reads it on the transistors at the other corners too, with the same -35 dBm tones: -2.9 dBm at ss_hot, -5.8 dBm at ss_cold and -2.8 dBm at ff_cold (``make records``, not judged by any row). At ss_cold M2 runs at its lowest current and sets the intercept, and M1's share lies 10.6 dB above it there.
 
 .. image:: plots/gain_step.png
 
@@ -409,11 +423,11 @@ model/noar_lna.va is a small-signal Verilog-A model of the whole amplifier with 
 
 Each coil has the series loss 2π·f_q·L/q_coil, with q_coil = 10 at f_q = 2.4 GHz as the NOAR specification defines the coils, and each coil is written as the equation of a node that carries its current. Noise comes from the drain noise of M1 and M2 (sid1, sid2), the thermal noise of RG1, RG2, rshunt, rbleed and, in low gain, r_on, and the three coil losses. The model holds no DC operating point, so the vdd pin is coupled at RF only, through an ideal 1 nF block, and the supply's own impedance then loads Ld as it does in the circuit. It is continuous-time only. A change of gain is a new operating state, not an edge in time: the GAIN-edge response is that of the transistors (Low-gain mode).
 
-The model bench (``model`` in signoff/noar.toml, run by ``python3 -m noar.model``) derives a card at each corner and compares in both modes. It runs the extracted core in benches/model.sp twice, with GAIN high and two tones of -45 dBm and with GAIN low and two tones of -35 dBm (AC and noise from 2.3 to 2.6 GHz, and the two tones read at RFOUT and at L1A), and takes the operating points from those runs. M1 and M2 are simulated from their schematic blocks at their terminal voltages, driven at one terminal at a time at 2.44 GHz, once for their drain noise, and with two 10 mV tones at M2's gate for gm3. The switch is simulated from its schematic block at the voltages of its gate and drain in each mode's run and driven at its drain at 2.44 GHz: r_on is the inverse of the real part of its admittance with the gate high, and c_off the imaginary part over ω with the gate low. Each device is simulated as the fingers that the layout draws, with pre_layout=0, because the kit's fringe capacitance belongs to each device, and the wiring comes from the extracted netlist instead. The capacitors and resistors of the core are sized from the extracted netlist and simulated at the corner, each resistor driven from each end for its value and its capacitance there, the coils are read from the netlist, and the wiring capacitances are summed from it. The bench then runs the model in the same deck in each mode and prints s21_error_db (full gain) and s21_lowgain_error_db (low gain), the magnitude of the difference of the two S21 at 2.44 GHz, with the step, S11, NF and IIP3 of both views and M1's share of the transistors' IIP3. It fails on any ngspice error line, a missing plot or a record short of its stop. The transistors' S21 at 2.44 GHz equals the sp and lowgain benches' at every corner (14.62 and 4.14 dB at tt). signoff labels the model figures as schematic, because the bench lists the schematic blocks of M1, M2 and the gain step among its cells, while the transistors it compares with are the extracted core.
+The model bench (``model`` in signoff/noar.toml, run by ``python3 -m noar.model``) derives a card at each corner and compares in both modes. It runs the extracted core in benches/model.sp twice, with GAIN high and with GAIN low (operating point, and AC and noise from 2.3 to 2.6 GHz), and takes the operating points from those runs. The model_twotone bench (``python3 -m noar.model --two-tone``), which no row reads and ``make records`` runs, adds the deck's two tones to every run, -45 dBm each in full gain and -35 dBm in low gain, read at RFOUT and at L1A. M1 and M2 are simulated from their schematic blocks at their terminal voltages, driven at one terminal at a time at 2.44 GHz, once for their drain noise, and with two 10 mV tones at M2's gate for gm3. The switch is simulated from its schematic block at the voltages of its gate and drain in each mode's run and driven at its drain at 2.44 GHz: r_on is the inverse of the real part of its admittance with the gate high, and c_off the imaginary part over ω with the gate low. Each device is simulated as the fingers that the layout draws, with pre_layout=0, because the kit's fringe capacitance belongs to each device, and the wiring comes from the extracted netlist instead. The capacitors and resistors of the core are sized from the extracted netlist and simulated at the corner, each resistor driven from each end for its value and its capacitance there, the coils are read from the netlist, and the wiring capacitances are summed from it. The bench then runs the model in the same deck in each mode and prints s21_error_db (full gain) and s21_lowgain_error_db (low gain), the magnitude of the difference of the two S21 at 2.44 GHz, with the step, S11 and NF of both views, and with two tones also the IIP3 of both views and M1's share of the transistors' IIP3. It fails on any ngspice error line, a missing plot or a record short of its stop. The transistors' S21 at 2.44 GHz equals the sp and lowgain benches' at every corner (14.62 and 4.14 dB at tt). signoff labels the model figures as schematic, because the bench lists the schematic blocks of M1, M2 and the gain step among its cells, while the transistors it compares with are the extracted core.
 
-The cards of the four corners are recorded in doc/records/model_parameters.csv. To use the model in a receiver netlist, load build/model/noar_lna.osdi with ``pre_osdi`` and instance it as ``N1 rfin rfout vdd noar_model`` with a card from a model bench run (model_parameters.txt in its run folder), adding ``gain=0`` for low gain.
+The cards of the four corners are recorded in doc/records/model_parameters.csv. To use the model in a receiver netlist, load build/model/noar_lna.osdi with ``pre_osdi`` and instance it as ``N1 rfin rfout vdd noar_model`` with a card from a model bench run (model_parameters.txt in its run folder), adding ``gain=0`` for low gain. Every parameter that the circuits fix has that value as its default: the coils of noar_lna, and the capacitors, gate feeds and the gain step's block, shunt and bleed as the kit's devices read at tt and 27 C (a test compares them). The device figures of M1, M2 and the switch and the wiring have no useful default, so an instance without a card does not amplify.
 
-.. list-table:: Model against the transistors at 2.44 GHz (``make records`` at commit fabbff6, extracted core and model in the same deck)
+.. list-table:: Model against the transistors at 2.44 GHz (``make records`` at commit daa9d30, extracted core and model in the same deck)
    :header-rows: 1
 
    * - Figure
@@ -541,4 +555,4 @@ The gain step and the GAIN edge are plotted in Low-gain mode.
 What was run
 ------------
 
-The tables of electrical characteristics in both modes come from the sign-off run in CI, on the extracted core at the four corners of the lock and over 20 mismatch samples, with the GAIN edges at ss_cold and ff_cold only. The model, linearity and cascade tables come from ``make records``, which ran the model bench in both modes at the four corners and at nine two-tone levels at tt. The crossings of the specification's ranges that CI does not run were run once, and the Crossings document holds them, without the two-tone and GAIN-edge benches. ``make rfmode`` ran the sp and noise benches in both gain modes at the four corners and S21 over 20 mismatch samples at ss_cold on both MOS models of the kit, as a design run that no row reads. Not run: the low-gain intercept and the GAIN edges with the kit's RF mode, the startup deck with GAIN low at any corner but tt, the GAIN-edge benches at tt and ss_hot, the coils as drawn inductors (they are lumped models with Q = 10), pads and ESD, and any silicon.
+The tables of electrical characteristics in both modes come from the sign-off run in CI, on the extracted core at the four corners of the lock and over 20 mismatch samples, with the GAIN edges at ss_cold and ff_cold only. The model, linearity and cascade tables come from ``make records``, which ran the model_twotone bench in both modes at the four corners and at nine two-tone levels at tt. The crossings of the specification's ranges that CI does not run were run once, and the Crossings document holds them, without the two-tone and GAIN-edge benches. ``make rfmode`` ran the sp and noise benches in both gain modes at the four corners and S21 over 20 mismatch samples at ss_cold on both MOS models of the kit, as a design run that no row reads. The GAIN-edge decks ran once at tt outside CI (``signoff sim signoff/noar.toml gain_switch_low gain_switch_full --corner tt``, judged by no row): the output settled 1.2 ns after GAIN fell and 2.0 ns after it rose, with the stack current at 1.001 mA on both sides. Not run: the low-gain intercept and the GAIN edges with the kit's RF mode, the startup deck with GAIN low at any corner but tt, the GAIN-edge benches at ss_hot, the coils as drawn inductors (they are lumped models with Q = 10), pads and ESD, and any silicon.

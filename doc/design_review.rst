@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the NOAR specification in independent readings, each hunting one kind of fault. The table keeps every fault that a reading could show, with its failing case, the fix now in the design and the test or run that covers it. Rows P1 to P10 are from the first round of readings, rows S1 and S2 from a second round that read the plan and the specification again. Rows R11 to R21 are from the review of the first circuit, where R18 to R21 came from a reading of the layout plan and the revised bias by a reviewer who had no part in them. Rows R22 to R26 and R29 are from the review of the drawn core and of the centring and power plan, rows R27, R28, R30 and R31 from the review of the gain-step plan, and rows R32 to R35 from the review of the re-centred 1.0 mA core. The last column names what covers each finding, and says so where nothing does yet.
+The plan was read against the NOAR specification in independent readings, each hunting one kind of fault. The table keeps every fault that a reading could show, with its failing case, the fix now in the design and the test or run that covers it. Rows P1 to P10 are from the first round of readings, rows S1 and S2 from a second round that read the plan and the specification again. Rows R11 to R21 are from the review of the first circuit, where R18 to R21 came from a reading of the layout plan and the revised bias by a reviewer who had no part in them. Rows R22 to R26 and R29 are from the review of the drawn core and of the centring and power plan, rows R27, R28, R30 and R31 from the review of the gain-step plan, rows R32 to R35 from the review of the re-centred 1.0 mA core, and rows R36 to R38 from the review of the gain-step landing. The last column names what covers each finding, and says so where nothing does yet.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +170,7 @@ The plan was read against the NOAR specification in independent readings, each h
    * - R30
      - The network's floating plate would step g2 down at the first GAIN fall after EN's rise and blank the output for 100 to 300 ns.
      - medium
-     - A 54 kohm rhigh bleed holds the plate and the switch node at ground while the switch is off, and the shunt joins them, so every node of the network has a DC path.
+     - A 65 kohm rhigh bleed holds the plate and the switch node at ground while the switch is off, and the shunt joins them, so every node of the network has a DC path.
      - gain_switch_low and gain_switch_full ramp the supply and raise EN in full gain before the edge; on the extracted core the output settles 1.6 ns after the fall and 2.0 to 2.5 ns after the rise, and the stack current does not leave its 5% band, at ss_cold and ff_cold (``signoff sim signoff/noar.toml gain_switch_low gain_switch_full --corner ss_cold,ff_cold``).
    * - R31
      - A GAIN-edge row with a tone at every corner would cost as much CI time as all of CI.
@@ -197,3 +197,18 @@ The plan was read against the NOAR specification in independent readings, each h
      - low
      - Every bench that a crossing can move was run again at the crossings on the final core, in both gain modes where the bench has one, and make design and make sweep were run again.
      - ``signoff sim benches/crossings.toml`` with sp, noise, startup, function, loop, lowgain and lowgain_noise at its five crossings, in the Crossings document; make design and make sweep, in the Crossings document and doc/sweeps.
+   * - R36
+     - The step row could not catch the shunt drawn short, and read 2.44 GHz only. The planted fault draws the shunt 0.5 um long in place of 3.0 um, the shortest body that the kit's PCell draws, and the step then read 12.66 to 14.43 dB, inside the 9 to 15 dB row. The step also falls by about 0.3 dB toward the upper band edge at ss_hot.
+     - high
+     - An AGC needs the step known within about 2 dB on every channel, so gain_step and gain_step_mismatch hold 9 to 13 dB at 2.44 GHz, and gain_step_band_min and gain_step_band_max hold the step's lowest and highest value across the band to the same limits at every corner. The lowgain bench sweeps S21 across the band in both modes for them. Under the fault the step reads 13.76, 12.66, 13.75 and 14.43 dB at tt, ss_hot, ss_cold and ff_cold, so gain_step fails at three corners. Centring the step at tt between 10.5 and 11.5 dB is left to the retune of the tanks.
+     - The gain_step_resistor_short fault with fails = "spec:gain_step" in the faults check of signoff/noar.toml, and the step rows at every corner in CI.
+   * - R37
+     - CI's time was spent on the model bench's two-tone runs, which ran the transistors' two tones in both modes at every corner and again at four corners under the coil-loss fault.
+     - medium
+     - The model bench that CI runs (``python3 -m noar.model``) compares S21, S11 and NF in both modes and runs no transient. The two-tone comparison runs in the model_twotone bench (``python3 -m noar.model --two-tone``), which no row reads and ``make records`` runs.
+     - The README's CI table, from the clean-clone run.
+   * - R38
+     - The model's parameter defaults were the previous tune's (LS 2.8 nH, L1 5.6 nH, Ld 5.6 nH, RG2 1.7 kohm, C4 2.85 pF), so a model instanced with its defaults sat about 0.1 GHz off.
+     - medium
+     - Every default with a value in the circuits is that value: the coils of noar_lna, and the capacitors and resistors as the circuits size them, at tt and 27 C, the gain step's block, shunt and bleed included. The device figures of M1, M2 and the switch keep no useful default and come from the corner's card.
+     - tests/test_model_defaults.py reads the coils from noar_lna and simulates each capacitor and resistor of the circuits with the kit at tt, and fails where a default differs by more than 1%.

@@ -244,6 +244,8 @@ Gain-step fault inside its window
 
 The planted layout fault draws the shunt 0.5 um long in place of 3.0 um. A decade short (0.3 um) is below the shortest rppd that the kit's PCell draws. On scratch copies of the extracted netlist the 0.5 um shunt gives a step of 13.75 dB at tt, 12.65 dB at ss_hot, 13.74 dB at ss_cold and 14.42 dB at ff_cold, all inside the 9 to 15 dB row, because the switch's 25 ohm and the block's 22 ohm remain in series with it. The gain_step row does not catch it, and that fault stays listed under faults in signoff/pending. The same patch lowers the low-gain IIP3 at tt to -3.88 dBm, and a second fault entry with the same patch is caught by lowgain_iip3. LVS of the drawn core also reports the body (rppd L 0.5 um against 3 um), so the resistor lengths are compared by LVS after all.
 
+The row was then narrowed to what an AGC can use: gain_step and gain_step_mismatch hold 9 to 13 dB, and two more rows hold the step's lowest and highest value across the band to 9 and 13 dB at every corner. The design is unchanged, and its step reads 10.08 to 10.79 dB across the band at tt and 9.26 dB at its lowest, at the upper band edge at ss_hot. Under the fault the step reads 13.76 dB at tt, 13.75 dB at ss_cold and 14.43 dB at ff_cold at 2.44 GHz, so gain_step catches it, and its line left signoff/pending (both from the clean-clone CI run at commit daa9d30).
+
 RF-mode rewrite losing M2's gate
 --------------------------------
 
@@ -263,3 +265,8 @@ Model's step network short of the block's capacitance
 -----------------------------------------------------
 
 The model first folded the off step network into g2 as one admittance from a block run of its kit devices, so it had no low-gain mode. Written from the circuit's own equations (CB, RSH, the switch as r_on or c_off, RBLEED, and the extracted wiring of the plate and the switch net), the model's full-gain S21 at tt read 14.827 dB against 14.624 dB on the extracted core, 0.20 dB off against a 0.2 dB budget, where the folded admittance had given 0.09 dB (``signoff sim signoff/noar.toml model --corner tt``). An AC run of the network's card values alone gave 60.8 fF at g2, against 69.8 fF that the block run of the kit devices had folded into g2 at tt (the card of ``make records`` at commit 40baabb). The difference is the rppd shunt's own area capacitance to the substrate, about 4 fF at each end, which the kit's r3_cmc card carries and a resistance from an operating point does not, and g2 moves S21 by about 0.01 dB a femtofarad. The model bench now drives each resistor from each end at 2.44 GHz and adds its capacitance at that end to the wiring of the net there. The same run then read 0.092 dB in full gain and 0.030 dB in low gain at tt.
+
+Model defaults of an earlier tune
+---------------------------------
+
+The Verilog-A model's parameter defaults were typed when the model was written and did not follow the retunes: LS 2.8 nH, L1 5.6 nH, Ld 5.6 nH, RG2 1.7 kohm and C4 2.85 pF against 2.9, 5.05 and 6.7 nH, 2.13 kohm and 2.95 pF in the circuits, and the gain step's block, shunt and bleed defaulted to an open network. The model bench passes every value on the card, so no row saw it. The defaults are now the circuits' values at tt, and tests/test_model_defaults.py simulates each capacitor and resistor of the circuits with the kit and compares. The same reading found the bleed's comment at 54 kohm, where the kit's rhigh of that size reads 65.1 kohm at tt. The comment and the documents now give 65 kohm.

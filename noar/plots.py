@@ -297,7 +297,7 @@ def gain_step_plot(plt, steps, rows, limits, note):
         ylim=(low - 1, high + 0.35 * (high - low)),
     )
     axes.legend(loc="upper center", ncol=2)
-    return finish(plt, figure, "NOAR gain step, band shaded, row read at 2.44 GHz", note)
+    return finish(plt, figure, "NOAR gain step, band shaded, rows at 2.44 GHz and across the band", note)
 
 
 def comparison_plot(plt, band, quantity, ylabel, title, note):

@@ -34,7 +34,7 @@ The technique follows Baimei Liu and Chunhua Wang, "Low-Power LNA Drops Noise At
   GAIN, ENB -- nor -- MSW gate
 ```
 
-In low gain (GAIN low) the switch MSW closes a shunt of the block capacitor CB (2.95 pF) and RSH (about 42 ohm) from M2's gate to ground, which attenuates the signal ahead of M2 and raises the input-referred IIP3. Nothing sits in series with the RF current, the stack current is the same in both modes, and RBLEED (54 kohm) gives the plate between CB and RSH a DC path so that a GAIN edge finds no charge on it. The nor of GAIN and ENB keeps the switch off whenever EN is low, and GAIN sees two small gates. The block is circuits/noar_gain_step.sp.
+In low gain (GAIN low) the switch MSW closes a shunt of the block capacitor CB (2.95 pF) and RSH (about 42 ohm) from M2's gate to ground, which attenuates the signal ahead of M2 and raises the input-referred IIP3. Nothing sits in series with the RF current, the stack current is the same in both modes, and RBLEED (65 kohm) gives the plate between CB and RSH a DC path so that a GAIN edge finds no charge on it. The nor of GAIN and ENB keeps the switch off whenever EN is low, and GAIN sees two small gates. The block is circuits/noar_gain_step.sp.
 
 The coils are lumped models with Q = 10 at 2.4 GHz and stay outside the core. Everything else is the core (noar_core), which is drawn (layout/noar_core.py) and judged as extracted. noar_lna joins the core's pins to the coils and closes the bias loop by joining VG1D to VG1.
 
@@ -56,7 +56,7 @@ The view to simulate is the extracted netlist, build/extracted/noar_core.spice, 
 
 ## Results
 
-Every figure below is from the extracted core (Magic's netlist of build/gds/noar_core.gds with its wiring capacitance, and the coils as lumped models), from the run of `signoff run signoff/noar.toml` that `make test` made in CI on a clean clone at commit fabbff6. Corners are those of the NOAR specification's lock: tt (1.20 V, 27 C), ss_hot (ss, 1.08 V, 85 C, high rppd and cap_cmim), ss_cold (ss, 1.08 V, -40 C, high) and ff_cold (ff, 1.32 V, -40 C, low).
+Every figure below is from the extracted core (Magic's netlist of build/gds/noar_core.gds with its wiring capacitance, and the coils as lumped models), from the run of `signoff run signoff/noar.toml` that `make test` made in .ci/run on a clean clone at commit daa9d30, which ended in SIGNOFF PASS. Corners are those of the NOAR specification's lock: tt (1.20 V, 27 C), ss_hot (ss, 1.08 V, 85 C, high rppd and cap_cmim), ss_cold (ss, 1.08 V, -40 C, high) and ff_cold (ff, 1.32 V, -40 C, low).
 
 Full gain (GAIN high):
 
@@ -85,7 +85,9 @@ Low gain (GAIN low), the project's own rows:
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Gain step, S21 at 2.44 GHz full minus low (dB) | 9 to 15 | 10.49 | 9.60 | 10.36 | 11.29 |
+| Gain step, S21 at 2.44 GHz full minus low (dB) | 9 to 13 | 10.49 | 9.60 | 10.36 | 11.29 |
+| Gain step from 2.400 to 2.4835 GHz, lowest (dB) | at least 9 | 10.08 | 9.26 | 9.99 | 10.77 |
+| Gain step from 2.400 to 2.4835 GHz, highest (dB) | at most 13 | 10.79 | 9.86 | 10.66 | 11.66 |
 | S21 at 2.44 GHz (dB) | | 4.14 | 3.63 | 2.69 | 4.73 |
 | S11 in band, worst (dB) | at most -8 | -18.7 | -17.0 | -16.9 | -19.1 |
 | Rollett K, 0.1 to 10 GHz, lowest | above 1 | 22.1 | 20.1 | 22.6 | 23.0 |
@@ -98,7 +100,7 @@ Low gain (GAIN low), the project's own rows:
 | Output settled after GAIN rises (ns) | at most 1000 | | | 2.0 | 2.5 |
 | Model S21 at 2.44 GHz minus the transistors' (dB) | at most 0.5 | 0.030 | 0.036 | 0.035 | 0.025 |
 
-The stack current is the same in both modes: the lowgain bench reads it with GAIN low and high, and the GAIN-edge decks read 0.672 and 1.005 mA on both sides of each edge at ss_cold and ff_cold, where it never leaves its 5% band. The GAIN-edge rows run at ss_cold and ff_cold only, because one extracted run of an edge deck takes about 8 minutes. M1's share of the low-gain IIP3 has its own budget line (at least +3 dBm at tt, 6 dB above the low-gain row), read from the IM3 at L1A by the lowgain_twotone bench.
+The stack current is the same in both modes: the lowgain bench reads it with GAIN low and high, and the GAIN-edge decks read 0.672 and 1.005 mA on both sides of each edge at ss_cold and ff_cold, where it never leaves its 5% band. The GAIN-edge rows run at ss_cold and ff_cold only, because one extracted run of an edge deck takes 8 to 18 minutes on one core. A run of both edge decks at tt outside CI (`signoff sim signoff/noar.toml gain_switch_low gain_switch_full --corner tt`) read 1.2 ns after GAIN fell and 2.0 ns after it rose, with 1.001 mA on both sides. M1's share of the low-gain IIP3 has its own budget line (at least +3 dBm at tt, 6 dB above the low-gain row), read from the IM3 at L1A by the lowgain_twotone bench.
 
 Over 20 fixed-seed mismatch samples the worst figures are S21 11.9 dB (ss_cold), S11 -11.9 dB (ss_cold), NF 4.22 dB (ss_hot) and power 1.49 mW (tt) in full gain, and in low gain a step of 9.38 dB (ss_hot), S11 of -16.6 dB (ss_cold) and NF of 8.82 dB (ss_hot). The stack current spreads by 5.7% (one sigma) over mismatch at tt, against a budget of 5% (4.6% on the core before the gain step; the added devices change which random draws each device takes, and no change to the bias was made). Only the supply power at tt is a row. The other corners' power and the standby current come from the same startup runs, and at the fast, hot, high-supply crossing (ff, 1.32 V, 85 C) the block draws 1.90 mW enabled and 0.62 uA with EN low (Crossings document). The drawn core is 294.6 um by 138.7 um (40,861 um², reported by LVS), and `signoff run signoff/noar_core.toml` passes its DRC, LVS, extraction, LEF and its S21 row.
 
@@ -106,7 +108,7 @@ The off gain-step network and the retune that pays for it leave full gain at 14.
 
 The tanks are centred between the kit's default MOS model, which every row judges, and its RF mode (rfmode=1), whose peaks lie about 0.2 GHz higher. `make rfmode`, a design run that no row reads, gives every binding row met with both models at the four corners in full gain, S11 of -10.4 dB or better, and 11.9 dB (default) and 12.9 dB (RF mode) worst in-band S21 over 20 mismatch samples at ss_cold. In low gain the RF mode moves the step by -0.28 to +0.34 dB (9.81 to 11.01 dB) and meets the low-gain S11, K and NF rows at every corner. The NOAR datasheet gives its figures.
 
-Against the budgets the extracted core misses six. The worst in-band S21 lies up to 1.57 dB below its peak with the default model and 1.85 dB in the RF mode, against 1.5 dB. Supply power at tt is 1.31 mW against the 1.3 mW aim, the bias, replicas and gain-step nor draw 0.096 mA against 0.08 mA (supply current 1.097 mA against a 1.001 mA stack, from the current bench of `make design-current`), NF at tt is 3.44 dB against 3.4 dB, settling is 1.4 us against 0.5 us, and the stack current's mismatch spread is 5.7% against 5%. The causes and the attempts are given in the Design failures document. Every limit of the NOAR specification is met at every corner and over mismatch, and so is every low-gain row. signoff/pending holds one item: the gain-step layout fault, which the gain_step row does not catch (Planted faults). The model carries both gain modes, and its S21 at 2.44 GHz is within 0.09 dB of the extracted core at every corner in full gain and within 0.04 dB in low gain, against a budget of 0.2 dB. The NOAR datasheet gives the model, the long records made with it in both modes, the cascade with a mixer, the views (extracted netlist, model, Touchstone files, LEF) and the plots.
+Against the budgets the extracted core misses six. The worst in-band S21 lies up to 1.57 dB below its peak with the default model and 1.85 dB in the RF mode, against 1.5 dB. Supply power at tt is 1.31 mW against the 1.3 mW aim, the bias, replicas and gain-step nor draw 0.096 mA against 0.08 mA (supply current 1.097 mA against a 1.001 mA stack, from the current bench of `make design-current`), NF at tt is 3.44 dB against 3.4 dB, settling is 1.4 us against 0.5 us, and the stack current's mismatch spread is 5.7% against 5%. The causes and the attempts are given in the Design failures document. Every limit of the NOAR specification is met at every corner and over mismatch, and so is every low-gain row. signoff/pending is empty, and every planted fault is caught (Planted faults). The model carries both gain modes, and its S21 at 2.44 GHz is within 0.09 dB of the extracted core at every corner in full gain and within 0.04 dB in low gain, against a budget of 0.2 dB. The NOAR datasheet gives the model, the long records made with it in both modes, the cascade with a mixer, the views (extracted netlist, model, Touchstone files, LEF) and the plots.
 
 The bias holds gm1 within 13% of its tt value over the four corners and the four crossings (-12.8% at ss_cold, +11.2% at ff_cold), and the stack current moves by -2.5% and +2.1% at 1.08 V and 1.32 V at tt. These are schematic figures from `make design` on the final core, which no row reads. NF and S11 against C1 and LS are recorded in doc/sweeps (`make sweep`, schematic at tt, on the final core). The crossings that CI does not run (fast and hot at 1.08 V and at 1.32 V, slow with low rppd at both temperatures, fast and cold with high rppd) were run on the final extracted core with sp, noise, startup, function and loop, and with the low-gain sp and noise decks. The Crossings document holds the figures.
 
@@ -122,25 +124,28 @@ The flow needs ngspice-45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | `make rules` | measures LU.b and the wide-metal spacing rules on the built GDS (layout/rules.py) |
 | `make layout-png` | writes doc/layout.png from the built GDS |
 | `make model` | compiles model/noar_lna.va with OpenVAF into build/model/noar_lna.osdi |
-| `make tt` | runs the sp, noise, startup, function, twotone, loop and model benches at tt on the extracted core and prints their figures |
+| `make tt` | runs every bench of both gain modes at tt on the extracted core in one `signoff sim` call over the machine's cores (sp, noise, startup, function, twotone, loop, model, lowgain, lowgain_noise and lowgain_twotone) and prints their figures and rows; the GAIN-edge decks are left to `make test` |
 | `make design` | prints gm1, the stack current and the headroom of the schematic at the corners, the crossings and both supply ends |
 | `make rfmode` | design run, read by no row: sp and noise in both gain modes at the four corners and S21 over mismatch at ss_cold, on the extracted netlist and on a copy with M1's and M2's fingers in the kit's RF mode, into doc/records/rfmode.csv |
 | `make design-current` | writes benches/design_current.csv, the stack current of the extracted core at every corner and crossing, which the startup rows settle to |
 | `make sweep` | runs the C1 and LS sweep on the schematic at tt and records it in doc/sweeps |
 | `make test` | runs `signoff run` whole on signoff/noar_core.toml and signoff/noar.toml, writes the Touchstone files, runs the layout rules, prints signoff/pending, and runs the measurement tests under pytest |
 | `make touchstone` | writes build/touchstone/noar_CORNER_full.s2p and noar_CORNER_low.s2p from the sp and lowgain runs of `make test` (0.1 to 10 GHz, dense across the band) |
-| `make records` | runs the model bench in both gain modes at the four corners and at nine two-tone levels at tt (-60 to -20 dBm in full gain, 10 dB higher in low gain), and records the band sweeps, IIP3 against input power, the model's parameters and the mixer cascade in doc/records |
+| `make records` | runs the model_twotone bench (the model bench with two tones on both views) in both gain modes at the four corners and at nine two-tone levels at tt (-60 to -20 dBm in full gain, 10 dB higher in low gain), and records the band sweeps, IIP3 against input power, the model's parameters and the mixer cascade in doc/records |
 | `make plots` | draws the datasheet's plots into doc/plots from the runs of `make test` (S-parameters and the gain step in both modes, start-up, one GAIN edge at ss_cold) and the records (model against transistors and IIP3 in both modes) |
 
-`make test` is what CI runs (.ci/run). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on signoff/pending. In a clean clone at commit fabbff6 with an empty HOME, .ci/run took 29 min 15 s of wall time on 8 cores and exited 0; signoff/noar_core.toml ended in SIGNOFF PASS (its lef check included) and signoff/noar.toml in SIGNOFF OPEN, with every row met and its one open item the gain-step fault that the gain_step row misses (Planted faults). The model bench runs the transistors and the model in both gain modes, so it and the coil-loss fault that runs it at four corners take about twice as long as before, and the run is now close to the 30 minutes that CI aims at.
+`make test` is what CI runs (.ci/run). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on signoff/pending. In a clean clone at commit daa9d30 with an empty HOME, .ci/run took 42 min 7 s of wall time on 8 cores and exited 0. Both signoff/noar_core.toml and signoff/noar.toml ended in SIGNOFF PASS, with 30 of 30 rows met and 5 of 5 planted faults caught, and signoff/pending was empty.
 
 | Part of .ci/run | Wall time |
 |---|---|
-| spec check of signoff/noar.toml (28 rows, four corners, 20 mismatch samples), as signoff reports it | 856 s |
-| faults check of signoff/noar.toml (five planted faults and the clean reference run), as signoff reports it | 786 s |
-| the rest: venv, drawing, extraction, LEF and model compile (`make`), the whole of signoff/noar_core.toml, the other checks, Touchstone files, layout rules and 229 measurement tests (the whole run less the two checks above) | 113 s |
-| whole run | 29 min 15 s |
-| one extracted run of an edge deck (gain_switch_low at ss_cold, timed alone on one core before the rows were written) | 8 min 6 s |
+| spec check of signoff/noar.toml (30 rows, four corners, 20 mismatch samples), as signoff reports it | 1,800 s |
+| faults check of signoff/noar.toml (five planted faults), as signoff reports it | 483 s |
+| the rest: venv, drawing, extraction, LEF and model compile (`make`), the whole of signoff/noar_core.toml, the other checks, Touchstone files, layout rules and 240 measurement tests (the whole run less the two checks above) | 244 s |
+| whole run | 42 min 7 s |
+| one extracted run of an edge deck, gain_switch_low at ss_cold, alone on one core of the same machine | 17 min 44 s |
+| `make tt` after `make`, in the working tree on the same machine | 8 min 47 s |
+
+The run misses the 25 minutes that CI aims at. The model bench that CI runs now takes 16 to 23 s a corner, where each corner had run the transistors' two tones in both modes, and its coil-loss fault takes 61 s. What remains is the GAIN-edge decks. signoff reaches their rows after the locked rows, about 500 s into the spec check, and the four runs then take 919 to 1,293 s each beside the two-tone runs. In the faults check the second entry of the gain-step resistor fault runs the low-gain two tones at tt for 474 s, and the four other faults finish within 61 s. The machine of this run is slower than that of the earlier clean-clone runs: the same edge deck took 8 min 6 s alone on one core there and 17 min 44 s here. The low-gain rows have since been ordered with the edge rows first, so that those runs start as soon as the locked rows leave cores free.
 
 ## Layout of the project
 
@@ -163,7 +168,7 @@ The core is drawn by layout/noar_core.py, a klayout.db script that places the ki
 
 ## Benches
 
-Each deck loads noar_lna through a 50 ohm source and load, feeds the supply from `{vdd}` through 1 ohm and EN and GAIN through 1 kohm each, and saves only the nodes it needs. GAIN is high (full gain) in every deck but the low-gain ones. Every deck that a row reads probes only pins, nets at noar_core's own level and the coils' currents, because the extracted core is flat. The stack current is L1's own current, and the headroom figures are pin voltages (L1A minus RFIN for M1, LD minus L1B for M2, VDD minus VG2 for the VG2 feed). The startup bench ramps the supply in 1 us with EN high, takes EN low at 3 us and high again at 5 us. Settling is timed in both enabled phases against the corner's design current (benches/design_current.csv, the extracted core's stack current written by `make design-current`, within 20%), and power is averaged only while enabled and settled. The function bench ramps the supply, raises EN at 1 us, and applies a -40 dBm tone at 3 us. The twotone bench starts from the operating point with tones of -45 and then -40 dBm each, settles for 20 ns and reads a 100 ns window, at RFOUT and at L1A, whose IM3 reads M1's share of the distortion. The lowgain deck runs S-parameters with GAIN low and then S21 at 2.44 GHz in full gain, whose difference is the step; lowgain_noise is the noise deck with GAIN low, and lowgain_twotone is the two-tone deck with GAIN low and tones of -35 and -30 dBm each. gain_switch_low and gain_switch_full each hold one GAIN edge: the supply ramps, EN rises in full gain, the deck reaches the edge with coarse steps and starts a -40 dBm tone 20 ns before it, and the post reads when the output envelope and the stack current (its mean over whole tone periods) settle within 5% of their final values. The loop bench instantiates noar_core with its coils, opens the bias loop between VG1D and VG1, and injects a voltage and then a current at the break. The model bench is a command (`python3 -m noar.model`) that runs benches/model.sp on the extracted core and then on the Verilog-A model in each gain mode (tones of -45 dBm in full gain and -35 dBm in low gain), with parameters that it derives at the corner from the operating points, the schematic blocks of M1, M2 and the gain step's switch and the extracted netlist, and prints the difference of the two S21 at 2.44 GHz in each mode. The NOAR datasheet describes it.
+Each deck loads noar_lna through a 50 ohm source and load, feeds the supply from `{vdd}` through 1 ohm and EN and GAIN through 1 kohm each, and saves only the nodes it needs. GAIN is high (full gain) in every deck but the low-gain ones. Every deck that a row reads probes only pins, nets at noar_core's own level and the coils' currents, because the extracted core is flat. The stack current is L1's own current, and the headroom figures are pin voltages (L1A minus RFIN for M1, LD minus L1B for M2, VDD minus VG2 for the VG2 feed). The startup bench ramps the supply in 1 us with EN high, takes EN low at 3 us and high again at 5 us. Settling is timed in both enabled phases against the corner's design current (benches/design_current.csv, the extracted core's stack current written by `make design-current`, within 20%), and power is averaged only while enabled and settled. The function bench ramps the supply, raises EN at 1 us, and applies a -40 dBm tone at 3 us. The twotone bench starts from the operating point with tones of -45 and then -40 dBm each, settles for 20 ns and reads a 100 ns window, at RFOUT and at L1A, whose IM3 reads M1's share of the distortion. The lowgain deck runs S-parameters with GAIN low and then S21 at 2.44 GHz and across the band in full gain, and the step is their difference, at 2.44 GHz and at its lowest and highest across the band; lowgain_noise is the noise deck with GAIN low, and lowgain_twotone is the two-tone deck with GAIN low and tones of -35 and -30 dBm each. gain_switch_low and gain_switch_full each hold one GAIN edge: the supply ramps, EN rises in full gain, the deck reaches the edge with coarse steps and starts a -40 dBm tone 20 ns before it, and the post reads when the output envelope and the stack current (its mean over whole tone periods) settle within 5% of their final values. The loop bench instantiates noar_core with its coils, opens the bias loop between VG1D and VG1, and injects a voltage and then a current at the break. The model bench is a command (`python3 -m noar.model`) that runs the operating point, AC and noise of benches/model.sp on the extracted core and then on the Verilog-A model in each gain mode, with parameters that it derives at the corner from the operating points, the schematic blocks of M1, M2 and the gain step's switch and the extracted netlist, and prints the difference of the two S21 at 2.44 GHz in each mode. It runs no transient. The model_twotone bench, which no row reads, is the same command with `--two-tone`: it adds the deck's two tones on both views (-45 dBm each in full gain and -35 dBm in low gain), and `make records` runs it. The NOAR datasheet describes both.
 
 The noise bench's source and load are noiseless (noisy=0) and the reduction adds 4kT0Rs with T0 = 290 K, so the figure is the standard one at every corner. A test checks that the kit's rppd makes the same noise in .noise as an ideal resistor of equal value.
 
@@ -174,4 +179,4 @@ The noise bench's source and load are noiseless (noisy=0) and the reduction adds
 | tests/faults/ls_decimal_slip.patch | writes LS as 0.29 nH in noar_lna | s11_band in signoff/noar.toml |
 | tests/faults/coil_loss_q.patch | writes the coil's series loss as ωL·Q in place of ωL/Q in noar_coil | model_s21 in signoff/noar.toml, because the model keeps Q = 10 |
 | tests/faults/c1_layout_slip.patch | draws C1 25.8 um by 2.58 um in the layout script | lvs in signoff/noar_core.toml, and s11_band on the extracted core in signoff/noar.toml |
-| tests/faults/gain_step_resistor_short.patch | draws the gain step's shunt 0.5 um long in place of 3.0 um, the shortest rppd the kit's PCell draws (a decade short cannot be drawn) | lowgain_iip3 in signoff/noar.toml (its second entry). Its first entry expects gain_step, which misses it, because the step stays inside 9 to 15 dB at every corner (14.42 dB at ff_cold); that miss is listed in signoff/pending. LVS of the drawn core, run by hand on the patched copy, reports the shortened body. |
+| tests/faults/gain_step_resistor_short.patch | draws the gain step's shunt 0.5 um long in place of 3.0 um, the shortest rppd the kit's PCell draws (a decade short cannot be drawn) | gain_step in signoff/noar.toml, where the step reads 13.76, 13.75 and 14.43 dB at tt, ss_cold and ff_cold against at most 13 dB, and lowgain_iip3 in its second entry. LVS of the patched core in a scratch run of `signoff extract` reports the shortened body. |
