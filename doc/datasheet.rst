@@ -555,4 +555,4 @@ The gain step and the GAIN edge are plotted in Low-gain mode.
 What was run
 ------------
 
-The tables of electrical characteristics in both modes come from the sign-off run in CI, on the extracted core at the four corners of the lock and over 20 mismatch samples, with the GAIN edges at ss_cold and ff_cold only. The model, linearity and cascade tables come from ``make records``, which ran the model_twotone bench in both modes at the four corners and at nine two-tone levels at tt. The crossings of the specification's ranges that CI does not run were run once, and the Crossings document holds them, without the two-tone and GAIN-edge benches. ``make rfmode`` ran the sp and noise benches in both gain modes at the four corners and S21 over 20 mismatch samples at ss_cold on both MOS models of the kit, as a design run that no row reads. The GAIN-edge decks ran once at tt outside CI (``signoff sim signoff/noar.toml gain_switch_low gain_switch_full --corner tt``, judged by no row): the output settled 1.2 ns after GAIN fell and 2.0 ns after it rose, with the stack current at 1.001 mA on both sides. Not run: the low-gain intercept and the GAIN edges with the kit's RF mode, the startup deck with GAIN low at any corner but tt, the GAIN-edge benches at ss_hot, the coils as drawn inductors (they are lumped models with Q = 10), pads and ESD, and any silicon.
+The tables of electrical characteristics in both modes come from the sign-off run in CI, on the extracted core at the four corners of the lock and over 20 mismatch samples, with the GAIN edges at ss_cold and ff_cold only. The model, linearity and cascade tables come from ``make records``, which ran the model_twotone bench in both modes at the four corners and at nine two-tone levels at tt. The crossings of the specification's ranges that CI does not run were run once, and the Crossings document holds them, without the two-tone and GAIN-edge benches. ``make rfmode`` ran the sp and noise benches in both gain modes at the four corners and S21 over 20 mismatch samples at ss_cold on both MOS models of the kit, as a design run that no row reads. The GAIN-edge decks ran once at tt outside CI (``signoff sim signoff/noar.toml gain_switch_low gain_switch_full --corner tt``, judged by no row): the output settled 1.2 ns after GAIN fell and 2.0 ns after it rose, with the stack current at 1.001 to 1.002 mA on both sides. Not run: the low-gain intercept and the GAIN edges with the kit's RF mode, the startup deck with GAIN low at any corner but tt, the GAIN-edge benches at ss_hot, the coils as drawn inductors (they are lumped models with Q = 10), pads and ESD, and any silicon.

@@ -100,7 +100,7 @@ Low gain (GAIN low), the project's own rows:
 | Output settled after GAIN rises (ns) | at most 1000 | | | 2.0 | 2.5 |
 | Model S21 at 2.44 GHz minus the transistors' (dB) | at most 0.5 | 0.030 | 0.036 | 0.035 | 0.025 |
 
-The stack current is the same in both modes: the lowgain bench reads it with GAIN low and high, and the GAIN-edge decks read 0.672 and 1.005 mA on both sides of each edge at ss_cold and ff_cold, where it never leaves its 5% band. The GAIN-edge rows run at ss_cold and ff_cold only, because one extracted run of an edge deck takes 8 to 18 minutes on one core. A run of both edge decks at tt outside CI (`signoff sim signoff/noar.toml gain_switch_low gain_switch_full --corner tt`) read 1.2 ns after GAIN fell and 2.0 ns after it rose, with 1.001 mA on both sides. M1's share of the low-gain IIP3 has its own budget line (at least +3 dBm at tt, 6 dB above the low-gain row), read from the IM3 at L1A by the lowgain_twotone bench.
+The stack current is the same in both modes: the lowgain bench reads it with GAIN low and high, and the GAIN-edge decks read 0.672 and 1.005 mA on both sides of each edge at ss_cold and ff_cold, where it never leaves its 5% band. The GAIN-edge rows run at ss_cold and ff_cold only, because one extracted run of an edge deck takes 8 to 18 minutes on one core. A run of both edge decks at tt outside CI (`signoff sim signoff/noar.toml gain_switch_low gain_switch_full --corner tt`) read 1.2 ns after GAIN fell and 2.0 ns after it rose, with 1.001 to 1.002 mA on both sides. M1's share of the low-gain IIP3 has its own budget line (at least +3 dBm at tt, 6 dB above the low-gain row), read from the IM3 at L1A by the lowgain_twotone bench.
 
 Over 20 fixed-seed mismatch samples the worst figures are S21 11.9 dB (ss_cold), S11 -11.9 dB (ss_cold), NF 4.22 dB (ss_hot) and power 1.49 mW (tt) in full gain, and in low gain a step of 9.38 dB (ss_hot), S11 of -16.6 dB (ss_cold) and NF of 8.82 dB (ss_hot). The stack current spreads by 5.7% (one sigma) over mismatch at tt, against a budget of 5% (4.6% on the core before the gain step; the added devices change which random draws each device takes, and no change to the bias was made). Only the supply power at tt is a row. The other corners' power and the standby current come from the same startup runs, and at the fast, hot, high-supply crossing (ff, 1.32 V, 85 C) the block draws 1.90 mW enabled and 0.62 uA with EN low (Crossings document). The drawn core is 294.6 um by 138.7 um (40,861 um², reported by LVS), and `signoff run signoff/noar_core.toml` passes its DRC, LVS, extraction, LEF and its S21 row.
 
@@ -134,18 +134,18 @@ The flow needs ngspice-45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | `make records` | runs the model_twotone bench (the model bench with two tones on both views) in both gain modes at the four corners and at nine two-tone levels at tt (-60 to -20 dBm in full gain, 10 dB higher in low gain), and records the band sweeps, IIP3 against input power, the model's parameters and the mixer cascade in doc/records |
 | `make plots` | draws the datasheet's plots into doc/plots from the runs of `make test` (S-parameters and the gain step in both modes, start-up, one GAIN edge at ss_cold) and the records (model against transistors and IIP3 in both modes) |
 
-`make test` is what CI runs (.ci/run). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on signoff/pending. In a clean clone at commit daa9d30 with an empty HOME, .ci/run took 42 min 7 s of wall time on 8 cores and exited 0. Both signoff/noar_core.toml and signoff/noar.toml ended in SIGNOFF PASS, with 30 of 30 rows met and 5 of 5 planted faults caught, and signoff/pending was empty.
+`make test` is what CI runs (.ci/run). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on signoff/pending. In a clean clone at commit 9286e16 with an empty HOME, .ci/run took 37 min 3 s of wall time on 8 cores and exited 0. Both signoff/noar_core.toml and signoff/noar.toml ended in SIGNOFF PASS, with 30 of 30 rows met and 5 of 5 planted faults caught, and signoff/pending was empty. Its figures equal those of the run at daa9d30 that the tables above cite, value for value.
 
 | Part of .ci/run | Wall time |
 |---|---|
-| spec check of signoff/noar.toml (30 rows, four corners, 20 mismatch samples), as signoff reports it | 1,800 s |
-| faults check of signoff/noar.toml (five planted faults), as signoff reports it | 483 s |
-| the rest: venv, drawing, extraction, LEF and model compile (`make`), the whole of signoff/noar_core.toml, the other checks, Touchstone files, layout rules and 240 measurement tests (the whole run less the two checks above) | 244 s |
-| whole run | 42 min 7 s |
+| spec check of signoff/noar.toml (30 rows, four corners, 20 mismatch samples), as signoff reports it | 1,600 s |
+| faults check of signoff/noar.toml (five planted faults), as signoff reports it | 411 s |
+| the rest: venv, drawing, extraction, LEF and model compile (`make`), the whole of signoff/noar_core.toml, the other checks, Touchstone files, layout rules and 240 measurement tests (the whole run less the two checks above) | 212 s |
+| whole run | 37 min 3 s |
 | one extracted run of an edge deck, gain_switch_low at ss_cold, alone on one core of the same machine | 17 min 44 s |
 | `make tt` after `make`, in the working tree on the same machine | 8 min 47 s |
 
-The run misses the 25 minutes that CI aims at. The model bench that CI runs now takes 16 to 23 s a corner, where each corner had run the transistors' two tones in both modes, and its coil-loss fault takes 61 s. What remains is the GAIN-edge decks. signoff reaches their rows after the locked rows, about 500 s into the spec check, and the four runs then take 919 to 1,293 s each beside the two-tone runs. In the faults check the second entry of the gain-step resistor fault runs the low-gain two tones at tt for 474 s, and the four other faults finish within 61 s. The machine of this run is slower than that of the earlier clean-clone runs: the same edge deck took 8 min 6 s alone on one core there and 17 min 44 s here. The low-gain rows have since been ordered with the edge rows first, so that those runs start as soon as the locked rows leave cores free.
+The run misses the 25 minutes that CI aims at. The model bench that CI runs now takes 16 to 23 s a corner, where each corner had run the transistors' two tones in both modes, and its coil-loss fault takes about 60 s. What remains is the GAIN-edge decks. The low-gain rows are ordered with the edge rows first, so signoff starts their runs as soon as the locked rows leave cores free, about 346 s into the spec check (502 s in the run at daa9d30, before that order, which took 42 min 7 s), and the four runs then take 961 to 1,248 s each. In the faults check the second entry of the gain-step resistor fault runs the low-gain two tones at tt for most of the check, and the four other faults finish within about a minute. The machine of this run is slower than that of the earlier clean-clone runs: the same edge deck took 8 min 6 s alone on one core there and 17 min 44 s here.
 
 ## Layout of the project
 
