@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -6,6 +7,7 @@ import numpy as np
 
 CASES = Path(__file__).parent / "cases"
 ROOT = CASES.parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 DESIGN = 1e-3
 VDD = 1.2
@@ -109,4 +111,12 @@ def run_module(module, *arguments):
         capture_output=True,
         text=True,
         timeout=120,
+    )
+
+
+def kit_spiceinit(folder):
+    """Let ngspice in FOLDER find the kit's model libraries and its r3_cmc resistor model."""
+    assert KIT.is_dir(), f"{KIT} is missing"
+    (Path(folder) / ".spiceinit").write_text(
+        f"setcs sourcepath = ( $sourcepath {KIT / 'models'} )\nosdi '{KIT / 'osdi' / 'r3_cmc.osdi'}'\n"
     )

@@ -1,21 +1,14 @@
-import os
 import re
 import subprocess
-from pathlib import Path
 
 import pytest
 
-from support import CASES
-
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+from support import CASES, kit_spiceinit
 
 
 def test_rppd_makes_thermal_noise(tmp_path):
     # the kit's rppd is an OSDI model, so check it is not silent in .noise before trusting a noise figure
-    assert KIT.is_dir(), f"{KIT} is missing"
-    (tmp_path / ".spiceinit").write_text(
-        f"setcs sourcepath = ( $sourcepath {KIT / 'models'} )\nosdi '{KIT / 'osdi' / 'r3_cmc.osdi'}'\n"
-    )
+    kit_spiceinit(tmp_path)
     result = subprocess.run(
         ["ngspice", "-b", str(CASES / "rppd_noise.sp")], cwd=tmp_path, capture_output=True, text=True, timeout=60
     )

@@ -1,17 +1,14 @@
 import math
-import os
 import re
 import subprocess
-from pathlib import Path
 
 import pytest
 
 from noar import model
+from support import ROOT, kit_spiceinit
 
-ROOT = Path(__file__).resolve().parent.parent
 VERILOG_A = ROOT / "model" / "noar_lna.va"
 CIRCUITS = ROOT / "circuits"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 # model parameter, block file and the instances that make it up
 PASSIVES = {
@@ -87,11 +84,8 @@ def kit_deck(cells):
 
 @pytest.fixture(scope="module")
 def circuit_values(tmp_path_factory):
-    assert KIT.is_dir(), f"{KIT} is missing"
     folder = tmp_path_factory.mktemp("passives")
-    (folder / ".spiceinit").write_text(
-        f"setcs sourcepath = ( $sourcepath {KIT / 'models'} )\nosdi '{KIT / 'osdi' / 'r3_cmc.osdi'}'\n"
-    )
+    kit_spiceinit(folder)
     text = "\n".join((CIRCUITS / f"{cell}.sp").read_text() for cell in {cell for cell, _ in PASSIVES.values()})
     deck, measures = kit_deck(model.subcircuits(text))
     (folder / "passives.sp").write_text(deck)
