@@ -24,11 +24,12 @@ gds: $(GDS)
 $(GDS): layout/noar_core.py $(VENV)/installed
 	$(PYTHON) layout/noar_core.py
 
-# the simulation view: magic's netlist of the drawn core with its wiring, which the schematic lacks
+# the simulation view: magic's netlist of the drawn core with its wiring, which the schematic lacks. Magic cannot
+# extract the esd diodes, so it sees only their metal and their instances are added (layout/extracted.py)
 extracted: $(EXTRACTED)
 
-$(EXTRACTED): $(GDS) signoff/noar_core.toml
-	signoff extract signoff/noar_core.toml
+$(EXTRACTED): $(GDS) layout/extracted.py signoff/noar_core.toml $(wildcard circuits/noar_*.sp) $(VENV)/installed
+	$(PYTHON) layout/extracted.py
 
 # the verilog-a model, compiled for ngspice
 model: $(OSDI)
@@ -95,19 +96,32 @@ design-current: all
 	$(PYTHON) -m noar.design_table build/design/current/spec --corners $(CURRENT_CORNERS) \
 	    --out benches/design_current.csv --command "make design-current"
 
-# design run, judged by no row: the extracted core with m1 and m2 in the kit's rf mode beside the signed-off model,
-# sp and noise in both gain modes at the corners and sp over mismatch at ss_cold, into doc/records/rfmode.csv
+# design run, judged by no row: the extracted core beside copies with m1, m2 or both in the kit's rf mode, sp and
+# noise in both gain modes at the corners and sp over mismatch at ss_cold, into doc/records/rfmode.csv and
+# doc/records/rfmode_mismatch.csv
 RFMODE_RUN := build/rfmode
 CORNERS := tt,ss_hot,ss_cold,ff_cold
 
+# signoff sim exits non-zero on a missed row, so its status is ignored and the compare refuses any figure that a
+# run did not print. The old runs are removed first so that none of them can stand in.
 rfmode: all
-	$(PYTHON) -m noar.rfmode rewrite $(EXTRACTED) --out $(RFMODE_RUN)/noar_core.spice
-	signoff sim signoff/noar.toml sp noise lowgain lowgain_noise --corner $(CORNERS) --samples 0 -j 8 --out $(RFMODE_RUN)/default
-	signoff sim benches/rfmode.toml sp noise lowgain lowgain_noise --corner $(CORNERS) --samples 0 -j 8 --out $(RFMODE_RUN)/rf
-	signoff sim signoff/noar.toml sp --corner ss_cold --samples 20 -j 8 --out $(RFMODE_RUN)/default_mismatch
-	signoff sim benches/rfmode.toml sp --corner ss_cold --samples 20 -j 8 --out $(RFMODE_RUN)/rf_mismatch
-	$(PYTHON) -m noar.rfmode compare $(RFMODE_RUN)/default/spec $(RFMODE_RUN)/rf/spec \
-	    --samples $(RFMODE_RUN)/default_mismatch/spec $(RFMODE_RUN)/rf_mismatch/spec --out doc/records/rfmode.csv
+	rm -rf $(RFMODE_RUN)
+	$(PYTHON) -m noar.rfmode rewrite $(EXTRACTED) --gate xinput_g1 --out $(RFMODE_RUN)/netlist/m1_rf/noar_core.spice
+	$(PYTHON) -m noar.rfmode rewrite $(EXTRACTED) --gate g2 --out $(RFMODE_RUN)/netlist/m2_rf/noar_core.spice
+	$(PYTHON) -m noar.rfmode rewrite $(EXTRACTED) --gate xinput_g1 --gate g2 --out $(RFMODE_RUN)/netlist/both_rf/noar_core.spice
+	-signoff sim signoff/noar.toml sp noise lowgain lowgain_noise --corner $(CORNERS) --samples 0 -j $(CORES) \
+	    --out $(RFMODE_RUN)/default
+	-for combination in m1_rf m2_rf both_rf; do \
+	    signoff sim benches/rfmode.toml sp noise lowgain lowgain_noise -D netlist=$(RFMODE_RUN)/netlist/$$combination/noar_core.spice \
+	        --corner $(CORNERS) --samples 0 -j $(CORES) --out $(RFMODE_RUN)/$$combination; \
+	done
+	-signoff sim signoff/noar.toml sp --corner ss_cold --samples 20 -j $(CORES) --out $(RFMODE_RUN)/default_mismatch
+	-signoff sim benches/rfmode.toml sp -D netlist=$(RFMODE_RUN)/netlist/both_rf/noar_core.spice \
+	    --corner ss_cold --samples 20 -j $(CORES) --out $(RFMODE_RUN)/both_rf_mismatch
+	$(PYTHON) -m noar.rfmode compare --run default=$(RFMODE_RUN)/default/spec --run m1_rf=$(RFMODE_RUN)/m1_rf/spec \
+	    --run m2_rf=$(RFMODE_RUN)/m2_rf/spec --run both_rf=$(RFMODE_RUN)/both_rf/spec \
+	    --samples default=$(RFMODE_RUN)/default_mismatch/spec --samples both_rf=$(RFMODE_RUN)/both_rf_mismatch/spec \
+	    --out doc/records/rfmode.csv --samples-out doc/records/rfmode_mismatch.csv
 
 # long records on the model beside the transistors in both gain modes, into doc/records: S21, S11 and NF across
 # 2.3 to 2.6 GHz at the corners, and two tones at tt from -60 to -20 dBm each in full gain (peak source voltage of

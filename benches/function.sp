@@ -11,6 +11,8 @@ Renable enable_drive en 1k
 Vgain gain_drive 0 {vdd}
 Rgain gain_drive gain 1k
 
+* 80 fF of pad at rfin, the block's operating condition
+Cpad rfin 0 80f
 Xdut rfin rfout en gain vdd 0 noar_lna
 
 * -40 dBm available from 50 ohm, 6.325 mV peak emf, switched on at 3 us

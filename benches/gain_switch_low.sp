@@ -12,6 +12,8 @@ Renable enable_drive en 1k
 Vgain gain_drive 0 pwl(0 {vdd} 3.98u {vdd} 4u {vdd} 4.001u 0)
 Rgain gain_drive gain 1k
 
+* 80 fF of pad at rfin, the block's operating condition
+Cpad rfin 0 80f
 Xdut rfin rfout en gain vdd 0 noar_lna
 
 * -40 dBm from 50 ohm, silent until 20 ns before the edge so that the bias settles in coarse steps

@@ -10,6 +10,8 @@ Vgain gain_drive 0 {vdd}
 Rgain gain_drive gain 1k
 
 * the core with its coils, as noar_lna joins them, but for the loop
+* 80 fF of pad at rfin, the block's operating condition
+Cpad rfin 0 80f
 Xcore rfin rfout en gain l1a l1b ld vg1d vg1 vdd 0 noar_core
 Xls rfin 0 noar_coil l={noar_ls}
 Xl1 l1b l1a noar_coil l={noar_l1}

@@ -11,6 +11,8 @@ Renable enable_drive en 1k
 Vgain gain_drive 0 {full_gain*vdd}
 Rgain gain_drive gain 1k
 
+* 80 fF of pad at rfin, the block's operating condition
+Cpad rfin 0 80f
 Xdut rfin rfout en gain vdd 0 noar_lna
 
 Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50

@@ -10,6 +10,8 @@ Renable enable_drive en 1k
 Vgain gain_drive 0 {gain_high*vdd}
 Rgain gain_drive gain 1k
 
+* 80 fF of pad at rfin, the block's operating condition, in both views
+Cpad rfin 0 80f
 * the model command puts the model in place of this line
 Xdut rfin rfout en gain vdd 0 noar_lna
 

@@ -9,6 +9,8 @@ Renable enable_drive en 1k
 Vgain gain_drive 0 {vdd}
 Rgain gain_drive gain 1k
 
+* 80 fF of pad at rfin, the block's operating condition
+Cpad rfin 0 80f
 Xdut rfin rfout en gain vdd 0 noar_lna
 
 * source and load are noiseless, the reduction adds 4kT0Rs at 290 K

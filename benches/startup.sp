@@ -11,6 +11,8 @@ Renable enable_drive en 1k
 Vgain gain_drive 0 {vdd}
 Rgain gain_drive gain 1k
 
+* 80 fF of pad at rfin, the block's operating condition
+Cpad rfin 0 80f
 Xdut rfin rfout en gain vdd 0 noar_lna
 
 Rsource rfin_source 0 50

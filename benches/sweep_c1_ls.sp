@@ -9,6 +9,8 @@ Renable enable_drive en 1k
 Vgain gain_drive 0 {vdd}
 Rgain gain_drive gain 1k
 
+* 80 fF of pad at rfin, the block's operating condition
+Cpad rfin 0 80f
 Xdut rfin rfout en gain vdd 0 noar_lna
 
 * unit emf behind a noiseless 50 ohm, so S11 = 2 v(port1) - 1

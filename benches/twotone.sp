@@ -10,6 +10,8 @@ Renable enable_drive en 1k
 Vgain gain_drive 0 {vdd}
 Rgain gain_drive gain 1k
 
+* 80 fF of pad at rfin, the block's operating condition
+Cpad rfin 0 80f
 Xdut rfin rfout en gain vdd 0 noar_lna
 
 * two tones in series behind 50 ohm, peak emf set per run

@@ -81,14 +81,16 @@ xmreplica_m1 replica_x VG1 replica_source VSS sg13_lv_nmos w=40u l=0.13u ng=8
 xrreplica_ls replica_source VSS VSS rppd w=10u l=3.09u b=0
 
 * x reference
-* four equal legs of about 73 kohm give vdd/4 at 4 uA
-xrdivider1 VDD tap1 VSS rppd w=0.5u l=144u b=0
+* four equal legs of about 73 kohm give vdd/4 at 4 uA. Each is written as the PCell draws it (four stripes, three
+* bends), because the kit's LVS deck reads that form and merges series legs. At tt the model gives it the
+* 73.27 kohm of a straight 144 um leg.
+xrdivider1 VDD tap1 VSS rppd w=0.5u l=35.455u b=3
 * same leg
-xrdivider2 tap1 tap2 VSS rppd w=0.5u l=144u b=0
+xrdivider2 tap1 tap2 VSS rppd w=0.5u l=35.455u b=3
 * same leg
-xrdivider3 tap2 reference VSS rppd w=0.5u l=144u b=0
+xrdivider3 tap2 reference VSS rppd w=0.5u l=35.455u b=3
 * same leg
-xrdivider4 reference divider_low VSS rppd w=0.5u l=144u b=0
+xrdivider4 reference divider_low VSS rppd w=0.5u l=35.455u b=3
 * its on-resistance is negligible against one leg
 xmdivider_switch divider_low EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,6 +1,6 @@
 * noar with its three coils
 * coil values, also read by the loop bench, which joins the core to the same coils
-.param noar_ls=2.9n noar_l1=5.05n noar_ld=6.7n
+.param noar_ls=2.9n noar_l1=5.2n noar_ld=6.7n
 
 .subckt noar_lna RFIN RFOUT EN GAIN VDD VSS
 * the bias loop closes here, so a bench can open it between VG1D and VG1

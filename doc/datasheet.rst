@@ -59,7 +59,7 @@ Operating conditions
    * - Source and load
      - 50 ohm, the input DC-blocked by 1 nF
    * - Coils
-     - LS 2.9 nH, L1 5.05 nH, Ld 6.7 nH, each with its series loss ωL/Q at Q = 10 and 2.4 GHz
+     - LS 2.9 nH, L1 5.2 nH, Ld 6.7 nH, each with its series loss ωL/Q at Q = 10 and 2.4 GHz
    * - Corners
      - tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, high rppd and cap_cmim), ss_cold (1.08 V, -40 C, high) and ff_cold (1.32 V, -40 C, low)
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the NOAR specification in independent readings, each hunting one kind of fault. The table keeps every fault that a reading could show, with its failing case, the fix now in the design and the test or run that covers it. Rows P1 to P10 are from the first round of readings, rows S1 and S2 from a second round that read the plan and the specification again. Rows R11 to R21 are from the review of the first circuit, where R18 to R21 came from a reading of the layout plan and the revised bias by a reviewer who had no part in them. Rows R22 to R26 and R29 are from the review of the drawn core and of the centring and power plan, rows R27, R28, R30 and R31 from the review of the gain-step plan, rows R32 to R35 from the review of the re-centred 1.0 mA core, and rows R36 to R38 from the review of the gain-step landing. The last column names what covers each finding, and says so where nothing does yet.
+The plan was read against the NOAR specification in independent readings, each hunting one kind of fault. The table keeps every fault that a reading could show, with its failing case, the fix now in the design and the test or run that covers it. Rows P1 to P10 are from the first round of readings, rows S1 and S2 from a second round that read the plan and the specification again. Rows R11 to R21 are from the review of the first circuit, where R18 to R21 came from a reading of the layout plan and the revised bias by a reviewer who had no part in them. Rows R22 to R26 and R29 are from the review of the drawn core and of the centring and power plan, rows R27, R28, R30 and R31 from the review of the gain-step plan, rows R32 to R35 from the review of the re-centred 1.0 mA core, rows R36 to R38 and R39 to R43 from the review of the gain-step landing and of the plan for the protected input and flat band, and row R44 from the review of the release. Finding 42 of that review, the low-gain intercept at every corner, belongs to the next revision and has no row yet. The last column names what covers each finding, and says so where nothing does yet.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,28 @@ The plan was read against the NOAR specification in independent readings, each h
      - medium
      - Every default with a value in the circuits is that value: the coils of noar_lna, and the capacitors and resistors as the circuits size them, at tt and 27 C, the gain step's block, shunt and bleed included. The device figures of M1, M2 and the switch keep no useful default and come from the corner's card.
      - tests/test_model_defaults.py reads the coils from noar_lna and simulates each capacitor and resistor of the circuits with the kit at tt, and fails where a default differs by more than 1%.
+   * - R39
+     - A narrower M1 lowers its drain capacitance but costs noise and the match: at gm/Id of 18 F - 1 rises by at least a sixth, and with L1 at 8 nH Rin reaches 96 ohm at tt and 112 ohm at ss_cold.
+     - high
+     - M1 keeps its 800 um, its length and its current, and the band is shaped by the tanks alone. L1 is 5.2 nH, whose parallel resistance at L1A (about 0.8 kohm with its Q of 10) keeps Rin near 50 ohm.
+     - ``make rfmode``: sp and noise at the four corners with each combination of the two devices' models, recorded in doc/records/rfmode.csv.
+   * - R40
+     - A discharge simulated with the kit's compact diode models would measure the wrong things, because they carry no snapback, breakdown current or self-heating, and a bench supply would do the rail clamp's work.
+     - medium
+     - No discharge is simulated. The datasheet states what protects RFIN (LS to VSS, diodevdd_2kv and diodevss_2kv, and the pad ring's rail clamp, which is the integrator's) and that the rating is the kit's for its diodes with that clamp.
+     - The protection paragraph of the datasheet. The diodes are drawn, pass DRC and LVS in signoff/noar_core.toml, and a fault that leaves diodevss_2kv out of the drawing is caught by lvs there.
+   * - R41
+     - The step's depth follows the impedance at L1A, so the retune of the tanks can move it out of its 9 to 13 dB row at either end.
+     - medium
+     - The shunt was sized again on the retuned core, from 3.0 to 2.6 um, for a step near 10.9 dB at tt with the low-gain intercept still at -3 dBm or above.
+     - gain_step, gain_step_band_min, gain_step_band_max and gain_step_mismatch at every corner and over mismatch in signoff/noar.toml.
+   * - R43
+     - Stability leaned on M2's model: with M1's fingers in the RF mode and M2's in the default model, K fell to 0.79 at tt and 0.68 at ff_cold, and a flattening that brought the tanks together would repeat it with either model.
+     - high
+     - XRDAMP (about 2.0 kohm of rppd across Ld) lowers the output tank's Q, so that M2's Cgd no longer turns the interstage load negative, and the tanks were retuned with it. The Design failures document keeps the attempts.
+     - ``make rfmode`` runs the four combinations of the two devices' models at the four corners and records K, mu and delta for each (doc/records/rfmode.csv).
+   * - R44
+     - The step across the band was judged at the nominal corners only, and its lowest value over the mismatch samples at ss_hot came within 0.04 dB of its limit.
+     - medium
+     - gain_step_band_min_mismatch and gain_step_band_max_mismatch hold the step's lowest and highest values across the band over the 20 mismatch samples at tt and ss_hot, on the runs of gain_step_mismatch, and the shorter shunt lifts the step.
+     - The two rows in signoff/noar.toml.

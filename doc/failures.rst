@@ -270,3 +270,85 @@ Model defaults of an earlier tune
 ---------------------------------
 
 The Verilog-A model's parameter defaults were typed when the model was written and did not follow the retunes: LS 2.8 nH, L1 5.6 nH, Ld 5.6 nH, RG2 1.7 kohm and C4 2.85 pF against 2.9, 5.05 and 6.7 nH, 2.13 kohm and 2.95 pF in the circuits, and the gain step's block, shunt and bleed defaulted to an open network. The model bench passes every value on the card, so no row saw it. The defaults are now the circuits' values at tt, and tests/test_model_defaults.py simulates each capacitor and resistor of the circuits with the kit and compares. The same reading found the bleed's comment at 54 kohm, where the kit's rhigh of that size reads 65.1 kohm at tt. The comment and the documents now give 65 kohm.
+
+Unstable with M1 in the RF mode
+-------------------------------
+
+The kit's two MOS descriptions can be mixed, and a design review asked for K above 1.2 with each of the four combinations of M1's and M2's models at every corner. With the kit's diodes and the 80 fF pad at RFIN and the tanks of the gain-step landing, M1 in the RF mode and M2 in the default model gave K of 0.79 at tt and 0.68 at ff_cold (mu 0.88), at about 2.5 GHz, where S22 rose to -2.3 dB (``make rfmode`` on the extracted core with the diodes). The other three combinations stayed at 1.37 or more. M2's Cgd joins the interstage and output tanks, and where the load at M2's drain is inductive it presents a negative conductance to the interstage tank. The RF mode of M1 raises the interstage tank's Q and moves it toward the output tank. The attempts below are scratch runs of ``signoff sim`` with the sp and noise benches on copies of the extracted netlist with the diodes added, each change made to the schematic as well, read at tt and ff_cold. Each is compared with the same copy without damping, which read 14.02 dB worst in-band S21 and 3.44 dB NF at tt with the default model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - K, M1 in RF mode, tt and ff_cold
+     - S21 worst at tt, default model (dB)
+     - NF at tt, default and RF mode (dB)
+   * - 1
+     - RG2 halved to about 1.05 kohm
+     - 1.10 and 0.98
+     - 13.40
+     - not run
+   * - 2
+     - about 1.6 kohm of rppd across L1 (L1A to L1B)
+     - 1.53 and 1.47
+     - 12.77
+     - 3.73 and 3.90 (with 2.1 kohm)
+   * - 3
+     - about 30 ohm of rppd in series with M2's gate
+     - 1.45 and 1.32
+     - 13.08
+     - 3.65 and 3.95
+   * - 4
+     - tanks swapped in frequency, L1 4.4 to 4.6 nH and Ld 7.4 to 7.8 nH
+     - 0.29 to 0.44 and 0.17 to 0.32
+     - 13.37 to 13.88
+     - not run
+   * - 5
+     - about 2.0 kohm of rppd across Ld (XRDAMP, LD to VDD), then the tanks retuned
+     - 1.38 and 1.34
+     - 12.98
+     - 3.43 and 3.58
+
+Damping at the output costs the least: per decibel of gain it bought the most K, and it adds 0.02 dB of NF where the other two cost 0.2 to 0.5 dB. The fifth attempt is the design. With the resistor in place, the tanks were retuned by a coordinate search over L1, Ld, LS, C1, C2, C4, C5 and the resistor's length (34 runs at tt and ff_cold on the default model, the RF mode of both and M1 alone in the RF mode), which ended at L1 5.2 nH, Ld 6.7 nH, LS 2.9 nH, C1 24 um, C2 19.4 um, C4 44.3 um, C5 4.7 um and 7.5 um of rppd. On the scratch copy every combination then read K of 1.31 or more at the four corners. The figures of the drawn core are in the README.
+
+Flat band and gain budgets missed
+---------------------------------
+
+The budgets of the protected core are a worst in-band S21 of 14.5 dB at tt with both models and 12.5 dB at the worst corner, the band within 1.0 dB of its peak with both models at every corner, NF at tt of 3.5 dB with both models, and a figure of merit G·f/((F-1)·P) of 45 at tt. The two models' peaks still lie about 0.2 GHz apart (2.32 to 2.36 GHz and 2.54 to 2.56 GHz), because M1's drain capacitance is most of what L1 resonates and M1 keeps its size. The attempts below are the same scratch runs, at tt, with the worst in-band S21 and the drop below the peak for the default model and the RF mode of both devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - S21 worst (dB)
+     - Below peak (dB)
+     - K, M1 alone in RF mode
+   * - 1
+     - diodes and pad added to the tune of the gain-step landing, C1 24 um
+     - 14.02 and 14.75
+     - 1.31 and 1.25
+     - 0.77 (tt, with C1 at 25.8 um)
+   * - 2
+     - damping across Ld, search weighted toward a flat band (22 runs)
+     - 12.36 and 13.17
+     - 0.87 and 0.98
+     - 1.49 (tt)
+   * - 3
+     - damping across Ld, search weighted toward gain (34 runs), the design
+     - 12.98 and 13.88
+     - 1.09 and 1.12
+     - 1.38 (tt)
+
+The first attempt misses the stability requirement, which is binding for a block that must work with either model, and the damping that holds K costs about 1 dB of gain at every corner. A flat band within 1.0 dB needs lower tank Q still, and the second attempt shows that this costs another 0.6 dB. The figure of merit at tt falls from 40 to about 31 with the damping. The gain budgets, the flatness budget, the RF mode's NF at tt (3.58 dB) and the figure of merit stay missed. Every limit of the NOAR specification is still met (see the README).
+
+Divider legs in the kit's LVS deck
+----------------------------------
+
+With the ESD diodes drawn, signoff runs the kit's KLayout LVS deck on the core, because Magic cannot extract them. That deck read each divider leg as the PCell draws it (rppd w = 0.5 um, l = 35.455 um, b = 3) and merged the schematic's four series legs of l = 144 um, b = 0, so the divider failed to match. The schematic now writes each leg in the PCell's form. At tt the kit's model gives 73,265.7 ohm for it and 73,265.1 ohm for the straight leg (an ngspice run of both forms).
+
+Extraction refused with the layout faults
+-----------------------------------------
+
+``signoff extract`` writes no netlist when the drawing differs from the schematic, so a layout fault's build stopped without one. layout/extracted.py takes Magic's netlist from signoff's pex step on a copy of the core without the diodes, which writes it as drawn, and adds the diode instances. Even so, signoff simulates the project's own extracted netlist only where it matches the schematic: under the C1 slip and the shortened gain-step shunt every bench of signoff/noar.toml stops with "not an extraction of this cell", and those faults give no figure there. They are listed in signoff/pending with a 'tool:' reason, and lvs in signoff/noar_core.toml catches both patches.

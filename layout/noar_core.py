@@ -34,10 +34,13 @@ CUTS = {
     "m5": ("topvia1", 0.42, 0.42, 0.42), "tm1": ("topvia2", 0.9, 1.06, 0.5),
 }
 
-# outline, with a metal5 vss ring of width EDGE
+# outline, with a metal5 vss ring of width EDGE. The ESD diodes take a strip of height STRIP along the bottom edge:
+# the rest of the core is drawn above y = 0, the strip below it, and the finished cell is moved up by STRIP.
 WIDTH = 294.6
 HEIGHT = 138.7
 EDGE = 3.0
+STRIP = 15.0
+BOTTOM = -STRIP
 
 # finger rows
 PITCH = 0.51
@@ -62,13 +65,14 @@ M2_ARRAY = dict(name="m2", origin=(143.0, 33.58), half=12, finger=5.0, replica=2
                 rows=[True], stripes=2, source_below=False,
                 lines={"VG2": ["gate", "drain"], "replica_x": ["source"]})
 
-# lower left corner of each MIM, its width and its length
+# lower left corner of each MIM, its width and its length. C1's plate must stay at least 1.64 um below the source
+# collector (TM1.b), and C5 is centred on the LD pin, whose edges must stay inside the MIM.
 CAPACITORS = {
     "CG1A": (3.6, 3.6, 57.7, 57.7), "CG1B": (3.6, 63.7, 57.7, 57.7),
     "C3A": (173.2, 3.6, 57.7, 57.7), "C3B": (233.3, 3.6, 57.7, 57.7),
-    "C1": (64.1, 3.6, 25.8, 25.8),
+    "C1": (64.1, 5.1, 24.0, 24.0),
     "C4": (96.0, 20.6, 44.3, 44.3),
-    "C2": (143.0, 8.0, 18.4, 18.4), "C5": (163.8, 3.6, 6.2, 6.2),
+    "C2": (143.0, 7.0, 19.4, 19.4), "C5": (164.15, 3.6, 4.7, 4.7),
 }
 
 # metal3 lines between the rf devices and the bias region
@@ -381,7 +385,7 @@ def capacitors(core):
     return plates
 
 
-def gate_resistor(core, corner, width, length):
+def ringed_resistor(core, corner, width, length):
     x, y = corner
     rx = x + RING + RING_CLEAR + 0.2
     ry = y + RING + RING_CLEAR + 0.61
@@ -442,12 +446,14 @@ def powerdown(core):
     return exits
 
 
-# metal5 ring, cross line and spine, joined by the grounded capacitors' bottom plates and by every guard ring
+# metal5 ring, the line above the diode strip, cross line and spine, joined by the grounded capacitors' bottom plates
+# and by every guard ring
 def vss_mesh(core, rings):
-    core.box("m5", 0, 0, WIDTH, EDGE)
+    core.box("m5", 0, BOTTOM, WIDTH, BOTTOM + EDGE)
     core.box("m5", 0, HEIGHT - EDGE, WIDTH, HEIGHT)
-    core.box("m5", 0, 0, EDGE, HEIGHT)
-    core.box("m5", WIDTH - EDGE, 0, WIDTH, HEIGHT)
+    core.box("m5", 0, BOTTOM, EDGE, HEIGHT)
+    core.box("m5", WIDTH - EDGE, BOTTOM, WIDTH, HEIGHT)
+    core.box("m5", 0, 0, WIDTH, EDGE)
     core.box("m5", *VSS_CROSS)
     core.box("m5", *VSS_SPINE)
 
@@ -1057,7 +1063,7 @@ def bias(core):
 # gain step: the blocking MIM takes the corner above C3A beside RG2, the free site nearest the M2 gate, which is why
 # C3B sits right of C3A. The shunt, switch and bleed share a ring on its right, and the nor sits above it.
 STEP_MIM = (164.6, 63.3)
-SHUNT_RESISTOR = dict(w=20, l=3.0, b=0)
+SHUNT_RESISTOR = dict(w=20, l=2.6, b=0)
 BLEED_RESISTOR = dict(w=0.5, l=20, b=0)
 SWITCH_RING = (210.0, 62.5, 224.0, 86.78)
 NOR_CORNER = (168.0, 112.0)
@@ -1162,30 +1168,126 @@ def gain_step(core, rg2_bottom, collector):
     return [("ENB", riser, riser + LINE, oy - 0.9)]
 
 
+# rfin protection: both diodes lie on their sides in the strip with the PAD combs up, diodevdd ending at the left
+# edge of the RFIN pin and diodevss starting at its right edge, so each comb reaches the pin over a short topmetal1
+# bar. The PAD stacks stay 0.8 um below the metal5 line at y = 0, which joins the wide grounded plates and so takes
+# the wide-metal spacing.
+RFIN_X = 77.0
+ESD_TOP = -2.92
+ESD_DIODES = {"diodevdd_2kv": (37.95, db.Trans.R270), "diodevss_2kv": (79.0, db.Trans.M135)}
+ESD_RECOG = (99, 30)
+METAL2_PIN = (10, 2)
+RING_END = 1.35
+PAD_STACK = 4.0
+VDD_RISER = (3.6, 11.6)
+
+
+def microns(box):
+    return box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000
+
+
+# the kit's diode with its body's upper left corner at (x, ESD_TOP); its metal2 pins are the supply comb below and
+# the PAD comb above
+def esd_diode(core, model, x, rotation):
+    device = core.layout.create_cell("esd", "SG13_dev", {"model": model})
+    body = db.Region(device.begin_shapes_rec(core.layout.layer(*ESD_RECOG))).bbox().transformed(db.Trans(rotation))
+    placed = db.Trans(rotation, grid(x) - body.left, grid(ESD_TOP) - body.top)
+    core.top.insert(db.CellInstArray(device.cell_index(), placed))
+    pins = db.Region(device.begin_shapes_rec(core.layout.layer(*METAL2_PIN))).transformed(placed)
+    rail, pad = sorted((microns(polygon.bbox()) for polygon in pins.each()), key=lambda box: box[1])
+    return microns(body.moved(placed.disp)), rail, pad
+
+
+def esd(core):
+    up_body, up_rail, up_pad = esd_diode(core, "diodevdd_2kv", *ESD_DIODES["diodevdd_2kv"])
+    down_body, down_rail, down_pad = esd_diode(core, "diodevss_2kv", *ESD_DIODES["diodevss_2kv"])
+
+    # PAD combs strapped on metal3 and taken up to topmetal1 only at the end nearest the pin, because a stack along
+    # the whole comb held about 8 fF more on RFIN
+    for pad in (up_pad, down_pad):
+        x = pad[2] - PAD_STACK if pad[2] < RFIN_X else pad[0]
+        core.stack(*pad, "m2", "m3")
+        core.stack(x, pad[1], x + PAD_STACK, pad[3], "m3", "tm1")
+        core.box("tm1", min(x, RFIN_X), pad[1], max(x + PAD_STACK, RFIN_X), pad[3])
+
+    # vdd: a metal3 bus under the diodevdd comb and onto the near end of the diodevss outer ring, fed from the rail
+    # by a metal4 riser under the CG1 plates
+    ring_end = (down_body[0], down_body[1], down_body[0] + RING_END, down_body[3])
+    core.box("m2", *up_rail)
+    core.cuts("m2", *up_rail)
+    core.box("m3", VDD_RISER[0], up_rail[1], ring_end[2], up_rail[3])
+    core.stack(*ring_end, "m1", "m3")
+    core.box("m4", VDD_RISER[0], up_rail[1], VDD_RISER[1], VDD_RAIL[3])
+    core.cuts("m3", VDD_RISER[0], up_rail[1], VDD_RISER[1], up_rail[3])
+    core.box("m4", VDD_RISER[0], VDD_RAIL[1] - 6.0, 62.5, VDD_RAIL[3])
+    core.box("m3", 56.0, VDD_RAIL[1], VDD_RAIL[0] + 0.5, VDD_RAIL[3])
+    core.cuts("m3", 56.0, VDD_RAIL[1], 62.5, VDD_RAIL[3])
+
+    # vss: the far end of the diodevdd outer ring, above the bus, and the diodevss comb, both down onto the ring
+    core.stack(up_body[0], up_rail[3] + 0.6, up_body[0] + RING_END, up_body[3], "m1", "m5")
+    core.box("m5", up_body[0], BOTTOM, up_body[0] + RING_END, up_body[3])
+    core.stack(*down_rail, "m2", "m5")
+    core.box("m5", down_rail[0], BOTTOM, down_rail[2], down_rail[3])
+
+    # the far end of the diodevss outer ring, where the bus on to the damping resistor starts
+    far_end = (down_body[2] - RING_END, down_body[1], down_body[2], down_body[3])
+    core.stack(*far_end, "m1", "m3")
+    return far_end
+
+
+# output tank damping: the rppd stands in its own ring in the strip, centred under the LD pin, so its LD head rises
+# straight into the pin. Its VDD head sits on a metal3 bus from the far end of the diodevss outer ring, which runs
+# under the L1A and RFOUT pins.
+LD_X = 166.5
+DAMPING_RESISTOR = dict(width=1.0, length=7.5)
+DAMPING_CORNER = (LD_X - RING - RING_CLEAR - 0.2 - DAMPING_RESISTOR["width"] / 2, BOTTOM + 0.4)
+SUPPLY_BUS = (BOTTOM + 2.0, BOTTOM + 4.0)
+
+
+def damping(core, supply):
+    ring, vdd, ld = ringed_resistor(core, DAMPING_CORNER, **DAMPING_RESISTOR)
+
+    # the ring's lower side onto the metal5 vss ring over it
+    core.stack(ring[0], ring[1], ring[2], ring[1] + RING, "m1", "m5")
+
+    # vdd
+    core.stack(*vdd, "m1", "m3")
+    core.box("m3", supply[0], SUPPLY_BUS[0], vdd[2], SUPPLY_BUS[1])
+
+    # LD
+    core.cuts("m1", *ld)
+    core.stack(LD_X - 0.65, ld[1], LD_X + 0.65, ld[1] + 1.3, "m2", "tm1")
+
+
 def main():
     core = Core()
     plates = capacitors(core)
     m1 = transistor_array(core, M1_ARRAY)
     m2 = transistor_array(core, M2_ARRAY)
-    _, rg1_bottom, rg1_top = gate_resistor(core, RG1_CORNER, 0.5, 9.6)
-    rg2_ring, rg2_bottom, rg2_top = gate_resistor(core, RG2_CORNER, 1.0, 8.0)
+    _, rg1_bottom, rg1_top = ringed_resistor(core, RG1_CORNER, 0.5, 9.6)
+    rg2_ring, rg2_bottom, rg2_top = ringed_resistor(core, RG2_CORNER, 1.0, 8.0)
     exits = powerdown(core)
     vss_mesh(core, {"m1": m1["ring"], "m2": m2["ring"], "rg2": rg2_ring})
 
     def pin(net, x, plate):
-        core.box("tm1", x - 2.0, 0, x + 2.0, plates[plate][1] + OVERLAP)
-        core.label(net, "tm1", x, 1.0)
+        core.box("tm1", x - 2.0, BOTTOM, x + 2.0, plates[plate][1] + OVERLAP)
+        core.label(net, "tm1", x, BOTTOM + 1.0)
 
-    # RFIN: source collector onto C1 and down to the edge
+    # RFIN: source collector onto C1 and down to the edge, with the C1 bottom plate joined to the vss line on
+    # either side of the pin
     s = m1["collectors"]["source"]
     core.box("tm1", s[0], plates["C1"][3] - OVERLAP, plates["C1"][2] - 0.6, s[3])
-    pin("RFIN", 77.0, "C1")
+    pin("RFIN", RFIN_X, "C1")
+    x, y, width, _ = CAPACITORS["C1"]
+    core.box("m5", x, EDGE, RFIN_X - 2.6, y)
+    core.box("m5", RFIN_X + 2.6, EDGE, x + width, y)
+    supply = esd(core)
 
-    # L1A: drain collector onto C4 and down to the edge
+    # L1A: drain collector onto C4 and down to the edge, right of diodevss
     d = m1["collectors"]["drain"]
     c4 = plates["C4"]
     core.box("tm1", d[2] - 0.53, c4[3] - 3.3, c4[0] + OVERLAP, d[3])
-    pin("L1A", 112.0, "C4")
+    pin("L1A", 128.0, "C4")
 
     # g1: gate strap to both CG1 plates, and the top of RG1
     join = m1["join"]
@@ -1217,13 +1319,14 @@ def main():
     c2, c5 = plates["C2"], plates["C5"]
     core.box("tm1", d[0], c2[3] - OVERLAP, d[2], d[1])
     core.box("tm1", c2[2] - OVERLAP, c5[3] - 2.8, c5[0] + OVERLAP, c2[1] + OVERLAP)
-    pin("LD", 166.5, "C5")
+    pin("LD", LD_X, "C5")
+    damping(core, supply)
 
     # RFOUT: a tab of the C2 bottom plate up to topmetal1 at the edge
     core.box("m5", 145.0, 3.6, 149.0, 7.6)
-    core.stack(145.0, 3.6, 149.0, 6.2, "m5", "tm1")
-    core.box("tm1", 145.0, 0, 149.0, 3.6)
-    core.label("RFOUT", "tm1", 147.0, 1.0)
+    core.stack(145.0, 3.6, 149.0, 5.6, "m5", "tm1")
+    core.box("tm1", 145.0, BOTTOM, 149.0, 3.6)
+    core.label("RFOUT", "tm1", 147.0, BOTTOM + 1.0)
 
     # bias lines onto the channel
     lines = []
@@ -1259,11 +1362,12 @@ def main():
     for net in ("replica_source", "replica_x", "VG2", "ENB"):
         core.label(net, "m3", (BIAS_REGION[0] + BIAS_REGION[2]) / 2, CHANNEL[net] + LINE / 2)
 
+    core.top.transform(db.Trans(0, grid(STRIP)))
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
     core.layout.write(str(OUTPUT), options)
-    print(f"{OUTPUT}: {WIDTH} x {HEIGHT} um")
+    print(f"{OUTPUT}: {WIDTH} x {HEIGHT + STRIP} um")
 
 
 if __name__ == "__main__":

@@ -4,33 +4,44 @@
 module noar_lna(rfin, rfout, vdd);
     inout rfin, rfout, vdd;
     electrical rfin, rfout, vdd;
-    electrical g1, l1a, x, g2, ld, supply, plate, switch;
+    electrical g1, l1a, x, g2, ld, supply, plate, switch, esd_vdd, esd_vss;
     // the current of each coil, one volt per ampere
     electrical ls_i, l1_i, ld_i;
 
     // coils, with the series loss of their quality factor at f_q; the defaults are noar_lna's
     parameter real ls = 2.9e-9 from (0:inf);
-    parameter real l1 = 5.05e-9 from (0:inf);
+    parameter real l1 = 5.2e-9 from (0:inf);
     parameter real ldrain = 6.7e-9 from (0:inf);
     parameter real q_coil = 10 from (0:inf);
     parameter real f_q = 2.4e9 from (0:inf);
 
     // capacitors and gate feeds, the circuits' devices at tt by default
-    parameter real c1 = 1.00e-12 from [0:inf);
+    parameter real c1 = 0.868e-12 from [0:inf);
     parameter real cg1 = 10.0e-12 from [0:inf);
     parameter real rg1 = 5.02e3 from (0:inf);
     parameter real c3 = 10.0e-12 from [0:inf);
     parameter real c4 = 2.95e-12 from [0:inf);
     parameter real rg2 = 2.13e3 from (0:inf);
-    parameter real c5 = 58.7e-15 from [0:inf);
-    parameter real c2 = 0.511e-12 from [0:inf);
+    parameter real c5 = 33.9e-15 from [0:inf);
+    parameter real c2 = 0.568e-12 from [0:inf);
+    parameter real rdamp = 2.00e3 from (0:inf);
+
+    // the kit's esd diodes at rfin, each a junction capacitance in series with its resistance, taken at the
+    // corner's bias; the defaults are the diodes at tt with rfin at 0 V and vdd at 1.2 V
+    parameter real c_esd_vdd = 21.7e-15 from [0:inf);
+    parameter real r_esd_vdd = 8.27 from (0:inf);
+    parameter real c_esd_vss = 33.0e-15 from [0:inf);
+    parameter real r_esd_vss = 5.71 from (0:inf);
+
+    // pad capacitance at rfin, the block's operating condition
+    parameter real cpad = 80e-15 from [0:inf);
 
     // gain step: a block capacitor from g2 to the plate, the shunt to the switch, the switch and its bleed to ground
     // gain = 1 is full gain (switch off), gain = 0 low gain (switch on)
     // r_on and c_off are device figures, like m1's and m2's below
     parameter integer gain = 1 from [0:1];
     parameter real cblock = 2.95e-12 from [0:inf);
-    parameter real rshunt = 42.5 from (0:inf);
+    parameter real rshunt = 37.3 from (0:inf);
     parameter real r_on = 1 from (0:inf);
     parameter real c_off = 0 from [0:inf);
     parameter real rbleed = 65.1e3 from (0:inf);
@@ -94,6 +105,15 @@ module noar_lna(rfin, rfout, vdd);
         I(g1) <+ cg1 * ddt(V(g1)) + V(g1) / rg1;
         I(g1) <+ white_noise(4 * `P_K * $temperature / rg1, "rg1");
 
+        // esd diodes, rfin to vdd and vss to rfin, with the series resistance on each anode, and the pad
+        I(rfin, esd_vdd) <+ V(rfin, esd_vdd) / r_esd_vdd;
+        I(rfin, esd_vdd) <+ white_noise(4 * `P_K * $temperature / r_esd_vdd, "esd_vdd");
+        I(esd_vdd, vdd) <+ c_esd_vdd * ddt(V(esd_vdd, vdd));
+        I(esd_vss) <+ V(esd_vss) / r_esd_vss;
+        I(esd_vss) <+ white_noise(4 * `P_K * $temperature / r_esd_vss, "esd_vss");
+        I(rfin, esd_vss) <+ c_esd_vss * ddt(V(rfin, esd_vss));
+        I(rfin) <+ cpad * ddt(V(rfin));
+
         // m1
         I(l1a, rfin) <+ gm1 * V(g1, rfin) - gmb1 * V(rfin) + gds1 * V(l1a, rfin);
         I(l1a, rfin) <+ white_noise(sid1, "m1");
@@ -130,13 +150,15 @@ module noar_lna(rfin, rfout, vdd);
         I(ld) <+ ddt(cdg2 * V(g2) + cdd2 * V(ld) + cds2 * V(x));
         I(x) <+ ddt(csg2 * V(g2) + csd2 * V(ld) + css2 * V(x));
 
-        // output: ld from the supply pin, c5 shunt, c2 series into rfout
+        // output: ld from the supply pin with its damping resistor, c5 shunt, c2 series into rfout
         // the model holds no dc operating point, so the supply pin is taken at rf only, through a 1 nF block
         I(vdd, supply) <+ 1e-9 * ddt(V(vdd, supply));
         I(supply) <+ V(supply) / 1e6;
         I(supply, ld) <+ V(ld_i);
         I(ld_i) <+ V(supply, ld) - r_ld * V(ld_i) - ldrain * ddt(V(ld_i));
         I(ld_i) <+ white_noise(4 * `P_K * $temperature * r_ld, "ld");
+        I(supply, ld) <+ V(supply, ld) / rdamp;
+        I(supply, ld) <+ white_noise(4 * `P_K * $temperature / rdamp, "rdamp");
         I(ld) <+ c5 * ddt(V(ld));
         I(ld, rfout) <+ c2 * ddt(V(ld, rfout));
 

@@ -42,8 +42,14 @@ CAPACITORS = {
     ("ld", "rfout"): "c2",
     ("ld", None): "c5",
 }
-RESISTORS = {("g1", None): "rg1", ("g2", None): "rg2", ("plate", "switch"): "rshunt", ("switch", None): "rbleed"}
+RESISTORS = {("g1", None): "rg1", ("g2", None): "rg2", ("plate", "switch"): "rshunt", ("switch", None): "rbleed",
+             ("ld", None): "rdamp"}
 RESISTOR_MODELS = ("rppd", "rhigh")
+
+# the kit's esd diodes, pins vdd, pad and vss, and the rail each one goes to in the model
+DIODES = {"diodevdd_2kv": "vdd", "diodevss_2kv": "vss"}
+DIODE_PINS = ["vdd", "rfin", "vss"]
+
 WIRING = {
     ("rfin", None): "w_rfin",
     ("g1", None): "w_g1",
@@ -214,7 +220,7 @@ def core_parts(core):
     nets[step["switch"]] = "switch"
     devices = {"m1": ("l1a", "rfin"), "m2": ("ld", "l1b"), "switch": (step["switch"], "vss")}
 
-    capacitors, resistors, wiring, lumped = [], [], {}, []
+    capacitors, resistors, diodes, wiring, lumped = [], [], [], {}, []
     for words in core["lines"]:
         kind = words[0][0].lower()
         nodes, parameters = element(words)
@@ -243,6 +249,8 @@ def core_parts(core):
             capacitors.append((CAPACITORS[key], parameters))
         elif model in RESISTOR_MODELS and key in RESISTORS:
             resistors.append((RESISTORS[key], model, parameters, tuple(touched[:2])))
+        elif model in DIODES and ends == DIODE_PINS:
+            diodes.append((DIODES[model], model, parameters))
         elif not (model.startswith("sg13_") and {nodes[0], nodes[2]} in [set(terminals) for terminals in devices.values()]):
             raise ModelError(f"{words[0]} on {' '.join(ends)} has no place in the model")
 
@@ -250,11 +258,35 @@ def core_parts(core):
         if name not in [capacitor for capacitor, _ in capacitors]:
             raise ModelError(f"the core holds no capacitor for {name}")
     found = [resistor for resistor, _, _, _ in resistors]
-    for name in ("rg1", "rg2", "rshunt", "rbleed"):
+    for name in ("rg1", "rg2", "rshunt", "rbleed", "rdamp"):
         if found.count(name) != 1:
             raise ModelError(f"the core holds {found.count(name)} resistors for {name}, expected one")
-    return {"nets": nets, "capacitors": capacitors, "resistors": resistors, "wiring": wiring, "lumped": lumped,
-            "switch_gate": step["gate"]}
+    return {"nets": nets, "capacitors": capacitors, "resistors": resistors, "diodes": diodes, "wiring": wiring,
+            "lumped": lumped, "switch_gate": step["gate"]}
+
+
+def pad_capacitance(text):
+    """The bench's pad at rfin (its Cpad line), or 0 where the deck has none."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == "cpad":
+            if len(words) != 4 or [word.lower() for word in words[1:3]] != ["rfin", "0"]:
+                raise ModelError(f"'{line.strip()}' is not a pad from rfin to ground")
+            found.append(spice_number(words[3]))
+    if len(found) > 1:
+        raise ModelError(f"{len(found)} pad lines in the deck, expected one")
+    return found[0] if found else 0.0
+
+
+def diode_parameters(rail, admittance, omega):
+    """A diode's admittance at rfin as its junction capacitance in series with its resistance."""
+    if admittance == 0:
+        return {f"c_esd_{rail}": 0.0}
+    impedance = 1 / admittance
+    if impedance.real <= 0 or impedance.imag >= 0:
+        raise ModelError(f"the {rail} diode's impedance {impedance:.4g} ohm is no resistance in series with a capacitance")
+    return {f"c_esd_{rail}": -1 / (omega * impedance.imag), f"r_esd_{rail}": impedance.real}
 
 
 def coil_values(text):
@@ -363,14 +395,18 @@ def run_ngspice(folder, name, text):
 
 
 def bench_text(header, includes, prefix="model", dut=None, control=(), tone=None, gain=1, probe=False, two_tone=False):
+    """The bench deck with the model, where dut is given, in place of Xdut and of the pad, which it carries as cpad."""
     lines = BENCH.read_text().replace("write model_", f"write {prefix}_").splitlines()
     settings = {".param tone": tone, ".param gain_high": gain}
     body = [f".include {path}" for path in [header] + list(includes)]
     out = [lines[0]] + body
     probed = 0
     for line in lines[1:]:
-        if dut is not None and line.split()[:1] == ["Xdut"]:
+        first = line.split()[0].lower() if line.split() else ""
+        if dut is not None and first == "xdut":
             out.extend(dut)
+            continue
+        if dut is not None and first == "cpad":
             continue
         setting = next((key for key in settings if line.startswith(key + " ")), None)
         if setting and settings[setting] is not None:
@@ -476,6 +512,13 @@ def block_parameters(folder, header, cells, core, bias):
     lines += cubic_lines("m2", instances["m2"], bias["m2"])
     lines += switch_lines(instances["switch"], bias["switch"])
 
+    # each esd diode with its pad at rfin's operating voltage and its vdd pin at the supply's
+    for index, (_, kind, parameters) in enumerate(core["diodes"]):
+        sizes = " ".join(f"{key}={value}" for key, value in parameters.items())
+        lines.append(f"Xesd{index} esd{index}_vdd esd{index}_pad 0 {kind} {sizes}".rstrip())
+        lines.append(f"Vesd{index}_vdd esd{index}_vdd 0 dc {bias['esd']['vdd']:.9g}")
+        lines.append(f"Vesd{index}_pad esd{index}_pad 0 dc {bias['esd']['pad']:.9g} ac 1")
+
     # the core's kit capacitors and resistors, each on its own at the corner
     for index, (_, parameters) in enumerate(core["capacitors"]):
         lines.append(f"Xcap{index} cap{index} 0 cap_cmim w={parameters['w']} l={parameters['l']}")
@@ -490,6 +533,7 @@ def block_parameters(folder, header, cells, core, bias):
 
     currents = [f"i(v{name}_{drive}_{terminal})" for name in devices for drive in "gds" for terminal in "dgs"]
     currents += [f"i(vswitch_{mode}_d)" for mode in bias["switch"]]
+    currents += [f"i(vesd{index}_pad)" for index in range(len(core["diodes"]))]
     capacitors = [f"i(vcap{index})" for index in range(len(core["capacitors"]))]
     resistors = [f"i(vres{index}{end})" for index in range(len(core["resistors"])) for end in "ab"]
     control = [
@@ -528,6 +572,13 @@ def block_parameters(folder, header, cells, core, bias):
     switch = {mode: -complex(ac_plot.vector(f"i(vswitch_{mode}_d)")[0]) for mode in bias["switch"]}
     parameters["r_on"] = 1 / switch["low"].real
     parameters["c_off"] = switch["full"].imag / omega
+
+    # diodes of one rail in parallel, as one series pair at the centre frequency
+    admittances = {rail: 0j for rail in DIODES.values()}
+    for index, (rail, _, _) in enumerate(core["diodes"]):
+        admittances[rail] += -complex(ac_plot.vector(f"i(vesd{index}_pad)")[0])
+    for rail, admittance in admittances.items():
+        parameters.update(diode_parameters(rail, admittance, omega))
 
     for index, (name, _) in enumerate(core["capacitors"]):
         value = (-complex(ac_plot.vector(f"i(vcap{index})")[0])).imag / omega
@@ -574,14 +625,17 @@ def run(folder, header, netlist, tone=None, two_tone=False):
 
     def voltage(node, mode="full"):
         op = transistors[mode]["op"]
+        if node in ("rfin", "vdd"):
+            return float(np.real(op.vector(node))[0])
         if node in PINS:
-            return float(np.real(op.vector(f"xdut.{node}" if node != "rfin" else "rfin"))[0])
+            return float(np.real(op.vector(f"xdut.{node}"))[0])
         return float(np.real(op.vector(f"xdut.xcore.{node}"))[0])
 
     bias = {
         "m1": {"d": voltage("l1a"), "g": voltage(nets["g1"]), "s": voltage("rfin")},
         "m2": {"d": voltage("ld"), "g": voltage(nets["g2"]), "s": voltage("l1b")},
         "switch": {mode: {"d": voltage(nets["switch"], mode), "g": voltage(core["switch_gate"], mode)} for mode in MODES},
+        "esd": {"vdd": voltage("vdd"), "pad": voltage("rfin")},
     }
     parameters, ends = block_parameters(folder, header, cells, core, bias)
     for key, value in core["wiring"].items():
@@ -591,7 +645,7 @@ def run(folder, header, netlist, tone=None, two_tone=False):
     for net, value in ends.items():
         parameters[WIRING[(net, None)]] = parameters.get(WIRING[(net, None)], 0.0) + value
     parameters.update(coil_values(COILS.read_text()))
-    parameters.update(q_coil=Q_COIL, f_q=F_Q)
+    parameters.update(q_coil=Q_COIL, f_q=F_Q, cpad=pad_capacitance(BENCH.read_text()))
     (folder / "model_parameters.txt").write_text(model_card(parameters) + "\n")
 
     if not OSDI.is_file():

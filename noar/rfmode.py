@@ -1,11 +1,19 @@
 import argparse
 import csv
+import math
 import re
 import sys
 from pathlib import Path
 
 GATES = ("xinput_g1", "g2")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+# record column, models of m1 and m2
+COMBINATIONS = (
+    ("default", "default", "default"),
+    ("m1_rf", "rf", "default"),
+    ("m2_rf", "default", "rf"),
+    ("both_rf", "rf", "rf"),
+)
 # bench, figure as the post prints it, column name in the record, label
 FIGURES = (
     ("sp", "s21_min_db", "s21_min_db", "S21 min, dB"),
@@ -14,14 +22,17 @@ FIGURES = (
     ("sp", "s11_max_db", "s11_max_db", "S11 max, dB"),
     ("sp", "k_min", "k_min", "K min"),
     ("sp", "delta_max", "delta_max", "|delta| max"),
+    ("sp", "mu_min", "mu_min", "mu min"),
     ("noise", "nf_db", "nf_db", "NF, dB"),
     ("lowgain", "step_db", "lowgain_step_db", "low: step, dB"),
     ("lowgain", "s11_max_db", "lowgain_s11_max_db", "low: S11 max, dB"),
     ("lowgain", "k_min", "lowgain_k_min", "low: K min"),
     ("lowgain_noise", "nf_db", "lowgain_nf_db", "low: NF, dB"),
 )
-NOTE = ("Design run on a copy of the extracted netlist with the fingers of M1 and M2 in the kit's RF mode "
-        "(rfmode=1). No row reads it, and it judges nothing.")
+MISMATCH_CORNER = "ss_cold"
+NOTE = ("Design run on copies of the extracted netlist with the fingers of M1, M2 or both in the kit's RF mode "
+        "(rfmode=1), beside the extracted netlist itself with both in the default model (default). "
+        "No row reads it, and it judges nothing.")
 
 
 def logical_lines(text):
@@ -35,6 +46,8 @@ def logical_lines(text):
 
 
 def rewrite(text, gates=GATES):
+    if not gates:
+        raise ValueError("no gate net given")
     counts = dict.fromkeys(gates, 0)
     out = []
     for group in logical_lines(text):
@@ -62,7 +75,16 @@ def read_figures(path):
         match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
         if not match:
             raise ValueError(f"{path}: unparsed line '{line}'")
-        figures[match.group(1)] = float(match.group(2))
+        name, text = match.groups()
+        if name in figures:
+            raise ValueError(f"{path}: {name} printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{path}: unparsed line '{line}'") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: {name} is {text}")
+        figures[name] = value
     return figures
 
 
@@ -77,25 +99,50 @@ def corner_figures(spec, corner):
     return figures
 
 
-def worst_samples(spec, corner, bench="sp", name="s21_min_db"):
+def worst_samples(spec, corner=MISMATCH_CORNER, bench="sp", name="s21_min_db"):
     folders = sorted(Path(spec, bench).glob(f"{corner}_sample_*"))
     if not folders:
         raise ValueError(f"{spec}/{bench}: no samples at {corner}")
-    return min(read_figures(folder / "post.log")[name] for folder in folders), len(folders)
+    values = []
+    for folder in folders:
+        figures = read_figures(folder / "post.log")
+        if name not in figures:
+            raise ValueError(f"{folder}: no figure {name}")
+        values.append(figures[name])
+    return min(values), len(values)
 
 
-def compare(default, rfmode, corners=CORNERS):
+def named_folders(pairs, required):
+    names = [combination[0] for combination in COMBINATIONS]
+    folders = {}
+    for pair in pairs:
+        name, separator, folder = pair.partition("=")
+        if not separator or not folder:
+            raise ValueError(f"'{pair}' is not NAME=FOLDER")
+        if name not in names:
+            raise ValueError(f"unknown combination '{name}' (one of {', '.join(names)})")
+        if name in folders:
+            raise ValueError(f"combination '{name}' given twice")
+        folders[name] = Path(folder)
+    if required:
+        missing = [name for name in names if name not in folders]
+        if missing:
+            raise ValueError(f"no run for {', '.join(missing)}")
+    return {name: folders[name] for name in names if name in folders}
+
+
+def compare(runs, corners=CORNERS):
+    figures = {name: {corner: corner_figures(spec, corner) for corner in corners} for name, spec in runs.items()}
     rows = []
     for corner in corners:
-        pair = corner_figures(default, corner), corner_figures(rfmode, corner)
         for _, _, column, label in FIGURES:
             rows.append(dict(corner=corner, figure=column, label=label,
-                             default=pair[0][column], rfmode=pair[1][column]))
+                             values={name: figures[name][corner][column] for name in runs}))
     return rows
 
 
 def main_rewrite(options):
-    text, counts = rewrite(Path(options.source).read_text())
+    text, counts = rewrite(Path(options.source).read_text(), tuple(options.gate or GATES))
     Path(options.out).parent.mkdir(parents=True, exist_ok=True)
     Path(options.out).write_text(text)
     found = ", ".join(f"{count} on {gate}" for gate, count in counts.items())
@@ -103,43 +150,59 @@ def main_rewrite(options):
 
 
 def main_compare(options):
-    rows = compare(options.default, options.rfmode)
-    print(NOTE)
-    print(f"{'corner':8} {'figure':18} {'default':>9} {'rf mode':>9}")
-    for row in rows:
-        print(f"{row['corner']:8} {row['label']:18} {row['default']:9.3f} {row['rfmode']:9.3f}")
+    runs = named_folders(options.runs, required=True)
+    samples = named_folders(options.samples, required=False)
+    if samples and not options.samples_out:
+        raise ValueError("--samples needs --samples-out")
+    if options.samples_out and not samples:
+        raise ValueError("--samples-out needs --samples")
 
-    mismatch = None
-    if options.samples:
-        mismatch = [worst_samples(spec, "ss_cold") for spec in options.samples]
-        for label, (value, count) in zip(("default", "rf mode"), mismatch):
-            print(f"ss_cold over {count} mismatch samples, {label}: worst in-band S21 {value:.3f} dB")
+    rows = compare(runs)
+    mismatch = {name: worst_samples(spec) for name, spec in samples.items()}
+
+    print(NOTE)
+    for name, m1, m2 in COMBINATIONS:
+        print(f"{name}: M1 {m1}, M2 {m2}")
+    print(f"{'corner':8} {'figure':18}" + "".join(f" {name:>9}" for name in runs))
+    for row in rows:
+        print(f"{row['corner']:8} {row['label']:18}" + "".join(f" {value:9.3f}" for value in row["values"].values()))
+    for name, (value, count) in mismatch.items():
+        print(f"{MISMATCH_CORNER} over {count} mismatch samples, {name}: worst in-band S21 {value:.3f} dB")
 
     with open(options.out, "w", newline="") as stream:
         stream.write(f"# written by {options.command}. {NOTE}\n")
         writer = csv.writer(stream)
-        writer.writerow(["corner", "figure", "default", "rfmode"])
+        writer.writerow(["corner", "figure", *runs])
         for row in rows:
-            writer.writerow([row["corner"], row["figure"], f"{row['default']:.4g}", f"{row['rfmode']:.4g}"])
-        if mismatch:
-            writer.writerow(["ss_cold_mismatch", "s21_min_db"] + [f"{value:.4g}" for value, _ in mismatch])
+            writer.writerow([row["corner"], row["figure"], *(f"{value:.4g}" for value in row["values"].values())])
+
+    if mismatch:
+        with open(options.samples_out, "w", newline="") as stream:
+            stream.write(f"# written by {options.command}. {NOTE}\n")
+            writer = csv.writer(stream)
+            writer.writerow(["combination", "corner", "samples", "s21_min_db"])
+            for name, (value, count) in mismatch.items():
+                writer.writerow([name, MISMATCH_CORNER, count, f"{value:.4g}"])
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m noar.rfmode")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("rewrite", help="copy an extracted netlist with M1 and M2 in rf mode")
+    command = commands.add_parser("rewrite", help="copy an extracted netlist with chosen fingers in rf mode")
     command.add_argument("source")
+    command.add_argument("--gate", action="append", metavar="NET",
+                         help="gate net whose fingers take rfmode=1, once for each device (default: M1's and M2's)")
     command.add_argument("--out", required=True)
     command.set_defaults(run=main_rewrite)
 
-    command = commands.add_parser("compare", help="figures of both models side by side")
-    command.add_argument("default", help="spec folder of the run on the extracted netlist")
-    command.add_argument("rfmode", help="spec folder of the run on the rf-mode copy")
-    command.add_argument("--samples", nargs=2, metavar=("DEFAULT", "RFMODE"),
-                         help="spec folders of the mismatch runs at ss_cold")
+    command = commands.add_parser("compare", help="figures of the model combinations side by side")
+    command.add_argument("--run", dest="runs", action="append", default=[], metavar="NAME=FOLDER", required=True,
+                         help="spec folder of each combination's run at the corners")
+    command.add_argument("--samples", action="append", default=[], metavar="NAME=FOLDER",
+                         help="spec folder of a combination's mismatch run")
     command.add_argument("--out", required=True)
+    command.add_argument("--samples-out")
     command.add_argument("--command", default="make rfmode")
     command.set_defaults(run=main_compare)
 

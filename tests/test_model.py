@@ -32,7 +32,7 @@ def test_core_nets_and_parts(core):
     parts = model.core_parts(core)
     assert parts["nets"]["xinput_g1"] == "g1" and parts["nets"]["xgain_g2"] == "g2"
     assert sorted(name for name, _ in parts["capacitors"]) == ["c1", "c2", "c3", "c4", "c5", "cblock", "cg1", "cg1"]
-    assert sorted(name for name, _, _, _ in parts["resistors"]) == ["rbleed", "rg1", "rg2", "rshunt"]
+    assert sorted(name for name, _, _, _ in parts["resistors"]) == ["rbleed", "rdamp", "rg1", "rg2", "rshunt"]
 
     # a continuation line carries c2's size
     assert dict(parts["capacitors"])["c2"] == {"l": "18.4u", "w": "18.4u"}
@@ -90,6 +90,54 @@ def test_missing_capacitor_fails():
     text = (CASES / "model_core.spice").read_text().replace("X8 L1A xgain_g2 cap_cmim", "X8 VSS xbias_core cap_cmim")
     with pytest.raises(model.ModelError, match="c4"):
         model.core_parts(model.subcircuits(text)["noar_core"])
+
+
+def test_esd_diodes_at_rfin_are_taken(core):
+    # the diode on EN touches no net of the model and is left out, as the bias devices are
+    parts = model.core_parts(core)
+    assert parts["diodes"] == [("vdd", "diodevdd_2kv", {}), ("vss", "diodevss_2kv", {"m": "2"})]
+
+
+def test_core_without_diodes_has_none():
+    text = (CASES / "model_core.spice").read_text()
+    text = text.replace("X20 VDD RFIN VSS diodevdd_2kv\n", "").replace("X21 VDD RFIN VSS diodevss_2kv m=2\n", "")
+    assert model.core_parts(model.subcircuits(text)["noar_core"])["diodes"] == []
+
+
+@pytest.mark.parametrize(
+    "line",
+    ["X20 VDD L1A VSS diodevdd_2kv", "X20 RFIN VDD VSS diodevdd_2kv", "X20 VDD RFIN EN diodevdd_2kv", "X20 RFIN VSS dantenna w=1u l=1u"],
+)
+def test_device_on_rfin_with_no_place_fails(line):
+    text = (CASES / "model_core.spice").read_text().replace("X20 VDD RFIN VSS diodevdd_2kv", line)
+    with pytest.raises(model.ModelError, match="no place"):
+        model.core_parts(model.subcircuits(text)["noar_core"])
+
+
+def test_diode_parameters_from_admittance():
+    resistance, capacitance = 8.27, 21.7e-15
+    admittance = 1 / (resistance + 1 / (1j * OMEGA * capacitance))
+    found = model.diode_parameters("vdd", admittance, OMEGA)
+    assert found == {"c_esd_vdd": pytest.approx(capacitance, rel=1e-9), "r_esd_vdd": pytest.approx(resistance, rel=1e-9)}
+    assert model.diode_parameters("vss", 0j, OMEGA) == {"c_esd_vss": 0.0}
+
+
+@pytest.mark.parametrize("impedance", [8.27 + 1j * OMEGA * 1e-9, -8.27 - 1j / (OMEGA * 21.7e-15)])
+def test_diode_that_is_no_series_pair_fails(impedance):
+    with pytest.raises(model.ModelError, match="vdd diode"):
+        model.diode_parameters("vdd", 1 / impedance, OMEGA)
+
+
+def test_pad_from_the_deck():
+    assert model.pad_capacitance("Rload rfout 0 50\nCpad rfin 0 80f\n") == pytest.approx(80e-15, rel=1e-12)
+    assert model.pad_capacitance("CPAD RFIN 0 0.12p\n") == pytest.approx(0.12e-12, rel=1e-12)
+    assert model.pad_capacitance("Rload rfout 0 50\n") == 0.0
+
+
+@pytest.mark.parametrize("text", ["Cpad rfin 0 eighty", "Cpad rfin port1 80f", "Cpad rfin 0 80f m=2", "Cpad rfin 0 80f\nCPAD rfin 0 80f"])
+def test_garbled_pad_fails(text):
+    with pytest.raises(model.ModelError):
+        model.pad_capacitance(text + "\n")
 
 
 def test_schematic_device_split_into_fingers():
@@ -202,6 +250,7 @@ def test_bench_text_for_low_gain_with_probe():
     lines = text.splitlines()
     assert ".param gain_high = 0" in lines and ".param tone = 11.247m" in lines
     assert "save v(source) v(rfout) v(xdut.l1a)" in lines
+    assert "Cpad rfin 0 80f" in lines
     assert lines[lines.index("write transistors_low_tran.raw time vsrc vout vl1a") - 1] == "let vl1a = v(xdut.l1a)"
 
 
@@ -210,6 +259,8 @@ def test_bench_text_keeps_the_deck_for_the_model():
     lines = text.splitlines()
     assert ".param gain_high = 1" in lines and "Ndut rfin rfout vdd noar_model" in lines
     assert not any(line.startswith("Xdut") for line in lines)
+    # the model carries the pad as cpad, so the deck's own pad goes
+    assert not any(line.lower().startswith("cpad") for line in lines)
     assert "write model_full_tran.raw time vsrc vout" in lines
     assert "set two_tone" not in lines
 

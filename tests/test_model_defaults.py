@@ -9,6 +9,7 @@ from support import ROOT, kit_spiceinit
 
 VERILOG_A = ROOT / "model" / "noar_lna.va"
 CIRCUITS = ROOT / "circuits"
+BENCHES = ROOT / "benches"
 
 # model parameter, block file and the instances that make it up
 PASSIVES = {
@@ -20,6 +21,7 @@ PASSIVES = {
     "rg2": ("noar_gain_stage", ["XRG2"]),
     "c5": ("noar_output_match", ["XC5"]),
     "c2": ("noar_output_match", ["XC2"]),
+    "rdamp": ("noar_output_match", ["XRDAMP"]),
     "cblock": ("noar_gain_step", ["xcblock"]),
     "rshunt": ("noar_gain_step", ["xrshunt"]),
     "rbleed": ("noar_gain_step", ["xrbleed"]),
@@ -29,6 +31,9 @@ RESISTORS = ("rppd", "rhigh")
 
 # the defaults are written to three figures
 TOLERANCE = 0.01
+
+# the diodes at the typical supply, with rfin at ground, which LS holds within a few millivolts
+TYPICAL_SUPPLY = 1.2
 
 
 def defaults(text):
@@ -100,6 +105,60 @@ def circuit_values(tmp_path_factory):
     return values
 
 
+def diode_deck(cell):
+    """Each esd diode of the circuit on its own at tt and 27 C, its admittance at rfin at 2.44 GHz."""
+    lines = ["esd diodes of the circuit at the typical corner", ".lib cornerDIO.lib dio_tt", ".temp 27"]
+    measures = []
+    for words in cell["lines"]:
+        nodes, sizes = model.element(words)
+        kind = nodes[-1]
+        assert kind in model.DIODES, f"{words[0]} is a {kind}, not a kit esd diode"
+        assert nodes[:-1] == model.DIODE_PINS, f"{words[0]} is not between the rails and rfin"
+        node = words[0].lower()
+        sizes = " ".join(f"{key}={value}" for key, value in sizes.items())
+        lines += [f"X{node} {node}_vdd {node} 0 {kind} {sizes}", f"V{node}_vdd {node}_vdd 0 dc {TYPICAL_SUPPLY}",
+                  f"V{node} {node} 0 dc 0 ac 1"]
+        measures.append((model.DIODES[kind], node))
+
+    control = [".control", "set num_threads=1", f"ac lin 1 {model.CENTRE:g} {model.CENTRE:g}"]
+    for _, node in measures:
+        control += [f"let {node}_real = real(-i(v{node}))", f"let {node}_imag = imag(-i(v{node}))"]
+        control += [f"print {node}_real", f"print {node}_imag"]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n", measures
+
+
+@pytest.fixture(scope="module")
+def diode_values(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("diodes")
+    kit_spiceinit(folder)
+    deck, measures = diode_deck(model.subcircuits((CIRCUITS / "noar_esd.sp").read_text())["noar_esd"])
+    (folder / "diodes.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "diodes.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    printed = dict(re.findall(r"^(\w+) = (\S+)", result.stdout, re.M))
+
+    admittances = {rail: 0j for rail in model.DIODES.values()}
+    for rail, node in measures:
+        assert f"{node}_imag" in printed, f"{node} was not printed:\n{result.stdout}"
+        admittances[rail] += complex(float(printed[f"{node}_real"]), float(printed[f"{node}_imag"]))
+    assert all(admittances.values()), f"a rail has no diode: {admittances}"
+    values = {}
+    for rail, admittance in admittances.items():
+        values.update(model.diode_parameters(rail, admittance, 2 * math.pi * model.CENTRE))
+    return values
+
+
+def bench_pads():
+    """The pad of every deck that holds the block."""
+    pads = {}
+    for deck in sorted(BENCHES.glob("*.sp")):
+        text = deck.read_text()
+        if re.search(r"^X\S+ .* noar_(lna|core)\s*$", text, re.M | re.I):
+            pads[deck.name] = model.pad_capacitance(text)
+    return pads
+
+
 def test_coil_defaults_are_the_netlist_coils():
     coils = model.coil_values((CIRCUITS / "noar_lna.sp").read_text())
     assert stale(defaults(VERILOG_A.read_text()), coils, rel=1e-6) == []
@@ -114,6 +173,27 @@ def test_coil_loss_default_is_the_coil_model():
 def test_passive_defaults_are_the_circuits_at_tt(circuit_values):
     assert set(circuit_values) == set(PASSIVES)
     assert stale(defaults(VERILOG_A.read_text()), circuit_values) == []
+
+
+def test_diode_defaults_are_the_circuit_at_tt(diode_values):
+    assert set(diode_values) == {"c_esd_vdd", "r_esd_vdd", "c_esd_vss", "r_esd_vss"}
+    assert stale(defaults(VERILOG_A.read_text()), diode_values) == []
+
+
+def test_pad_default_is_the_decks_pad():
+    pads = bench_pads()
+    assert "model.sp" in pads and len(pads) > 10
+    given = defaults(VERILOG_A.read_text())
+    assert {deck: value for deck, value in pads.items() if value != pytest.approx(given["cpad"], rel=1e-6)} == {}
+
+
+def test_a_diode_without_its_bias_is_found(diode_values):
+    # both diodes at 0 V, as if vdd were not applied
+    unbiased = defaults(
+        "parameter real c_esd_vdd = 30.5e-15 from [0:inf);\n"
+        "parameter real c_esd_vss = 33.0e-15 from [0:inf);\n"
+    )
+    assert stale(unbiased, {name: diode_values[name] for name in ("c_esd_vdd", "c_esd_vss")}) == ["c_esd_vdd"]
 
 
 def test_the_previous_tune_is_found(circuit_values):

@@ -19,6 +19,8 @@ These tables are written by ``make records`` (noar/records.py and noar/cascade.p
    * - model_parameters.csv
      - the model card of each corner, as the model bench derived it (gain is set on the card for each mode and is not listed)
    * - rfmode.csv
-     - written by ``make rfmode``, not by ``make records``: the sp and noise figures in both gain modes (the low-gain figures are named lowgain_*) at each corner with the kit's default MOS model and with M1 and M2 in its RF mode, and the worst S21 over 20 mismatch samples at ss_cold, from a design run that judges nothing
+     - written by ``make rfmode``, not by ``make records``: the sp and noise figures in both gain modes (the low-gain figures are named lowgain_*) at each corner with the kit's default MOS model (default), with M1 alone (m1_rf), M2 alone (m2_rf) and both (both_rf) in its RF mode, from a design run that judges nothing
+   * - rfmode_mismatch.csv
+     - written by ``make rfmode``: the worst in-band S21 over 20 mismatch samples at ss_cold with the default model and with both devices in the RF mode
    * - failures.txt
      - the runs that wrote no record, with the error each gave

@@ -16,6 +16,7 @@ X11 vg2 VSS cap_cmim l=51.6u w=51.6u
 X12 xinput_g1 VG1 VSS rppd l=9.6u w=0.5u b=0
 X13 vg2 xgain_g2 VSS rppd l=6.3u w=1u b=0
 X14 xbias_core VSS VSS rppd l=62u w=1u b=0
+X17 LD VDD VSS rppd l=7.5u w=1u b=0
 Cw0 RFIN L1A 117f
 Cw1 L1A VSS 19.6f
 Cw2 L1A xbias_pbias 9f
@@ -30,6 +31,9 @@ X19 xstep_lowgain GAIN VSS VSS sg13_lv_nmos ad=0.1p pd=1.4u as=0.1p ps=1.4u w=0.
 Cw6 xstep_plate VSS 14f
 Cw7 xgain_g2 xstep_plate 0.5f
 Cw8 xgain_g2 VSS 3f
+X20 VDD RFIN VSS diodevdd_2kv
+X21 VDD RFIN VSS diodevss_2kv m=2
+X22 VDD EN VSS diodevss_2kv
 Rfloat0 net_1 0 1e15
 .ends noar_core
 

@@ -1,7 +1,8 @@
 NOAR model against the same equations as plain elements, in both gain modes
 * the model card and the element values below are the same figures; M1 and M2 get reciprocal
 * capacitances here, which the plain elements can hold, and the output conductances make no noise
-* in either, because the model carries the channel noise in sid1 and sid2 (zero here)
+* in either, because the model carries the channel noise in sid1 and sid2 (zero here); the esd diodes'
+* series resistances are about 20 times the kit's, so that their noise shows at the tests' tolerance
 .param vdd=1.2
 
 * a supply each, through 1 ohm
@@ -24,22 +25,24 @@ Rin3 in3 rfin3 50 noisy=0
 Rout3 rfout3 0 50 noisy=0
 Nlow rfin3 rfout3 vdd3 noar_low
 .model noar_full noar_lna ls=2.8n l1=5.6n ldrain=5.6n q_coil=10 f_q=2.4g
-+ c1=1p cg1=10p rg1=5k c3=10p c4=2.85p rg2=1.7k c5=44f c2=0.51p
++ c1=1p cg1=10p rg1=5k c3=10p c4=2.85p rg2=1.7k c5=44f c2=0.51p rdamp=1.9k
 + gm1=26m gmb1=3m gds1=2.2m sid1=0 gm2=15m gmb2=1.3m gds2=0.83m gm3=0 sid2=0
 + cgg1=0.9p cgd1=-0.4p cgs1=-0.45p cdg1=-0.4p cdd1=0.55p cds1=-0.02p csg1=-0.45p csd1=-0.02p css1=0.6p
 + cgg2=0.14p cgd2=-56f cgs2=-78f cdg2=-56f cdd2=76f cds2=-8f csg2=-78f csd2=-8f css2=97f
 + w_rfin=26f w_g1=57f w_l1a=29f w_x=35f w_g2=31f w_ld=10f w_rfout=6.5f
 + w_rfin_g1=16f w_rfin_l1a=117f w_g1_l1a=12f w_l1a_g2=3.4f w_x_g2=3.5f w_x_ld=16f w_g2_ld=1.5f w_ld_rfout=3.3f
 + cblock=2.95p rshunt=42 r_on=31 c_off=14f rbleed=65k w_plate=43f w_switch=14f w_g2_plate=4f w_plate_switch=0.7f
++ c_esd_vdd=22f r_esd_vdd=150 c_esd_vss=33f r_esd_vss=120 cpad=80f
 + gain=1
 .model noar_low noar_lna ls=2.8n l1=5.6n ldrain=5.6n q_coil=10 f_q=2.4g
-+ c1=1p cg1=10p rg1=5k c3=10p c4=2.85p rg2=1.7k c5=44f c2=0.51p
++ c1=1p cg1=10p rg1=5k c3=10p c4=2.85p rg2=1.7k c5=44f c2=0.51p rdamp=1.9k
 + gm1=26m gmb1=3m gds1=2.2m sid1=0 gm2=15m gmb2=1.3m gds2=0.83m gm3=0 sid2=0
 + cgg1=0.9p cgd1=-0.4p cgs1=-0.45p cdg1=-0.4p cdd1=0.55p cds1=-0.02p csg1=-0.45p csd1=-0.02p css1=0.6p
 + cgg2=0.14p cgd2=-56f cgs2=-78f cdg2=-56f cdd2=76f cds2=-8f csg2=-78f csd2=-8f css2=97f
 + w_rfin=26f w_g1=57f w_l1a=29f w_x=35f w_g2=31f w_ld=10f w_rfout=6.5f
 + w_rfin_g1=16f w_rfin_l1a=117f w_g1_l1a=12f w_l1a_g2=3.4f w_x_g2=3.5f w_x_ld=16f w_g2_ld=1.5f w_ld_rfout=3.3f
 + cblock=2.95p rshunt=42 r_on=31 c_off=14f rbleed=65k w_plate=43f w_switch=14f w_g2_plate=4f w_plate_switch=0.7f
++ c_esd_vdd=22f r_esd_vdd=150 c_esd_vss=33f r_esd_vss=120 cpad=80f
 + gain=0
 
 * plain elements, coil loss 2*pi*2.4 GHz*l/10, the switch as r_on or c_off
@@ -49,6 +52,11 @@ Rls ls_mid 0 4.2223
 C1 rfin 0 1p
 Cg1 g1 0 10p
 Rg1 g1 0 5k
+Resd_vdd rfin esd_vdd 150
+Cesd_vdd esd_vdd vdd 22f
+Cesd_vss rfin esd_vss 33f
+Resd_vss esd_vss 0 120
+Cpad rfin 0 80f
 Gm1 l1a rfin g1 rfin 26m
 Gmb1 rfin l1a rfin 0 3m
 Rds1 l1a rfin {1/2.2m} noisy=0
@@ -76,6 +84,7 @@ Cblock vdd supply_rf 1n
 Rblock supply_rf 0 1meg noisy=0
 Lld supply_rf ld_mid 5.6n
 Rld ld_mid ld 8.4446
+Rdamp supply_rf ld 1.9k
 C5 ld 0 44f
 C2 ld rfout 0.51p
 Cw_rfin rfin 0 26f
