@@ -105,10 +105,11 @@ module noar_lna(rfin, rfout, vdd);
         I(g1) <+ cg1 * ddt(V(g1)) + V(g1) / rg1;
         I(g1) <+ white_noise(4 * `P_K * $temperature / rg1, "rg1");
 
-        // esd diodes, rfin to vdd and vss to rfin, with the series resistance on each anode, and the pad
+        // esd diodes, rfin to vdd and vss to rfin, with the series resistance on each anode, and the pad. The vdd
+        // diode returns to the supply node below, as ld does, because a transient stalled with it on the pin itself
         I(rfin, esd_vdd) <+ V(rfin, esd_vdd) / r_esd_vdd;
         I(rfin, esd_vdd) <+ white_noise(4 * `P_K * $temperature / r_esd_vdd, "esd_vdd");
-        I(esd_vdd, vdd) <+ c_esd_vdd * ddt(V(esd_vdd, vdd));
+        I(esd_vdd, supply) <+ c_esd_vdd * ddt(V(esd_vdd, supply));
         I(esd_vss) <+ V(esd_vss) / r_esd_vss;
         I(esd_vss) <+ white_noise(4 * `P_K * $temperature / r_esd_vss, "esd_vss");
         I(rfin, esd_vss) <+ c_esd_vss * ddt(V(rfin, esd_vss));

@@ -87,20 +87,24 @@ def kit_deck(cells):
     return "\n".join(lines + control) + "\n", measures
 
 
+def run_kit_deck(folder, name, deck):
+    """Run DECK with the kit's models in FOLDER, and return what it printed as name = value."""
+    kit_spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return dict(re.findall(r"^(\w+) = (\S+)", result.stdout, re.M)), result.stdout
+
+
 @pytest.fixture(scope="module")
 def circuit_values(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("passives")
-    kit_spiceinit(folder)
     text = "\n".join((CIRCUITS / f"{cell}.sp").read_text() for cell in {cell for cell, _ in PASSIVES.values()})
     deck, measures = kit_deck(model.subcircuits(text))
-    (folder / "passives.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "passives.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
-    printed = dict(re.findall(r"^(\w+) = (\S+)", result.stdout, re.M))
+    printed, output = run_kit_deck(tmp_path_factory.mktemp("passives"), "passives", deck)
 
     values = {}
     for parameter, node, _ in measures:
-        assert node in printed, f"{node} was not printed:\n{result.stdout}"
+        assert node in printed, f"{node} was not printed:\n{output}"
         values[parameter] = values.get(parameter, 0.0) + float(printed[node])
     return values
 
@@ -130,17 +134,12 @@ def diode_deck(cell):
 
 @pytest.fixture(scope="module")
 def diode_values(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("diodes")
-    kit_spiceinit(folder)
     deck, measures = diode_deck(model.subcircuits((CIRCUITS / "noar_esd.sp").read_text())["noar_esd"])
-    (folder / "diodes.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "diodes.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
-    printed = dict(re.findall(r"^(\w+) = (\S+)", result.stdout, re.M))
+    printed, output = run_kit_deck(tmp_path_factory.mktemp("diodes"), "diodes", deck)
 
     admittances = {rail: 0j for rail in model.DIODES.values()}
     for rail, node in measures:
-        assert f"{node}_imag" in printed, f"{node} was not printed:\n{result.stdout}"
+        assert f"{node}_imag" in printed, f"{node} was not printed:\n{output}"
         admittances[rail] += complex(float(printed[f"{node}_real"]), float(printed[f"{node}_imag"]))
     assert all(admittances.values()), f"a rail has no diode: {admittances}"
     values = {}

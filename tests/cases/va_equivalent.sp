@@ -53,7 +53,7 @@ C1 rfin 0 1p
 Cg1 g1 0 10p
 Rg1 g1 0 5k
 Resd_vdd rfin esd_vdd 150
-Cesd_vdd esd_vdd vdd 22f
+Cesd_vdd esd_vdd supply_rf 22f
 Cesd_vss rfin esd_vss 33f
 Resd_vss esd_vss 0 120
 Cpad rfin 0 80f
