@@ -1,11 +1,11 @@
 NOAR 2.4 GHz low-noise amplifier
 ================================
 
-NOAR is a low-noise amplifier hard block for the 2.4 GHz receiver of a wireless sensor node, in IHP SG13G2 with sg13_lv MOS. It runs from 1.08 to 1.32 V and from -40 to 85 C, takes 1.3 mW at 1.2 V, and gives 14 dB of gain with a 3.5 dB noise figure at the typical corner, with 50 ohm at both ports and no trimming. A low-gain mode, selected by the GAIN pin, steps the gain down by about 10 dB for strong-signal sites and keeps the input matched.
+NOAR is a low-noise amplifier hard block for the 2.4 GHz receiver of a wireless sensor node, in IHP SG13G2 with sg13_lv MOS. It runs from 1.08 to 1.32 V and from -40 to 85 C, takes 1.3 mW at 1.2 V, and gives 13 dB of gain with a 3.5 dB noise figure at the typical corner, with 50 ohm at both ports and no trimming. The kit's 2 kV ESD diodes are drawn at RFIN, and the input is matched with a pad of 80 fF. A low-gain mode, selected by the GAIN pin, steps the gain down by about 10 dB for strong-signal sites and keeps the input matched.
 
-A common-gate stage M1 takes the input at its source and a common-source stage M2 sits above it in the same DC current, which flows through the interstage coil L1 from node X down to M1's drain. C3 grounds X at RF and C4 couples M1's drain to M2's gate. A shunt capacitor C1 at the input, beside the source coil LS, sets with LS the source susceptance that M1 sees, so that its noise match and power match meet at about 1.0 mA. The drain coil Ld, C5 and the series C2 match M2's drain to the 50 ohm load. A constant-gm generator holds the gm of a scaled copy of M1, and a replica stack with an error amplifier sets M1's gate so that X sits near 0.3 V. EN low pulls both RF gates and the bias off. The technique follows Baimei Liu and Chunhua Wang, "Low-Power LNA Drops Noise At 2.4 GHz", Electronic Design, February 2010.
+A common-gate stage M1 takes the input at its source and a common-source stage M2 sits above it in the same DC current, which flows through the interstage coil L1 from node X down to M1's drain. C3 grounds X at RF and C4 couples M1's drain to M2's gate. A shunt capacitor C1 at the input, beside the source coil LS, sets with LS the source susceptance that M1 sees, so that its noise match and power match meet at about 1.0 mA. The drain coil Ld, C5 and the series C2 match M2's drain to the 50 ohm load, and RDAMP (about 2.0 kohm of rppd across Ld) lowers the output tank's Q, so that the amplifier stays stable with either of the kit's MOS descriptions for either device. A constant-gm generator holds the gm of a scaled copy of M1, and a replica stack with an error amplifier sets M1's gate so that X sits near 0.3 V. EN low pulls both RF gates and the bias off. The technique follows Baimei Liu and Chunhua Wang, "Low-Power LNA Drops Noise At 2.4 GHz", Electronic Design, February 2010.
 
-The three coils are lumped models with Q = 10 at 2.4 GHz and are placed outside the drawn core (noar_core). The core holds the transistors, the bias, the capacitors and the resistors.
+The three coils are lumped models with Q = 10 at 2.4 GHz and are placed outside the drawn core (noar_core). The core holds the transistors, the bias, the capacitors, the resistors and the ESD diodes.
 
 Pins
 ----
@@ -18,7 +18,7 @@ Pins
      - Description
    * - RFIN
      - input
-     - 50 ohm RF input at M1's source, held at ground for DC through LS
+     - 50 ohm RF input at M1's source, held at ground for DC through LS, with diodevdd_2kv to VDD and diodevss_2kv from VSS
    * - RFOUT
      - output
      - 50 ohm RF output, DC blocked by C2
@@ -58,15 +58,22 @@ Operating conditions
      - -40 to 85 C
    * - Source and load
      - 50 ohm, the input DC-blocked by 1 nF
+   * - Pad at RFIN
+     - 80 fF to ground, placed in every bench; the match is centred with it
    * - Coils
      - LS 2.9 nH, L1 5.2 nH, Ld 6.7 nH, each with its series loss ωL/Q at Q = 10 and 2.4 GHz
    * - Corners
      - tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, high rppd and cap_cmim), ss_cold (1.08 V, -40 C, high) and ff_cold (1.32 V, -40 C, low)
 
+Protection
+----------
+
+RFIN is protected by three paths: LS, which holds it at VSS for DC through a few ohms, diodevdd_2kv from RFIN to VDD, and diodevss_2kv from VSS to RFIN. The diodes are the kit's 2 kV devices, drawn in the core with its PCells and checked by its DRC and LVS. A discharge that enters RFIN and leaves by VSS passes through LS or diodevss_2kv, and one that leaves by VDD passes through diodevdd_2kv and then needs the pad ring's clamp between VDD and VSS, which is the integrator's. The protection level is the kit's rating of its diodes with such a clamp. No discharge was simulated, because the kit's compact diode models are junction diodes with series resistance that carry no snapback, breakdown current or self-heating, so a simulated pulse would measure nothing real. In operation the two diodes add about 55 fF at RFIN (the vdd diode reverse-biased by the supply), and the match is centred with them and with the 80 fF pad.
+
 Electrical characteristics
 --------------------------
 
-Every figure in these tables is from the extracted core (Magic's netlist of the drawn core with its wiring capacitance, and the coils as lumped models), from the clean-clone CI run of ``signoff run signoff/noar.toml`` that ``make test`` made at commit daa9d30, which met every row, caught every planted fault and ended in SIGNOFF PASS. The mismatch column is the worst of 20 fixed-seed samples at the corners the rows name (tt and ss_cold for S21 and S11, tt and ss_hot for NF, tt for power).
+Every figure in these tables is from the extracted core (Magic's netlist of the drawn core with its wiring capacitance and the kit's two ESD diodes, 80 fF of pad at RFIN, and the coils as lumped models), from the clean-clone CI run of ``signoff run signoff/noar.toml`` that ``make test`` made at commit b14f7be, whose spec check met every row. The README's CI table gives the run at the final commit, which reads the same figures. The mismatch column is the worst of 20 fixed-seed samples at the corners the rows name (tt and ss_cold for S21 and S11, tt and ss_hot for NF, tt for power).
 
 Full gain (GAIN high):
 
@@ -82,44 +89,44 @@ Full gain (GAIN high):
      - mismatch
    * - S21 in band, worst (dB)
      - at least 10
-     - 14.0
-     - 12.7
-     - 12.4
-     - 15.4
-     - 11.9
+     - 12.9
+     - 11.7
+     - 11.4
+     - 13.9
+     - 11.0
    * - S21 peak (dB) at (GHz)
      -
-     - 15.3 at 2.34
-     - 14.1 at 2.32
-     - 14.0 at 2.32
-     - 16.6 at 2.37
+     - 14.1 at 2.33
+     - 13.0 at 2.32
+     - 12.9 at 2.32
+     - 14.9 at 2.35
      -
    * - S11 in band, worst (dB)
      - at most -8
-     - -14.0
-     - -12.3
-     - -12.6
-     - -13.4
+     - -13.7
      - -11.9
+     - -12.2
+     - -15.4
+     - -11.7
    * - NF at 2.44 GHz (dB)
      - at most 5.0
      - 3.44
-     - 4.10
-     - 3.21
-     - 2.78
-     - 4.22
+     - 4.11
+     - 3.22
+     - 2.77
+     - 4.21
    * - Rollett K from 0.1 to 10 GHz, lowest
      - above 1
-     - 1.45
-     - 1.57
-     - 1.42
-     - 1.33
+     - 2.19
+     - 2.28
+     - 2.20
+     - 2.15
      -
    * - Magnitude of delta, highest
      - below 1
      - 0.85
      - 0.85
-     - 0.87
+     - 0.85
      - 0.85
      -
    * - Settling after the supply ramp (us)
@@ -127,7 +134,7 @@ Full gain (GAIN high):
      - 1.37
      - 1.58
      - 1.79
-     - 0.98
+     - 1.02
      -
    * - Bias loop phase margin (deg)
      - at least 45
@@ -138,10 +145,10 @@ Full gain (GAIN high):
      -
    * - Transient gain at 2.44 GHz, -40 dBm (dB)
      - at least 10
-     - 14.4
-     - 13.0
-     - 12.8
-     - 15.8
+     - 13.2
+     - 12.0
+     - 11.8
+     - 14.2
      -
    * - Stack current (mA)
      -
@@ -156,7 +163,7 @@ Full gain (GAIN high):
      - 1.10
      - 0.79
      - 1.45
-     - 1.49
+     - 1.44
    * - Standby current, EN low (uA)
      -
      - below 0.01
@@ -166,7 +173,7 @@ Full gain (GAIN high):
      -
    * - IIP3, tones of -45 dBm at 2.43 and 2.45 GHz (dBm)
      - stretch, at least -15 at tt
-     - -7.1
+     - -7.0
      -
      -
      -
@@ -174,21 +181,21 @@ Full gain (GAIN high):
    * - Model S21 at 2.44 GHz minus the transistors' (dB)
      - at most 0.5
      - 0.09
-     - 0.09
+     - 0.08
      - 0.09
      - 0.09
      -
 
-The stretch row for NF (at most 3.5 dB at tt) is met with 3.44 dB. Settling is timed from the start of the 1 us supply ramp to within 1% of the final stack current, and the stack current rises once through half its final value at every corner, after the ramp and after re-enable. The stack current spreads by 5.7% (one sigma) over the 20 mismatch samples at tt. The standby current is the supply current with EN low, averaged over the last 10% of the power-down phase of the startup bench. Where the table gives a bound, the figure (0.007 uA at tt, -0.008 uA at ss_cold, -0.004 uA at ff_cold) lies at the resolution of that transient. Supply power and standby current are highest at the fast, hot, high-supply crossing (ff, 1.32 V, 85 C): 1.90 mW and 0.62 uA. The Crossings document gives them at every crossing.
+The stretch row for NF (at most 3.5 dB at tt) is met with 3.44 dB, and with 3.58 dB in the kit's RF mode it is not (Both MOS models of the kit). Settling is timed from the start of the 1 us supply ramp to within 1% of the final stack current, and the stack current rises once through half its final value at every corner, after the ramp and after re-enable. The stack current spreads by 3.7% (one sigma) over the 20 mismatch samples at tt. The standby current is the supply current with EN low, averaged over the last 10% of the power-down phase of the startup bench. Where the table gives a bound, the figure (0.007 uA at tt, -0.008 uA at ss_cold, -0.004 uA at ff_cold) lies at the resolution of that transient. Supply power and standby current are highest at the fast, hot, high-supply crossing (ff, 1.32 V, 85 C): 1.90 mW and 0.62 uA. The Crossings document gives them at every crossing.
 
-The core is 294.6 um by 138.7 um (40,861 um²), as LVS of ``signoff run signoff/noar_core.toml`` reports it, without the coils.
+The core is 294.6 um by 153.7 um (45,280 um²), as LVS of ``signoff run signoff/noar_core.toml`` reports it, without the coils. The diodes and RDAMP take a 15 um strip along its bottom edge.
 
 Low-gain mode
 -------------
 
-GAIN low selects a gain about 10 dB lower for sites where a strong signal would overload the receiver. The step is made at M2's gate. A switch MSW (20 um, four fingers) closes a shunt from g2 to ground through the block capacitor CB (2.95 pF) and the rppd shunt RSH (about 42 ohm), which attenuates the signal ahead of M2 and so raises the input-referred IIP3. M1 and the input network are untouched, so the input stays matched, and nothing is placed in series with the RF current. The stack current is the same in both modes. RBLEED (about 65 kohm of rhigh) holds the switch net and the plate between CB and RSH at ground while the switch is open, so that no charge is left on the plate to step g2 at the next edge. With the retune of the tanks that pays for it, the open network leaves full gain at 14.03 dB worst in-band S21 and 3.44 dB NF at tt, against 14.16 dB and 3.46 dB on the core before the step.
+GAIN low selects a gain about 10 dB lower for sites where a strong signal would overload the receiver. The step is made at M2's gate. A switch MSW (20 um, four fingers) closes a shunt from g2 to ground through the block capacitor CB (2.95 pF) and the rppd shunt RSH (about 37 ohm), which attenuates the signal ahead of M2 and so raises the input-referred IIP3. M1 and the input network are untouched, so the input stays matched, and nothing is placed in series with the RF current. The stack current is the same in both modes. RBLEED (about 65 kohm of rhigh) holds the switch net and the plate between CB and RSH at ground while the switch is open, so that no charge is left on the plate to step g2 at the next edge. The shunt was sized on the present tanks for a step near 11 dB at tt, because the step follows the impedance at L1A.
 
-GAIN is a static CMOS input that loads the pin with two small gates. A nor of GAIN and the inverted enable drives the switch, so the switch is open whenever EN is low and the block powers up in whichever mode GAIN selects once the bias has settled. GAIN may change at any time while the block runs. After an edge the output and the stack current settle within 1.6 to 2.5 ns (5% of their final values, the stack current taken as its mean over whole tone periods), and the stack current does not move: the GAIN-edge benches read 0.672 mA at ss_cold and 1.005 mA at ff_cold on both sides of each edge. In those benches the supply ramps, EN rises in full gain, and GAIN then falls or rises through 1 kohm with a 1 ns edge under a -40 dBm tone. The edge rows run at ss_cold and ff_cold only, because one extracted run of an edge deck takes 8 to 18 minutes on one core. With GAIN held low through the whole startup deck at tt (a scratch copy of the deck that the CI run at commit fabbff6 configured, judged by no row), the block draws 1.315 mW enabled and 0.007 uA with EN low, against 1.313 mW and 0.007 uA with GAIN high, and the stack current settles in 1.15 us with one rise.
+GAIN is a static CMOS input that loads the pin with two small gates. A nor of GAIN and the inverted enable drives the switch, so the switch is open whenever EN is low and the block powers up in whichever mode GAIN selects once the bias has settled. GAIN may change at any time while the block runs. After an edge the output and the stack current settle within 1.2 to 2.0 ns (5% of their final values, the stack current taken as its mean over whole tone periods), and the stack current does not move: the GAIN-edge benches read 0.672 mA at ss_cold and 1.005 mA at ff_cold on both sides of each edge. In those benches the supply ramps, EN rises in full gain, and GAIN then falls or rises through 1 kohm with a 1 ns edge under a -40 dBm tone. The edge rows run at ss_cold and ff_cold only, because one extracted run of an edge deck takes 8 to 18 minutes on one core. On the core of commit fabbff6, before the diodes and the retune, with GAIN held low through the whole startup deck at tt (a scratch copy of the deck that its CI run configured, judged by no row), the block draws 1.315 mW enabled and 0.007 uA with EN low, against 1.313 mW and 0.007 uA with GAIN high, and the stack current settles in 1.15 us with one rise.
 
 .. image:: plots/gain_switch.png
 
@@ -206,77 +213,77 @@ Low gain (GAIN low), the project's own rows on the extracted core, from the same
      - mismatch
    * - Gain step, S21 at 2.44 GHz full minus low (dB)
      - 9 to 13
-     - 10.49
-     - 9.60
-     - 10.36
-     - 11.29
-     - 9.38
+     - 10.87
+     - 10.03
+     - 10.85
+     - 11.45
+     - 9.80
    * - Gain step from 2.400 to 2.4835 GHz, lowest (dB)
      - at least 9
-     - 10.08
-     - 9.26
-     - 9.99
-     - 10.77
-     -
+     - 10.55
+     - 9.71
+     - 10.50
+     - 11.09
+     - 9.47
    * - Gain step from 2.400 to 2.4835 GHz, highest (dB)
      - at most 13
-     - 10.79
-     - 9.86
-     - 10.66
-     - 11.66
-     -
+     - 11.10
+     - 10.27
+     - 11.11
+     - 11.69
+     - 11.21
    * - S21 at 2.44 GHz (dB)
      -
-     - 4.14
-     - 3.63
-     - 2.69
-     - 4.73
+     - 2.54
+     - 2.21
+     - 1.16
+     - 2.98
      -
    * - S11 in band, worst (dB)
      - at most -8
-     - -18.7
-     - -17.0
-     - -16.9
-     - -19.1
-     - -16.6
+     - -17.4
+     - -16.1
+     - -16.1
+     - -17.7
+     - -15.9
    * - Rollett K from 0.1 to 10 GHz, lowest
      - above 1
-     - 22.1
-     - 20.1
-     - 22.6
-     - 23.0
+     - 32.6
+     - 28.6
+     - 33.3
+     - 33.5
      -
    * - Magnitude of delta, highest
      - below 1
      - 0.85
      - 0.85
-     - 0.87
+     - 0.85
      - 0.85
      -
    * - NF at 2.44 GHz (dB)
      - at most 15
-     - 7.97
-     - 8.60
-     - 7.64
-     - 6.97
-     - 8.82
+     - 8.38
+     - 8.98
+     - 8.05
+     - 7.37
+     - 9.21
    * - IIP3, tones of -35 dBm at 2.43 and 2.45 GHz (dBm)
      - at least -3 at tt
-     - -2.77
+     - -2.87
      -
      -
      -
      -
    * - IM3 slope, tones of -35 to -30 dBm
      - 2.7 to 3.3 at tt
-     - 2.93
+     - 2.94
      -
      -
      -
      -
    * - M1's share of IIP3, from the IM3 at L1A (dBm)
      - at least +3 at tt (budget)
-     - 8.5
+     - 6.5
      -
      -
      -
@@ -286,31 +293,31 @@ Low gain (GAIN low), the project's own rows on the extracted core, from the same
      -
      -
      - 1.6
-     - 1.6
+     - 1.2
      -
    * - Output settled after GAIN rises (ns)
      - at most 1000
      -
      -
+     - 1.6
      - 2.0
-     - 2.5
      -
    * - Model S21 at 2.44 GHz minus the transistors' (dB)
      - at most 0.5
      - 0.030
-     - 0.036
      - 0.035
-     - 0.025
+     - 0.034
+     - 0.026
      -
 
-The mismatch column is the worst of 20 fixed-seed samples at tt and ss_hot for the step and NF and at tt and ss_cold for S11. The step is held to 9 to 13 dB at 2.44 GHz and across the band, so an AGC knows it within 2 dB of 11 dB on every channel at every corner. It falls toward the upper band edge, by 0.40 dB at tt and 0.34 dB at ss_hot from its 2.44 GHz value, and lies within 0.71 dB across the band at tt. The smallest step lies at ss_hot, where the switch's on-resistance and the shunt are highest (about 43 and 47 ohm in the model bench's block runs, against 31 and 42 ohm at tt). The low-gain intercept is a row at tt only, as the NOAR specification reads the full-gain intercept. The model bench reads it on the transistors at the other corners too, with the same -35 dBm tones: -2.9 dBm at ss_hot, -5.8 dBm at ss_cold and -2.8 dBm at ff_cold (``make records``, not judged by any row). At ss_cold M2 runs at its lowest current and sets the intercept, and M1's share lies 10.6 dB above it there.
+The mismatch column is the worst of 20 fixed-seed samples at tt and ss_hot for the step, across the band too, and NF, and at tt and ss_cold for S11. The step is held to 9 to 13 dB at 2.44 GHz and across the band, so an AGC knows it within 2 dB of 11 dB on every channel at every corner. It falls toward the upper band edge, by 0.32 dB at tt and at ss_hot from its 2.44 GHz value, and lies within 0.55 dB across the band at tt. The smallest step lies at ss_hot, where the switch's on-resistance and the shunt are highest (about 43 and 41 ohm in the model bench's block runs, against 31 and 37 ohm at tt). The low-gain intercept is a row at tt only, as the NOAR specification reads the full-gain intercept. The model_twotone bench reads it on the transistors at the other corners too, with the same -35 dBm tones: -2.97 dBm at ss_hot, -6.01 dBm at ss_cold and -2.96 dBm at ff_cold (``make records``, not judged by any row), so the intercept misses -3 dBm at ss_cold and lies within 0.04 dB of it at ss_hot and ff_cold. At ss_cold M2 runs at its lowest current and sets the intercept, and M1's share lies 10.0 dB above it there. The revision that follows makes the intercept a row at every corner (signoff/pending).
 
 .. image:: plots/gain_step.png
 
 Views
 -----
 
-The extracted netlist is the view to simulate. The drawn blocks carry no wiring, so the SPICE schematic alone is a different amplifier: with the present tune it peaks at 2.60 GHz at tt with Rollett K of 0.62 (``signoff sim signoff/noar.toml sp --corner tt --schematic``), while the extracted core peaks at 2.33 GHz with K of 1.45.
+The extracted netlist is the view to simulate. The drawn blocks carry no wiring, so the SPICE schematic alone is a different amplifier: with the present tune it peaks at 2.62 GHz at tt with a worst in-band S21 of 13.2 dB (``signoff sim signoff/noar.toml sp --corner tt --schematic`` at commit b14f7be), while the extracted core peaks at 2.33 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +327,7 @@ The extracted netlist is the view to simulate. The drawn blocks carry no wiring,
      - Made by
    * - Extracted netlist of noar_core, with wiring capacitance (the simulation view)
      - build/extracted/noar_core.spice
-     - ``make extracted`` (part of ``make``), which runs ``signoff extract signoff/noar_core.toml``
+     - ``make extracted`` (part of ``make``): layout/extracted.py takes Magic's netlist of the drawing with each ESD diode reduced to its metal, from signoff's pex step, and adds the two diode instances, because Magic cannot extract them
    * - SPICE schematic, one subcircuit a block, and noar_lna with the coils
      - ``circuits/*.sp``
      - hand-written
@@ -339,73 +346,73 @@ The extracted netlist is the view to simulate. The drawn blocks carry no wiring,
 
 The coils stay lumped models (noar_coil, Q = 10 at 2.4 GHz) in every view. noar_lna joins them to the core and joins VG1D to VG1.
 
-The LEF is written from the built GDS by layout/lef.py. It gives the macro as a CLASS BLOCK of 294.6 um by 138.7 um with its origin at the lower left corner, and each of the eleven pins as the whole piece of metal its label sits on: RFIN, RFOUT, L1A, L1B and LD on TopMetal1, EN, GAIN, VG1 and VG1D on Metal4, VDD on Metal3 and VSS on Metal5. Every other shape of Metal1 to Metal5 and TopMetal1 is an obstruction. Nothing is drawn on TopMetal2, so the LEF leaves that layer free over the core, and a chip team that must keep TopMetal2 routes off the RF nets and the MIM capacitors has to add that blockage at the level above. The pins hold no antenna figures.
+The LEF is written from the built GDS by layout/lef.py. It gives the macro as a CLASS BLOCK of 294.6 um by 153.7 um with its origin at the lower left corner, and each of the eleven pins as the whole piece of metal its label sits on: RFIN, RFOUT, L1A, L1B and LD on TopMetal1, EN, GAIN, VG1 and VG1D on Metal4, VDD on Metal3 and VSS on Metal5. Every other shape of Metal1 to Metal5 and TopMetal1 is an obstruction. Nothing is drawn on TopMetal2, so the LEF leaves that layer free over the core, and a chip team that must keep TopMetal2 routes off the RF nets and the MIM capacitors has to add that blockage at the level above. The pins hold no antenna figures.
 
 Both MOS models of the kit
 --------------------------
 
-The kit describes its MOS in a default model, which the extraction emits and every row judges, and in an RF mode (rfmode=1: non-quasi-static charge, gate resistance and the substrate network), in which M1's fingers carry about 0.2 pF less gate capacitance. The tanks are centred between the two. ``make rfmode`` is a design run that no row reads and that judges nothing. It copies the extracted netlist, sets rfmode=1 on every finger whose gate is M1's or M2's, and runs the sp and noise benches on both netlists. The figures below are from that run on the core of this datasheet at commit fabbff6, in both gain modes (doc/records/rfmode.csv).
+The kit describes its MOS in a default model, which the extraction emits and every row judges, and in an RF mode (rfmode=1: non-quasi-static charge, gate resistance and the substrate network), in which M1's fingers carry about 0.2 pF less gate capacitance. Either description may be the better one for either device, so the tanks are centred between them and the amplifier is held stable with each of the four combinations. ``make rfmode`` is a design run that no row reads and that judges nothing. It copies the extracted netlist three times, sets rfmode=1 on every finger whose gate is M1's, M2's or both, and runs the sp, noise, lowgain and lowgain_noise benches on the four netlists. The figures below are from that run on the core of this datasheet at commit b14f7be (doc/records/rfmode.csv). Each cell gives the default model, M1 alone in the RF mode, M2 alone in the RF mode, and both in the RF mode.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (default, M1 in RF mode, M2 in RF mode, both)
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
-   * - S21 in band, worst (dB), default and RF mode
-     - 14.0, 14.8
-     - 12.7, 13.7
-     - 12.4, 13.7
-     - 15.4, 15.5
+   * - S21 in band, worst (dB)
+     - 12.9, 14.4, 14.1, 13.9
+     - 11.7, 13.3, 13.0, 13.0
+     - 11.4, 13.2, 12.7, 12.9
+     - 13.9, 15.5, 14.9, 14.6
    * - S21 peak frequency (GHz)
-     - 2.34, 2.55
-     - 2.32, 2.55
-     - 2.32, 2.54
-     - 2.37, 2.56
+     - 2.33, 2.45, 2.41, 2.55
+     - 2.32, 2.45, 2.39, 2.54
+     - 2.32, 2.45, 2.39, 2.53
+     - 2.35, 2.46, 2.43, 2.56
    * - Worst in-band S21 below the peak (dB)
-     - 1.31, 1.25
-     - 1.40, 0.98
-     - 1.57, 0.95
-     - 1.19, 1.85
+     - 1.16, 0.14, 0.26, 1.04
+     - 1.32, 0.11, 0.42, 0.88
+     - 1.46, 0.11, 0.54, 0.86
+     - 1.01, 0.24, 0.15, 1.33
    * - S11 in band, worst (dB)
-     - -14.0, -12.0
-     - -12.3, -14.1
-     - -12.6, -14.6
-     - -13.4, -10.4
+     - -13.7, -13.5, -13.9, -13.0
+     - -11.8, -14.6, -12.1, -14.7
+     - -12.2, -14.8, -12.3, -15.0
+     - -15.3, -12.2, -14.4, -11.6
    * - Rollett K, lowest
-     - 1.45, 1.47
-     - 1.57, 1.60
-     - 1.42, 1.40
-     - 1.33, 1.36
+     - 2.19, 1.40, 3.32, 2.27
+     - 2.28, 1.47, 3.46, 2.36
+     - 2.19, 1.33, 3.36, 2.21
+     - 2.15, 1.36, 3.29, 2.25
    * - NF at 2.44 GHz (dB)
-     - 3.44, 3.64
-     - 4.10, 4.29
-     - 3.21, 3.38
-     - 2.78, 2.96
+     - 3.44, 3.52, 3.45, 3.58
+     - 4.11, 4.17, 4.11, 4.23
+     - 3.22, 3.28, 3.22, 3.33
+     - 2.77, 2.86, 2.79, 2.91
    * - Low gain: gain step at 2.44 GHz (dB)
-     - 10.49, 10.52
-     - 9.60, 9.81
-     - 10.36, 10.70
-     - 11.29, 11.01
+     - 10.87, 11.40, 11.57, 11.12
+     - 10.03, 10.63, 10.80, 10.48
+     - 10.85, 11.55, 11.66, 11.44
+     - 11.45, 11.98, 12.02, 11.50
    * - Low gain: S11 in band, worst (dB)
-     - -18.7, -22.6
-     - -17.0, -22.3
-     - -16.9, -21.5
-     - -19.1, -19.8
+     - -17.4, -20.5, -17.8, -20.8
+     - -16.1, -19.9, -16.4, -20.4
+     - -16.1, -19.5, -16.4, -19.9
+     - -17.7, -19.3, -18.0, -19.4
    * - Low gain: Rollett K, lowest
-     - 22.1, 26.1
-     - 20.1, 24.0
-     - 22.6, 25.4
-     - 22.9, 26.2
+     - 32.5, 28.6, 44.1, 38.0
+     - 28.6, 24.8, 40.9, 34.8
+     - 33.2, 28.5, 43.5, 37.5
+     - 33.5, 30.2, 42.8, 38.1
    * - Low gain: NF at 2.44 GHz (dB)
-     - 7.97, 7.74
-     - 8.60, 8.41
-     - 7.64, 7.44
-     - 6.97, 6.72
+     - 8.38, 8.05, 8.41, 8.09
+     - 8.98, 8.69, 9.01, 8.73
+     - 8.05, 7.75, 8.08, 7.79
+     - 7.37, 7.01, 7.40, 7.05
 
-Over 20 mismatch samples at ss_cold the worst in-band S21 is 11.9 dB with the default model and 12.9 dB in the RF mode. Every limit of the NOAR specification with a bench in this run is met with both models, and so are the low-gain rows that it runs (step, S11, K and NF). The low-gain intercept and the GAIN edges were not run in the RF mode.
+Over 20 mismatch samples at ss_cold the worst in-band S21 is 10.96 dB with the default model and 12.28 dB with both devices in the RF mode (doc/records/rfmode_mismatch.csv). Every limit of the NOAR specification with a bench in this run is met with every combination, and so are the low-gain rows that it runs (step, S11, K and NF). With M1 alone in the RF mode the interstage tank moves up toward the output tank, the response peaks in the band at 2.45 GHz, and Rollett K is lowest in that combination (1.33 at ss_cold). RDAMP across Ld holds it: without it that combination gave K of 0.79 at tt and 0.68 at ff_cold. The low-gain intercept and the GAIN edges were not run in the RF mode.
 
 Model
 -----
@@ -413,21 +420,22 @@ Model
 model/noar_lna.va is a small-signal Verilog-A model of the whole amplifier with its coils in both gain modes, compiled by OpenVAF (``make model``). Its pins are rfin, rfout and vdd, and ground is implicit. The mode is the integer parameter gain, 1 for full gain (the default) and 0 for low gain, so a receiver's AGC model selects it on the model card. The model is written from the circuit's own equations, with the internal nodes g1, l1a, x, g2, plate, switch and ld of the schematic:
 
 - LS and C1 shunt rfin, and M1's gate g1 is held at RF by CG1 and fed through RG1.
+- Each ESD diode is its junction capacitance in series with its resistance, from rfin to the vdd pin and from ground to rfin, and the pad cpad (80 fF by default) shunts rfin.
 - M1 carries i = gm1·vgs + gmb1·vbs + gds1·vds from l1a to rfin, and its charge is the nine coefficients cxy = dQx/dVy of its gate, drain and source.
 - L1 runs from l1a to x, and x is a node of the model with C3 and its wiring to ground, so the signal that X carries is kept (12% of L1A's at 2.44 GHz in an AC run of the transistors' deck at tt).
 - C4 couples l1a to M2's gate g2, which RG2 feeds.
 - The gain step hangs from g2: cblock to the plate, rshunt from the plate to the switch net, and rbleed from the switch net to ground. The switch is the resistance r_on from the switch net to ground when gain = 0 and the capacitance c_off when gain = 1.
 - M2 carries i = gm2·vgs + gm3·vgs³ + gmb2·vbs + gds2·vds from ld to x, with its nine charge coefficients.
-- Ld runs from the vdd pin to ld, with C5 to ground and C2 in series to rfout.
+- Ld runs from the vdd pin to ld with RDAMP across it, with C5 to ground and C2 in series to rfout.
 - The wiring of the drawn core is nineteen capacitances, to ground at each node and between the pairs of nodes that the extraction couples. Each resistor's own capacitance to the substrate is added to the wiring of the nets at its ends.
 
-Each coil has the series loss 2π·f_q·L/q_coil, with q_coil = 10 at f_q = 2.4 GHz as the NOAR specification defines the coils, and each coil is written as the equation of a node that carries its current. Noise comes from the drain noise of M1 and M2 (sid1, sid2), the thermal noise of RG1, RG2, rshunt, rbleed and, in low gain, r_on, and the three coil losses. The model holds no DC operating point, so the vdd pin is coupled at RF only, through an ideal 1 nF block, and the supply's own impedance then loads Ld as it does in the circuit. It is continuous-time only. A change of gain is a new operating state, not an edge in time: the GAIN-edge response is that of the transistors (Low-gain mode).
+Each coil has the series loss 2π·f_q·L/q_coil, with q_coil = 10 at f_q = 2.4 GHz as the NOAR specification defines the coils, and each coil is written as the equation of a node that carries its current. Noise comes from the drain noise of M1 and M2 (sid1, sid2), the thermal noise of RG1, RG2, RDAMP, rshunt, rbleed, the diodes' series resistances and, in low gain, r_on, and the three coil losses. The model holds no DC operating point, so the vdd pin is coupled at RF only, through an ideal 1 nF block, and the supply's own impedance then loads Ld as it does in the circuit. It is continuous-time only. A change of gain is a new operating state, not an edge in time: the GAIN-edge response is that of the transistors (Low-gain mode).
 
-The model bench (``model`` in signoff/noar.toml, run by ``python3 -m noar.model``) derives a card at each corner and compares in both modes. It runs the extracted core in benches/model.sp twice, with GAIN high and with GAIN low (operating point, and AC and noise from 2.3 to 2.6 GHz), and takes the operating points from those runs. The model_twotone bench (``python3 -m noar.model --two-tone``), which no row reads and ``make records`` runs, adds the deck's two tones to every run, -45 dBm each in full gain and -35 dBm in low gain, read at RFOUT and at L1A. M1 and M2 are simulated from their schematic blocks at their terminal voltages, driven at one terminal at a time at 2.44 GHz, once for their drain noise, and with two 10 mV tones at M2's gate for gm3. The switch is simulated from its schematic block at the voltages of its gate and drain in each mode's run and driven at its drain at 2.44 GHz: r_on is the inverse of the real part of its admittance with the gate high, and c_off the imaginary part over ω with the gate low. Each device is simulated as the fingers that the layout draws, with pre_layout=0, because the kit's fringe capacitance belongs to each device, and the wiring comes from the extracted netlist instead. The capacitors and resistors of the core are sized from the extracted netlist and simulated at the corner, each resistor driven from each end for its value and its capacitance there, the coils are read from the netlist, and the wiring capacitances are summed from it. The bench then runs the model in the same deck in each mode and prints s21_error_db (full gain) and s21_lowgain_error_db (low gain), the magnitude of the difference of the two S21 at 2.44 GHz, with the step, S11 and NF of both views, and with two tones also the IIP3 of both views and M1's share of the transistors' IIP3. It fails on any ngspice error line, a missing plot or a record short of its stop. The transistors' S21 at 2.44 GHz equals the sp and lowgain benches' at every corner (14.62 and 4.14 dB at tt). signoff labels the model figures as schematic, because the bench lists the schematic blocks of M1, M2 and the gain step among its cells, while the transistors it compares with are the extracted core.
+The model bench (``model`` in signoff/noar.toml, run by ``python3 -m noar.model``) derives a card at each corner and compares in both modes. It runs the extracted core in benches/model.sp twice, with GAIN high and with GAIN low (operating point, and AC and noise from 2.3 to 2.6 GHz), and takes the operating points from those runs. The model_twotone bench (``python3 -m noar.model --two-tone``), which no row reads and ``make records`` runs, adds the deck's two tones to every run, -45 dBm each in full gain and -35 dBm in low gain, read at RFOUT and at L1A. M1 and M2 are simulated from their schematic blocks at their terminal voltages, driven at one terminal at a time at 2.44 GHz, once for their drain noise, and with two 10 mV tones at M2's gate for gm3. The switch is simulated from its schematic block at the voltages of its gate and drain in each mode's run and driven at its drain at 2.44 GHz: r_on is the inverse of the real part of its admittance with the gate high, and c_off the imaginary part over ω with the gate low. Each device is simulated as the fingers that the layout draws, with pre_layout=0, because the kit's fringe capacitance belongs to each device, and the wiring comes from the extracted netlist instead. The capacitors and resistors of the core are sized from the extracted netlist and simulated at the corner, each resistor driven from each end for its value and its capacitance there, each ESD diode is simulated with its pad pin at RFIN's operating voltage and its VDD pin at the supply's and split into a capacitance and a series resistance at 2.44 GHz, the pad is read from the deck's Cpad line and kept in the transistors' deck while the model carries it, the coils are read from the netlist, and the wiring capacitances are summed from it. The bench then runs the model in the same deck in each mode and prints s21_error_db (full gain) and s21_lowgain_error_db (low gain), the magnitude of the difference of the two S21 at 2.44 GHz, with the step, S11 and NF of both views, and with two tones also the IIP3 of both views and M1's share of the transistors' IIP3. It fails on any ngspice error line, a missing plot or a record short of its stop. The transistors' S21 at 2.44 GHz equals the sp and lowgain benches' at every corner (14.62 and 4.14 dB at tt). signoff labels the model figures as schematic, because the bench lists the schematic blocks of M1, M2 and the gain step among its cells, while the transistors it compares with are the extracted core.
 
 The cards of the four corners are recorded in doc/records/model_parameters.csv. To use the model in a receiver netlist, load build/model/noar_lna.osdi with ``pre_osdi`` and instance it as ``N1 rfin rfout vdd noar_model`` with a card from a model bench run (model_parameters.txt in its run folder), adding ``gain=0`` for low gain. Every parameter that the circuits fix has that value as its default: the coils of noar_lna, and the capacitors, gate feeds and the gain step's block, shunt and bleed as the kit's devices read at tt and 27 C (a test compares them). The device figures of M1, M2 and the switch and the wiring have no useful default, so an instance without a card does not amplify.
 
-.. list-table:: Model against the transistors at 2.44 GHz (``make records`` at commit daa9d30, extracted core and model in the same deck)
+.. list-table:: Model against the transistors at 2.44 GHz (``make records`` at commit 32ab25d, extracted core and model in the same deck)
    :header-rows: 1
 
    * - Figure
@@ -436,66 +444,66 @@ The cards of the four corners are recorded in doc/records/model_parameters.csv. 
      - ss_cold
      - ff_cold
    * - Full gain: S21, transistors and model (dB)
-     - 14.62, 14.72
-     - 13.23, 13.32
-     - 13.05, 13.15
-     - 16.03, 16.12
+     - 13.41, 13.50
+     - 12.24, 12.33
+     - 12.01, 12.10
+     - 14.42, 14.52
    * - Full gain: NF, transistors and model (dB)
      - 3.44, 3.41
-     - 4.10, 4.06
-     - 3.21, 3.18
-     - 2.78, 2.76
+     - 4.11, 4.08
+     - 3.22, 3.19
+     - 2.77, 2.75
    * - Full gain: IIP3 at -45 dBm, transistors and model (dBm)
-     - -7.1, -10.7
-     - -6.8, -9.3
-     - -11.0, -12.0
-     - -10.5, -13.0
+     - -7.0, -10.3
+     - -6.9, -9.3
+     - -10.8, -11.7
+     - -9.6, -12.0
    * - Full gain: M1's share of the transistors' IIP3 (dBm)
-     - -9.4
-     - -9.5
-     - -12.9
-     - -11.7
+     - -9.7
+     - -9.8
+     - -13.0
+     - -11.2
    * - Low gain: S21, transistors and model (dB)
-     - 4.14, 4.17
-     - 3.63, 3.66
-     - 2.69, 2.73
-     - 4.73, 4.76
+     - 2.54, 2.57
+     - 2.21, 2.25
+     - 1.16, 1.19
+     - 2.98, 3.00
    * - Low gain: step, transistors and model (dB)
-     - 10.49, 10.55
-     - 9.60, 9.65
-     - 10.36, 10.42
-     - 11.29, 11.36
+     - 10.87, 10.93
+     - 10.03, 10.08
+     - 10.85, 10.91
+     - 11.45, 11.51
    * - Low gain: NF, transistors and model (dB)
-     - 7.97, 7.95
-     - 8.60, 8.57
-     - 7.64, 7.62
-     - 6.97, 6.96
+     - 8.38, 8.36
+     - 8.98, 8.95
+     - 8.05, 8.03
+     - 7.37, 7.35
    * - Low gain: IIP3 at -35 dBm, transistors and model (dBm)
-     - -2.8, -1.2
-     - -2.9, -0.4
-     - -5.8, -2.7
-     - -2.8, -2.6
+     - -2.9, -0.3
+     - -3.0, 0.1
+     - -6.0, -2.2
+     - -3.0, -1.3
    * - Low gain: M1's share of the transistors' IIP3 (dBm)
-     - 8.5
-     - 6.8
+     - 6.5
+     - 6.1
+     - 4.0
      - 4.8
-     - 6.2
    * - Switch r_on and c_off in the card (ohm, fF)
      - 31.1, 13.7
      - 42.9, 13.9
      - 35.8, 13.7
      - 25.1, 13.5
 
-At 2.44 GHz the model's S21 lies 0.09 dB above the transistors' in full gain and 0.02 to 0.04 dB above in low gain at every corner, against a budget of 0.2 dB. Across 2.3 to 2.6 GHz its S21 is within 0.1 dB in both modes, its NF within 0.04 dB, and its S11 within 0.3 dB in full gain and within 0.006 in magnitude in low gain, where S11 lies between -18 and -32 dB and the same magnitude moves it by up to 1.4 dB. That remaining difference was not broken down. The model leaves out the gate noise of M1 and M2, the devices' non-quasi-static delay and the bias nets, which it takes as RF ground. Its IIP3 comes from M2's cubic term alone, with M1, the switch and the capacitances linear, so IIP3 is printed beside the transistors' and judged by no row. In full gain it lies 1.0 to 3.6 dB below the transistors'. In low gain, where the step attenuates M2's distortion and M1's share counts, it lies 0.2 to 3.1 dB above them, and a receiver's AGC model should take the transistors' intercept from the table above.
+At 2.44 GHz the model's S21 lies 0.09 dB above the transistors' in full gain and 0.02 to 0.04 dB above in low gain at every corner, against a budget of 0.2 dB. Across 2.3 to 2.6 GHz its S21 is within 0.1 dB in both modes, its NF within 0.04 dB, and its S11 within 0.35 dB in full gain and within 0.006 in magnitude in low gain, where S11 lies between -13 and -26 dB and that magnitude moves it by up to 0.9 dB. That remaining difference was not broken down. The model leaves out the gate noise of M1 and M2, the devices' non-quasi-static delay and the bias nets, which it takes as RF ground. Its IIP3 comes from M2's cubic term alone, with M1, the switch and the capacitances linear, so IIP3 is printed beside the transistors' and judged by no row. In full gain it lies 0.9 to 3.3 dB below the transistors'. In low gain, where the step attenuates M2's distortion and M1's share counts, it lies 1.7 to 3.8 dB above them, and a receiver's AGC model should take the transistors' intercept from the table above.
 
 Linearity
 ---------
 
 IIP3 against input power per tone (``make records`` at tt) is recorded in doc/records/iip3.csv, in full gain from -60 to -20 dBm and in low gain 10 dB higher, from -50 to -10 dBm.
 
-In full gain, from -45 to -35 dBm per tone the transistors read -7.1 to -8.6 dBm and the model -10.7 to -10.5 dBm. At -50 dBm and below both records reach the numerical floor of the transient (reltol 1e-4), where the third-order products lie below -110 dBm and the IIP3 figures are not valid. From -30 dBm the transistors' IIP3 falls as they compress, and the model, which holds no higher-order term, reads higher.
+In full gain, from -45 to -35 dBm per tone the transistors read -7.0 to -8.4 dBm and the model -10.3 to -10.1 dBm. At -50 dBm and below the records reach the numerical floor of the transient (reltol 1e-4), where the third-order products lie near -115 to -140 dBm and the IIP3 figures are not valid. From -30 dBm the transistors' IIP3 falls as they compress, and the model, which holds no higher-order term, reads higher.
 
-In low gain, from -40 to -25 dBm per tone the transistors read -3.0 to -2.2 dBm and the model -1.6 to -1.0 dBm. At -45 dBm and below the products again lie near the floor (below -120 dBm). From -20 dBm the transistors' IIP3 rises to +6.3 dBm at -10 dBm, because their third-order product flattens (-53, -43 and -38 dBm at -20, -15 and -10 dBm) while the fundamental still grows, which is the higher-order distortion of M1 and M2 and not an intercept. The -35 dBm row figure lies on the straight part of both records.
+In low gain, from -40 to -25 dBm per tone the transistors read -3.1 to -2.4 dBm and the model -1.9 to -0.3 dBm. At -45 dBm and below the products again lie near the floor (below -120 dBm). From -20 dBm the transistors' IIP3 rises to +7.6 dBm at -10 dBm, because their third-order product flattens (-54, -42 and -41 dBm at -20, -15 and -10 dBm) while the fundamental still grows, which is the higher-order distortion of M1 and M2 and not an intercept. The -35 dBm row figure lies on the straight part of both records.
 
 Cascade with a mixer
 --------------------
@@ -510,23 +518,23 @@ noar/cascade.py puts the model in front of a mixer load on a 50 ohm input and ad
      - NOAR NF (dB), full and low
      - Cascade NF (dB), full and low
    * - tt
-     - 14.72, 4.17
-     - 3.41, 7.95
-     - 3.97, 9.86
+     - 13.50, 2.57
+     - 3.41, 8.36
+     - 4.14, 10.73
    * - ss_hot
-     - 13.32, 3.66
-     - 4.06, 8.57
-     - 4.72, 10.44
+     - 12.33, 2.25
+     - 4.08, 8.95
+     - 4.89, 11.21
    * - ss_cold
-     - 13.15, 2.73
-     - 3.18, 7.62
-     - 4.01, 10.25
+     - 12.10, 1.19
+     - 3.19, 8.03
+     - 4.22, 11.20
    * - ff_cold
-     - 16.12, 4.76
-     - 2.76, 6.96
-     - 3.23, 9.02
+     - 14.52, 3.00
+     - 2.75, 7.35
+     - 3.43, 9.97
 
-In full gain the mixer adds 0.48 to 0.83 dB to the receiver's noise figure. In low gain it adds 1.9 to 2.6 dB, so the cascade's noise figure rises by 5.7 to 6.2 dB with the 9.6 to 11.3 dB step, which is the price of the strong-signal mode. Other mixers are taken with ``python3 -m noar.cascade doc/records/gain_noise.csv --mixer-nf NF --mixer-gain G``.
+In full gain the mixer adds 0.68 to 1.02 dB to the receiver's noise figure. In low gain it adds 2.3 to 3.2 dB, so the cascade's noise figure rises by 6.3 to 7.0 dB with the 10.0 to 11.5 dB step, which is the price of the strong-signal mode. Other mixers are taken with ``python3 -m noar.cascade doc/records/gain_noise.csv --mixer-nf NF --mixer-gain G``.
 
 S-parameter files
 -----------------
@@ -555,4 +563,4 @@ The gain step and the GAIN edge are plotted in Low-gain mode.
 What was run
 ------------
 
-The tables of electrical characteristics in both modes come from the sign-off run in CI, on the extracted core at the four corners of the lock and over 20 mismatch samples, with the GAIN edges at ss_cold and ff_cold only. The model, linearity and cascade tables come from ``make records``, which ran the model_twotone bench in both modes at the four corners and at nine two-tone levels at tt. The crossings of the specification's ranges that CI does not run were run once, and the Crossings document holds them, without the two-tone and GAIN-edge benches. ``make rfmode`` ran the sp and noise benches in both gain modes at the four corners and S21 over 20 mismatch samples at ss_cold on both MOS models of the kit, as a design run that no row reads. The GAIN-edge decks ran once at tt outside CI (``signoff sim signoff/noar.toml gain_switch_low gain_switch_full --corner tt``, judged by no row): the output settled 1.2 ns after GAIN fell and 2.0 ns after it rose, with the stack current at 1.001 to 1.002 mA on both sides. Not run: the low-gain intercept and the GAIN edges with the kit's RF mode, the startup deck with GAIN low at any corner but tt, the GAIN-edge benches at ss_hot, the coils as drawn inductors (they are lumped models with Q = 10), pads and ESD, and any silicon.
+The tables of electrical characteristics in both modes come from the sign-off run in CI at commit b14f7be, on the extracted core with its ESD diodes and 80 fF of pad at the four corners of the lock and over 20 mismatch samples, with the GAIN edges at ss_cold and ff_cold only. The model, linearity and cascade tables come from ``make records``, which ran the model_twotone bench in both modes at the four corners and at nine two-tone levels at tt. The crossings of the specification's ranges that CI does not run were run once on the same core, and the Crossings document holds them, without the two-tone and GAIN-edge benches. ``make rfmode`` ran the sp, noise, lowgain and lowgain_noise benches at the four corners with each of the four combinations of the two devices' MOS models, and S21 over 20 mismatch samples at ss_cold with the default model and with both devices in the RF mode, as a design run that no row reads. Not run: the low-gain intercept and the GAIN edges with the kit's RF mode, the GAIN-edge decks at tt and ss_hot and the startup deck with GAIN low on this core, any discharge through the ESD diodes (see Protection), the coils as drawn inductors (they are lumped models with Q = 10), and any silicon.

@@ -341,7 +341,7 @@ The budgets of the protected core are a worst in-band S21 of 14.5 dB at tt with 
      - 1.09 and 1.12
      - 1.38 (tt)
 
-The first attempt misses the stability requirement, which is binding for a block that must work with either model, and the damping that holds K costs about 1 dB of gain at every corner. A flat band within 1.0 dB needs lower tank Q still, and the second attempt shows that this costs another 0.6 dB. The figure of merit at tt falls from 40 to about 31 with the damping. The gain budgets, the flatness budget, the RF mode's NF at tt (3.58 dB) and the figure of merit stay missed. Every limit of the NOAR specification is still met (see the README).
+The first attempt misses the stability requirement, which is binding for a block that must work with either model, and the damping that holds K costs about 1 dB of gain at every corner. A flat band within 1.0 dB needs lower tank Q still, and the second attempt shows that this costs another 0.6 dB. The figure of merit at tt falls from 39 to 30 with the damping (30.0 on the drawn core in CI). The gain budgets, the flatness budget, the RF mode's NF at tt (3.58 dB) and the figure of merit stay missed. Every limit of the NOAR specification is still met (see the README).
 
 Divider legs in the kit's LVS deck
 ----------------------------------
@@ -352,3 +352,8 @@ Extraction refused with the layout faults
 -----------------------------------------
 
 ``signoff extract`` writes no netlist when the drawing differs from the schematic, so a layout fault's build stopped without one. layout/extracted.py takes Magic's netlist from signoff's pex step on a copy of the core without the diodes, which writes it as drawn, and adds the diode instances. Even so, signoff simulates the project's own extracted netlist only where it matches the schematic: under the C1 slip and the shortened gain-step shunt every bench of signoff/noar.toml stops with "not an extraction of this cell", and those faults give no figure there. They are listed in signoff/pending with a 'tool:' reason, and lvs in signoff/noar_core.toml catches both patches.
+
+Model transient stalling on the vdd diode
+-----------------------------------------
+
+With the ESD diodes in the model, the first ``make records`` stopped at tt: the model's two-tone transient read "Timestep too small; time = 2.60722e-14 ... trouble with node vdd" (build/records/corners, model_full.log), while ss_hot, ss_cold and ff_cold ran. Removing RDAMP, the vdd diode or the pad from the card let it run, so the stall came from the vdd diode's capacitance sitting on the pin, which the bench feeds through 1 ohm, next to the model's ideal 1 nF block to its RF supply node. The vdd diode now returns to that supply node, as Ld does, which is the same at RF, and the transient at tt then ran to its end.

@@ -1,16 +1,17 @@
 # NOAR
 
-NOAR is a 2.4 GHz low-noise amplifier hard block for a wireless sensor-node receiver, in IHP SG13G2 with sg13_lv MOS, for a 1.08 to 1.32 V supply and -40 to 85 C. A common-gate stage M1 takes the 50 ohm input at its source, and a common-source stage M2 sits above it in the same DC current, so both stages share about 1.0 mA. The interstage coil L1 carries that current from node X down to M1's drain, and C3 bypasses X. A shunt capacitor C1 beside the input coil LS sets, with LS, the source susceptance seen by M1, so that noise match and power match meet at low current with an on-chip size of LS. A constant-gm generator with a replica stack makes both gate voltages, and EN turns the whole block off.
+NOAR is a 2.4 GHz low-noise amplifier hard block for a wireless sensor-node receiver, in IHP SG13G2 with sg13_lv MOS, for a 1.08 to 1.32 V supply and -40 to 85 C. A common-gate stage M1 takes the 50 ohm input at its source, and a common-source stage M2 sits above it in the same DC current, so both stages share about 1.0 mA. The interstage coil L1 carries that current from node X down to M1's drain, and C3 bypasses X. A shunt capacitor C1 beside the input coil LS sets, with LS, the source susceptance seen by M1, so that noise match and power match meet at low current with an on-chip size of LS. A constant-gm generator with a replica stack makes both gate voltages, and EN turns the whole block off. The kit's 2 kV ESD diodes are drawn at RFIN, and the input is matched for a pad of 80 fF, which every bench places at RFIN. RDAMP, about 2.0 kohm across the drain coil Ld, lowers the output tank's Q so that the amplifier stays stable with either of the kit's MOS descriptions for either device.
 
 The technique follows Baimei Liu and Chunhua Wang, "Low-Power LNA Drops Noise At 2.4 GHz", Electronic Design, February 2010.
 
 ## Block diagram
 
 ```
-                 VDD
-                  |
-                  Ld (coil)
-                  |
+                 VDD --+
+                  |    |
+                  Ld   RDAMP
+               (coil)  |
+                  |    |
                   LD --+-- C2 -- RFOUT
                   |    +-- C5 -- VSS
   VG2 - RG2 - g2 -| M2
@@ -25,6 +26,9 @@ The technique follows Baimei Liu and Chunhua Wang, "Low-Power LNA Drops Noise At
                   |
                  RFIN --+-- LS (coil) -- VSS
                         +-- C1 -- VSS
+                        +-- diodevdd_2kv -- VDD
+                        +-- diodevss_2kv -- VSS
+                        +-- pad (80 fF, the integrator's)
 
   EN -- power-down -- bias (constant gm, start-up, replica stack) -- VG1, VG2
 
@@ -34,15 +38,15 @@ The technique follows Baimei Liu and Chunhua Wang, "Low-Power LNA Drops Noise At
   GAIN, ENB -- nor -- MSW gate
 ```
 
-In low gain (GAIN low) the switch MSW closes a shunt of the block capacitor CB (2.95 pF) and RSH (about 42 ohm) from M2's gate to ground, which attenuates the signal ahead of M2 and raises the input-referred IIP3. Nothing sits in series with the RF current, the stack current is the same in both modes, and RBLEED (65 kohm) gives the plate between CB and RSH a DC path so that a GAIN edge finds no charge on it. The nor of GAIN and ENB keeps the switch off whenever EN is low, and GAIN sees two small gates. The block is circuits/noar_gain_step.sp.
+In low gain (GAIN low) the switch MSW closes a shunt of the block capacitor CB (2.95 pF) and RSH (about 37 ohm) from M2's gate to ground, which attenuates the signal ahead of M2 and raises the input-referred IIP3. Nothing sits in series with the RF current, the stack current is the same in both modes, and RBLEED (65 kohm) gives the plate between CB and RSH a DC path so that a GAIN edge finds no charge on it. The nor of GAIN and ENB keeps the switch off whenever EN is low, and GAIN sees two small gates. The block is circuits/noar_gain_step.sp.
 
-The coils are lumped models with Q = 10 at 2.4 GHz and stay outside the core. Everything else is the core (noar_core), which is drawn (layout/noar_core.py) and judged as extracted. noar_lna joins the core's pins to the coils and closes the bias loop by joining VG1D to VG1.
+The coils are lumped models with Q = 10 at 2.4 GHz and stay outside the core. Everything else is the core (noar_core), which is drawn (layout/noar_core.py) and judged as extracted. The ESD diodes are circuits/noar_esd.sp. noar_lna joins the core's pins to the coils and closes the bias loop by joining VG1D to VG1.
 
-The view to simulate is the extracted netlist, build/extracted/noar_core.spice, which `make` writes beside the GDS. The schematic in circuits/ lacks the wiring and is a different amplifier: with the present tune it peaks at 2.60 GHz at tt with Rollett K of 0.62 (`signoff sim signoff/noar.toml sp --corner tt --schematic`). The NOAR datasheet lists every view with the command that makes it.
+The view to simulate is the extracted netlist, build/extracted/noar_core.spice, which `make` writes beside the GDS: Magic's netlist of the drawing with each ESD diode reduced to its metal, because Magic cannot extract the kit's ESD devices, and the two diode instances added (layout/extracted.py). The schematic in circuits/ lacks the wiring and is a different amplifier: with the present tune it peaks at 2.62 GHz at tt (`signoff sim signoff/noar.toml sp --corner tt --schematic` at commit b14f7be), where the extracted core peaks at 2.33 GHz. The NOAR datasheet lists every view with the command that makes it.
 
 | Pin | Direction | Description |
 |---|---|---|
-| RFIN | input | 50 ohm RF input, DC at ground through LS |
+| RFIN | input | 50 ohm RF input, DC at ground through LS, with diodevdd_2kv to VDD and diodevss_2kv from VSS; matched with 80 fF of pad |
 | RFOUT | output | 50 ohm RF output, DC blocked by C2 |
 | EN | input | CMOS enable, high is on |
 | GAIN | input | CMOS gain select, high is full gain and low is the low-gain mode; ignored while EN is low |
@@ -54,30 +58,34 @@ The view to simulate is the extracted netlist, build/extracted/noar_core.spice, 
 | VG1D | bias | output of the bias error amplifier |
 | VG1 | bias | M1 gate feed (RG1), the M1 replica's gate and the VG1 pull-down |
 
+## Protection
+
+RFIN is protected by LS, which holds it at VSS for DC, by diodevdd_2kv from RFIN to VDD and by diodevss_2kv from VSS to RFIN, the kit's 2 kV diodes drawn with its PCells. A discharge that leaves by VDD also needs the pad ring's rail clamp between VDD and VSS, which is the integrator's, and the protection level is the kit's rating of its diodes with that clamp. No discharge was simulated, because the kit's compact diode models carry no snapback, breakdown current or self-heating. In operation the diodes add about 55 fF at RFIN, and the match is centred with them and with 80 fF of pad.
+
 ## Results
 
-Every figure below is from the extracted core (Magic's netlist of build/gds/noar_core.gds with its wiring capacitance, and the coils as lumped models), from the run of `signoff run signoff/noar.toml` that `make test` made in .ci/run on a clean clone at commit daa9d30, which ended in SIGNOFF PASS. Corners are those of the NOAR specification's lock: tt (1.20 V, 27 C), ss_hot (ss, 1.08 V, 85 C, high rppd and cap_cmim), ss_cold (ss, 1.08 V, -40 C, high) and ff_cold (ff, 1.32 V, -40 C, low).
+Every figure below is from the extracted core (Magic's netlist of build/gds/noar_core.gds with its wiring capacitance and the kit's two ESD diodes, 80 fF of pad at RFIN, and the coils as lumped models), from the run of `signoff run signoff/noar.toml` that `make test` made in .ci/run on a clean clone at commit b14f7be. Its spec check met all 32 rows. Its faults check stopped at the LS slip patch, whose context still held the previous L1, and commit 75d95ae mends that patch; the run at the final commit that the CI table below gives has the same figures. Corners are those of the NOAR specification's lock: tt (1.20 V, 27 C), ss_hot (ss, 1.08 V, 85 C, high rppd and cap_cmim), ss_cold (ss, 1.08 V, -40 C, high) and ff_cold (ff, 1.32 V, -40 C, low).
 
 Full gain (GAIN high):
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 in band, worst (dB) | at least 10 | 14.03 | 12.66 | 12.43 | 15.38 |
-| S21 peak (dB) and its frequency (GHz) | | 15.3 at 2.34 | 14.1 at 2.32 | 14.0 at 2.32 | 16.6 at 2.37 |
-| S11 in band, worst (dB) | at most -8 | -14.0 | -12.3 | -12.6 | -13.4 |
-| NF at 2.44 GHz (dB) | at most 5.0 (stretch 3.5 at tt) | 3.44 | 4.10 | 3.21 | 2.78 |
-| Rollett K, 0.1 to 10 GHz, lowest | above 1 | 1.45 | 1.57 | 1.42 | 1.33 |
-| Magnitude of delta, highest | below 1 | 0.85 | 0.85 | 0.87 | 0.85 |
-| Settling after the supply ramp (us) | at most 2 | 1.37 | 1.58 | 1.79 | 0.98 |
+| S21 in band, worst (dB) | at least 10 | 12.89 | 11.71 | 11.43 | 13.91 |
+| S21 peak (dB) and its frequency (GHz) | | 14.1 at 2.33 | 13.0 at 2.32 | 12.9 at 2.32 | 14.9 at 2.35 |
+| S11 in band, worst (dB) | at most -8 | -13.7 | -11.9 | -12.2 | -15.4 |
+| NF at 2.44 GHz (dB) | at most 5.0 (stretch 3.5 at tt) | 3.44 | 4.11 | 3.22 | 2.77 |
+| Rollett K, 0.1 to 10 GHz, lowest | above 1 | 2.19 | 2.28 | 2.20 | 2.15 |
+| Magnitude of delta, highest | below 1 | 0.85 | 0.85 | 0.85 | 0.85 |
+| Settling after the supply ramp (us) | at most 2 | 1.37 | 1.58 | 1.79 | 1.02 |
 | Rises of the stack current through half its final value | | 1 | 1 | 1 | 1 |
 | Bias loop phase margin (deg) | at least 45 | 113.6 | 113.2 | 114.5 | 114.1 |
 | Bias loop gain margin (dB) and unity gain (MHz) | | 27.9, 11.1 | 29.3, 7.9 | 26.5, 9.7 | 26.3, 16.0 |
-| Transient gain, -40 dBm tone (dB) | at least 10 | 14.4 | 13.0 | 12.8 | 15.8 |
+| Transient gain, -40 dBm tone (dB) | at least 10 | 13.2 | 12.0 | 11.8 | 14.2 |
 | Supply power (mW) | at most 2.4 at tt | 1.31 | 1.10 | 0.79 | 1.45 |
 | Standby current, EN low (uA) | | below 0.01 | 0.03 | below 0.01 | below 0.01 |
-| IIP3 (dBm), IM3 slope 3.26 | stretch, at least -15 | -7.1 | | | |
-| M1's share of IIP3, from the IM3 at L1A (dBm) | | -9.4 | | | |
-| Model S21 at 2.44 GHz minus the transistors' (dB) | at most 0.5 | 0.09 | 0.09 | 0.09 | 0.09 |
+| IIP3 (dBm), IM3 slope 3.25 | stretch, at least -15 | -7.0 | | | |
+| M1's share of IIP3, from the IM3 at L1A (dBm) | | -9.7 | | | |
+| Model S21 at 2.44 GHz minus the transistors' (dB) | at most 0.5 | 0.09 | 0.08 | 0.09 | 0.09 |
 | Stack current (mA) | | 1.00 | 0.93 | 0.67 | 1.00 |
 | Node X (V) | 0.30 within 80 mV | 0.33 | 0.30 | 0.29 | 0.36 |
 
@@ -85,32 +93,54 @@ Low gain (GAIN low), the project's own rows:
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Gain step, S21 at 2.44 GHz full minus low (dB) | 9 to 13 | 10.49 | 9.60 | 10.36 | 11.29 |
-| Gain step from 2.400 to 2.4835 GHz, lowest (dB) | at least 9 | 10.08 | 9.26 | 9.99 | 10.77 |
-| Gain step from 2.400 to 2.4835 GHz, highest (dB) | at most 13 | 10.79 | 9.86 | 10.66 | 11.66 |
-| S21 at 2.44 GHz (dB) | | 4.14 | 3.63 | 2.69 | 4.73 |
-| S11 in band, worst (dB) | at most -8 | -18.7 | -17.0 | -16.9 | -19.1 |
-| Rollett K, 0.1 to 10 GHz, lowest | above 1 | 22.1 | 20.1 | 22.6 | 23.0 |
-| Magnitude of delta, highest | below 1 | 0.85 | 0.85 | 0.87 | 0.85 |
-| NF at 2.44 GHz (dB) | at most 15 | 7.97 | 8.60 | 7.64 | 6.97 |
-| IIP3, tones of -35 dBm (dBm) | at least -3 at tt | -2.77 | | | |
-| IM3 slope, -35 to -30 dBm | 2.7 to 3.3 at tt | 2.93 | | | |
-| M1's share of IIP3, from the IM3 at L1A (dBm) | at least +3 (budget) | 8.5 | | | |
-| Output settled after GAIN falls (ns) | at most 1000 | | | 1.6 | 1.6 |
-| Output settled after GAIN rises (ns) | at most 1000 | | | 2.0 | 2.5 |
-| Model S21 at 2.44 GHz minus the transistors' (dB) | at most 0.5 | 0.030 | 0.036 | 0.035 | 0.025 |
+| Gain step, S21 at 2.44 GHz full minus low (dB) | 9 to 13 | 10.87 | 10.03 | 10.85 | 11.45 |
+| Gain step from 2.400 to 2.4835 GHz, lowest (dB) | at least 9 | 10.55 | 9.71 | 10.50 | 11.09 |
+| Gain step from 2.400 to 2.4835 GHz, highest (dB) | at most 13 | 11.10 | 10.27 | 11.11 | 11.69 |
+| S21 at 2.44 GHz (dB) | | 2.54 | 2.21 | 1.16 | 2.98 |
+| S11 in band, worst (dB) | at most -8 | -17.4 | -16.1 | -16.1 | -17.7 |
+| Rollett K, 0.1 to 10 GHz, lowest | above 1 | 32.6 | 28.6 | 33.3 | 33.5 |
+| Magnitude of delta, highest | below 1 | 0.85 | 0.85 | 0.85 | 0.85 |
+| NF at 2.44 GHz (dB) | at most 15 | 8.38 | 8.98 | 8.05 | 7.37 |
+| IIP3, tones of -35 dBm (dBm) | at least -3 at tt | -2.87 | | | |
+| IM3 slope, -35 to -30 dBm | 2.7 to 3.3 at tt | 2.94 | | | |
+| M1's share of IIP3, from the IM3 at L1A (dBm) | at least +3 (budget) | 6.5 | | | |
+| Output settled after GAIN falls (ns) | at most 1000 | | | 1.6 | 1.2 |
+| Output settled after GAIN rises (ns) | at most 1000 | | | 1.6 | 2.0 |
+| Model S21 at 2.44 GHz minus the transistors' (dB) | at most 0.5 | 0.030 | 0.035 | 0.034 | 0.026 |
 
-The stack current is the same in both modes: the lowgain bench reads it with GAIN low and high, and the GAIN-edge decks read 0.672 and 1.005 mA on both sides of each edge at ss_cold and ff_cold, where it never leaves its 5% band. The GAIN-edge rows run at ss_cold and ff_cold only, because one extracted run of an edge deck takes 8 to 18 minutes on one core. A run of both edge decks at tt outside CI (`signoff sim signoff/noar.toml gain_switch_low gain_switch_full --corner tt`) read 1.2 ns after GAIN fell and 2.0 ns after it rose, with 1.001 to 1.002 mA on both sides. M1's share of the low-gain IIP3 has its own budget line (at least +3 dBm at tt, 6 dB above the low-gain row), read from the IM3 at L1A by the lowgain_twotone bench.
+The stack current is the same in both modes: the lowgain bench reads it with GAIN low and high, and the GAIN-edge decks read 0.672 mA at ss_cold and 1.005 mA at ff_cold on both sides of each edge, where it never leaves its 5% band. The GAIN-edge rows run at ss_cold and ff_cold only, because one extracted run of an edge deck takes 8 to 18 minutes on one core. M1's share of the low-gain IIP3 has its own budget line (at least +3 dBm at tt, 6 dB above the low-gain row), read from the IM3 at L1A by the lowgain_twotone bench.
 
-Over 20 fixed-seed mismatch samples the worst figures are S21 11.9 dB (ss_cold), S11 -11.9 dB (ss_cold), NF 4.22 dB (ss_hot) and power 1.49 mW (tt) in full gain, and in low gain a step of 9.38 dB (ss_hot), S11 of -16.6 dB (ss_cold) and NF of 8.82 dB (ss_hot). The stack current spreads by 5.7% (one sigma) over mismatch at tt, against a budget of 5% (4.6% on the core before the gain step; the added devices change which random draws each device takes, and no change to the bias was made). Only the supply power at tt is a row. The other corners' power and the standby current come from the same startup runs, and at the fast, hot, high-supply crossing (ff, 1.32 V, 85 C) the block draws 1.90 mW enabled and 0.62 uA with EN low (Crossings document). The drawn core is 294.6 um by 138.7 um (40,861 um², reported by LVS), and `signoff run signoff/noar_core.toml` passes its DRC, LVS, extraction, LEF and its S21 row.
+Over 20 fixed-seed mismatch samples the worst figures are S21 10.96 dB (ss_cold), S11 -11.7 dB (ss_cold), NF 4.21 dB (ss_hot) and power 1.44 mW (tt) in full gain, and in low gain a step of 9.80 dB at 2.44 GHz and 9.47 to 10.39 dB across the band (ss_hot), S11 of -15.9 dB (ss_cold) and NF of 9.21 dB (ss_hot). The stack current spreads by 3.7% (one sigma) over mismatch at tt, against a budget of 5%. Only the supply power at tt is a row. The other corners' power and the standby current come from the same startup runs, and the Crossings document gives them at the crossings. The drawn core is 294.6 um by 153.7 um (45,280 um², reported by LVS), and `signoff run signoff/noar_core.toml` passes its DRC, LVS (the kit's KLayout deck, with the diodes), extraction, LEF, its S21 row and its three layout faults.
 
-The off gain-step network and the retune that pays for it leave full gain at 14.03 dB worst in-band S21 and 3.44 dB NF at tt, against 14.16 dB and 3.46 dB on the 1.0 mA core before the step (commit 7590676): 0.13 dB of S21 and no NF, within the 0.2 dB and 0.03 dB allowed. As first drawn, with the previous tune, the network cost 1.29 dB of S21 and 0.034 dB of NF, and RG2 (1.4 to 2.1 kohm), L1 (5.5 to 5.05 nH) and Ld (6.5 to 6.7 nH) were changed (Design failures document).
+### Both MOS models of the kit
 
-The tanks are centred between the kit's default MOS model, which every row judges, and its RF mode (rfmode=1), whose peaks lie about 0.2 GHz higher. `make rfmode`, a design run that no row reads, gives every binding row met with both models at the four corners in full gain, S11 of -10.4 dB or better, and 11.9 dB (default) and 12.9 dB (RF mode) worst in-band S21 over 20 mismatch samples at ss_cold. In low gain the RF mode moves the step by -0.28 to +0.34 dB (9.81 to 11.01 dB) and meets the low-gain S11, K and NF rows at every corner. The NOAR datasheet gives its figures.
+The kit describes its MOS in a default model, which every row judges, and in an RF mode (rfmode=1). `make rfmode`, a design run that no row reads, runs sp and noise in both gain modes at the four corners with M1's fingers, M2's or both in the RF mode beside the default netlist (doc/records/rfmode.csv, run at commit b14f7be). Rollett K is 2.15 or more with both devices in the default model, 2.22 or more with both in the RF mode, 1.33 or more with M1 alone in the RF mode (ss_cold) and 3.30 or more with M2 alone, at every corner. Every binding row with a bench in that run is met with every combination, S11 is -11.6 dB or better, and the worst in-band S21 over 20 mismatch samples at ss_cold is 10.96 dB with the default model and 12.28 dB with both devices in the RF mode. In low gain the step lies between 10.03 and 12.02 dB in every combination.
 
-Against the budgets the extracted core misses six. The worst in-band S21 lies up to 1.57 dB below its peak with the default model and 1.85 dB in the RF mode, against 1.5 dB. Supply power at tt is 1.31 mW against the 1.3 mW aim, the bias, replicas and gain-step nor draw 0.096 mA against 0.08 mA (supply current 1.097 mA against a 1.001 mA stack, from the current bench of `make design-current`), NF at tt is 3.44 dB against 3.4 dB, settling is 1.4 us against 0.5 us, and the stack current's mismatch spread is 5.7% against 5%. The causes and the attempts are given in the Design failures document. Every limit of the NOAR specification is met at every corner and over mismatch, and so is every low-gain row. signoff/pending is empty, and every planted fault is caught (Planted faults). The model carries both gain modes, and its S21 at 2.44 GHz is within 0.09 dB of the extracted core at every corner in full gain and within 0.04 dB in low gain, against a budget of 0.2 dB. The NOAR datasheet gives the model, the long records made with it in both modes, the cascade with a mixer, the views (extracted netlist, model, Touchstone files, LEF) and the plots.
+RDAMP is what holds K there. On the tanks of the previous core, with the diodes and the pad added, M1 alone in the RF mode gave K of 0.79 at tt and 0.68 at ff_cold, because M2's Cgd turns the interstage tank's load negative where the output tank is inductive. Damping at the output bought the most K for the gain it costs and adds 0.02 dB of NF, where a series gate resistor or damping across L1 added 0.2 to 0.5 dB (Design failures document).
 
-The bias holds gm1 within 13% of its tt value over the four corners and the four crossings (-12.8% at ss_cold, +11.2% at ff_cold), and the stack current moves by -2.5% and +2.1% at 1.08 V and 1.32 V at tt. These are schematic figures from `make design` on the final core, which no row reads. NF and S11 against C1 and LS are recorded in doc/sweeps (`make sweep`, schematic at tt, on the final core). The crossings that CI does not run (fast and hot at 1.08 V and at 1.32 V, slow with low rppd at both temperatures, fast and cold with high rppd) were run on the final extracted core with sp, noise, startup, function and loop, and with the low-gain sp and noise decks. The Crossings document holds the figures.
+### Budgets
+
+| Figure, extracted | Budget | Figure (run) | |
+|---|---|---|---|
+| Worst in-band S21 at tt, default model and both in the RF mode | at least 14.5 dB with both | 12.89 and 13.93 dB (`make rfmode`) | missed |
+| Worst in-band S21 at the worst corner | at least 12.5 dB | 11.43 dB (ss_cold, default) | missed |
+| Worst in-band S21 below the peak, every corner | at most 1.0 dB with both models | 1.46 dB (default, ss_cold), 1.33 dB (RF mode, ff_cold) | missed |
+| NF at 2.44 GHz at tt, default and RF mode | at most 3.5 dB with both | 3.44 and 3.58 dB | missed in the RF mode |
+| S11 in band, every corner, with the diodes and the pad | at most -10 dB with both models | -11.6 dB (both in the RF mode, ff_cold) | met |
+| Rollett K, 0.1 to 10 GHz | above 1.2 with each device in each model | 1.33 (M1 alone in the RF mode, ss_cold) | met |
+| Supply power at tt | at most 1.3 mW | 1.31 mW | missed |
+| Figure of merit G·f/((F-1)·P) at tt, default model (G the worst in-band S21, f in GHz, P in mW) | at least 45 | 30.0 | missed |
+| Gain step at tt | 10.5 to 11.5 dB | 10.87 dB | met |
+| Low-gain IIP3 at tt, and M1's share | at least -3 dBm, and +3 dBm | -2.87 and +6.5 dBm | met |
+| Worst in-band S21 over mismatch at ss_cold, both models | at least 11 dB | 10.96 dB (default), 12.28 dB (RF mode) | missed with the default model |
+| Bias, replicas and gain-step nor | at most 0.08 mA | 0.096 mA (supply 1.096 mA against a 1.000 mA stack, `make design-current`) | missed |
+| Stack current's mismatch spread at tt | at most 5% | 3.7% | met |
+| Settling after the supply ramp at tt | at most 0.5 us | 1.37 us | missed |
+| Model S21 at 2.44 GHz against the transistors | within 0.2 dB | 0.09 dB full gain, 0.035 dB low gain | met |
+
+Every limit of the NOAR specification is met at every corner and over mismatch, and so is every low-gain row. The damping that holds K with every combination of the kit's two MOS models costs about 1 dB of gain at every corner, and the band stays tilted because M1's drain capacitance, which follows the model, is most of what L1 resonates. The attempts and the causes of each miss are in the Design failures document. signoff/pending holds three 'tool:' rows, for the layout faults that signoff/noar.toml cannot simulate (Planted faults), and two rows for the next revision, the low-gain intercept at every corner and a fault aimed at the wake-up. The model carries both gain modes, the diodes, the pad and RDAMP. The NOAR datasheet gives the model, the long records made with it in both modes, the cascade with a mixer, the views (extracted netlist, model, Touchstone files, LEF) and the plots.
+
+The bias holds gm1 within 13% of its tt value over the four corners and the four crossings (-12.8% at ss_cold, +11.2% at ff_cold), and the stack current moves by -2.5% and +2.1% at 1.08 V and 1.32 V at tt. These are schematic figures from `make design`, which no row reads. NF and S11 against C1 and LS are recorded in doc/sweeps (`make sweep`, schematic at tt). The crossings that CI does not run (fast and hot at 1.08 V and at 1.32 V, slow with low rppd at both temperatures, fast and cold with high rppd) were run on the extracted core of commit b14f7be with sp, noise, startup, function and loop, and with the low-gain sp and noise decks, and met every row with a bench there. The Crossings document holds the figures.
 
 ## Use
 
@@ -119,14 +149,14 @@ The flow needs ngspice-45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | Command | What it does |
 |---|---|
 | `make gds` | draws the core into build/gds/noar_core.gds with the kit's PCells (never committed) |
-| `make extracted` | writes build/extracted/noar_core.spice, Magic's netlist of the drawn core with its wiring, the view to simulate (part of `make`) |
+| `make extracted` | writes build/extracted/noar_core.spice, the view to simulate (part of `make`): layout/extracted.py takes Magic's netlist of the drawn core with its wiring from signoff's pex step on a copy of the GDS whose ESD diodes are reduced to their metal, and adds the two diode instances |
 | `make lef` | writes build/lef/noar_core.lef, the LEF abstract of the built GDS (layout/lef.py, part of `make`), which the lef check of signoff/noar_core.toml judges |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the built GDS (layout/rules.py) |
 | `make layout-png` | writes doc/layout.png from the built GDS |
 | `make model` | compiles model/noar_lna.va with OpenVAF into build/model/noar_lna.osdi |
 | `make tt` | runs every bench of both gain modes at tt on the extracted core in one `signoff sim` call over the machine's cores (sp, noise, startup, function, twotone, loop, model, lowgain, lowgain_noise and lowgain_twotone) and prints their figures and rows; the GAIN-edge decks are left to `make test` |
 | `make design` | prints gm1, the stack current and the headroom of the schematic at the corners, the crossings and both supply ends |
-| `make rfmode` | design run, read by no row: sp and noise in both gain modes at the four corners and S21 over mismatch at ss_cold, on the extracted netlist and on a copy with M1's and M2's fingers in the kit's RF mode, into doc/records/rfmode.csv |
+| `make rfmode` | design run, read by no row: sp and noise in both gain modes at the four corners on the extracted netlist and on three copies with M1's fingers, M2's or both in the kit's RF mode, and S21 over mismatch at ss_cold with the default model and with both in the RF mode, into doc/records/rfmode.csv and rfmode_mismatch.csv |
 | `make design-current` | writes benches/design_current.csv, the stack current of the extracted core at every corner and crossing, which the startup rows settle to |
 | `make sweep` | runs the C1 and LS sweep on the schematic at tt and records it in doc/sweeps |
 | `make test` | runs `signoff run` whole on signoff/noar_core.toml and signoff/noar.toml, writes the Touchstone files, runs the layout rules, prints signoff/pending, and runs the measurement tests under pytest |
@@ -151,8 +181,8 @@ The run misses the 25 minutes that CI aims at. The model bench that CI runs now 
 
 | Folder | Contents |
 |---|---|
-| circuits | one hand-written SPICE subcircuit a block: noar_input_stage, noar_gain_stage, noar_gain_step, noar_output_match, noar_bias, noar_powerdown, noar_coil, and the levels noar_core and noar_lna |
-| layout | the klayout script that draws noar_core, the LEF writer, the rules measurement and the PNG snapshot |
+| circuits | one hand-written SPICE subcircuit a block: noar_esd, noar_input_stage, noar_gain_stage, noar_gain_step, noar_output_match, noar_bias, noar_powerdown, noar_coil, and the levels noar_core and noar_lna |
+| layout | the klayout script that draws noar_core, the script that writes its extracted netlist, the LEF writer, the rules measurement and the PNG snapshot |
 | model | the Verilog-A model noar_lna.va |
 | benches | plain ngspice decks (sp, noise, startup, function, twotone, loop, model, current, design, sweep_c1_ls, and the low-gain decks lowgain, lowgain_noise, lowgain_twotone, gain_switch_low and gain_switch_full), the design current of each corner, the crossings configuration and the RF-mode configuration |
 | noar | measurement code that reduces ngspice's raw files to figures, run as each bench's post script, the model bench's command, the mixer cascade, the Touchstone writer, the records and the plots |
@@ -162,13 +192,13 @@ The run misses the 25 minutes that CI aims at. The model bench that CI runs now 
 
 ## Layout
 
-The core is drawn by layout/noar_core.py, a klayout.db script that places the kit's PCells and draws the routes between them. M1 is four rows of 5 um fingers, each row holding a dummy, 20 fingers, two fingers of the M1 replica, 20 fingers and a dummy. M2 is one row of 12 fingers, its replica's two fingers and 12 more, so each replica sits inside its device's array. The RF nets run on TopMetal1 and leave at the bottom edge, and the bias pins EN, VG1, VG1D and VDD leave at the top edge. The constant-gm pair is one row (dummy, two wide cells, the unit, two wide cells, dummy). The PMOS mirror bank is two row pairs of the same 4 um by 0.5 um finger with dummies at the row ends, and the four divider legs are one row between two dummies. The error amplifier's input pair is drawn A B B A on its tail, and its NMOS mirror pair shares one diffusion. Every NMOS group has a ptap ring, and the 4 pF VG2 capacitor sits over the bias block. The gain step's blocking MIM sits above C3A beside RG2, the free site nearest M2's gate, and its shunt, switch and bleed share one ring on its right, with the nor above. The resistor sizes in the script (the constant-gm resistor, the replica LS, the divider legs, RG2 and the gain step's shunt and bleed) must be changed with the netlist; LVS compares their width and length.
+The core is drawn by layout/noar_core.py, a klayout.db script that places the kit's PCells and draws the routes between them. M1 is four rows of 5 um fingers, each row holding a dummy, 20 fingers, two fingers of the M1 replica, 20 fingers and a dummy. M2 is one row of 12 fingers, its replica's two fingers and 12 more, so each replica sits inside its device's array. The RF nets run on TopMetal1 and leave at the bottom edge, and the bias pins EN, VG1, VG1D and VDD leave at the top edge. A 15 um strip along the bottom edge holds the two ESD diodes on their sides, diodevdd_2kv left and diodevss_2kv right of the RFIN pin, with their PAD combs strapped on Metal3 and stacked to the RFIN bar on TopMetal1 near the pin, and RDAMP in its own ptap ring under the LD pin. A Metal3 bus in the strip carries VDD to the vdd diode from a Metal4 riser up the left edge, and another carries it from the vss diode's ring to RDAMP. The constant-gm pair is one row (dummy, two wide cells, the unit, two wide cells, dummy). The PMOS mirror bank is two row pairs of the same 4 um by 0.5 um finger with dummies at the row ends, and the four divider legs are one row between two dummies. The error amplifier's input pair is drawn A B B A on its tail, and its NMOS mirror pair shares one diffusion. Every NMOS group has a ptap ring, and the 4 pF VG2 capacitor sits over the bias block. The gain step's blocking MIM sits above C3A beside RG2, the free site nearest M2's gate, and its shunt, switch and bleed share one ring on its right, with the nor above. The resistor sizes in the script (the constant-gm resistor, the replica LS, the divider legs, RG2, RDAMP and the gain step's shunt and bleed) must be changed with the netlist; LVS, which the kit's KLayout deck runs because of the ESD diodes, compares their width and length, and reads each bent divider leg in the PCell's own form (w = 0.5 um, l = 35.455 um, b = 3), which the schematic therefore writes.
 
 ![noar_core](doc/layout.png)
 
 ## Benches
 
-Each deck loads noar_lna through a 50 ohm source and load, feeds the supply from `{vdd}` through 1 ohm and EN and GAIN through 1 kohm each, and saves only the nodes it needs. GAIN is high (full gain) in every deck but the low-gain ones. Every deck that a row reads probes only pins, nets at noar_core's own level and the coils' currents, because the extracted core is flat. The stack current is L1's own current, and the headroom figures are pin voltages (L1A minus RFIN for M1, LD minus L1B for M2, VDD minus VG2 for the VG2 feed). The startup bench ramps the supply in 1 us with EN high, takes EN low at 3 us and high again at 5 us. Settling is timed in both enabled phases against the corner's design current (benches/design_current.csv, the extracted core's stack current written by `make design-current`, within 20%), and power is averaged only while enabled and settled. The function bench ramps the supply, raises EN at 1 us, and applies a -40 dBm tone at 3 us. The twotone bench starts from the operating point with tones of -45 and then -40 dBm each, settles for 20 ns and reads a 100 ns window, at RFOUT and at L1A, whose IM3 reads M1's share of the distortion. The lowgain deck runs S-parameters with GAIN low and then S21 at 2.44 GHz and across the band in full gain, and the step is their difference, at 2.44 GHz and at its lowest and highest across the band; lowgain_noise is the noise deck with GAIN low, and lowgain_twotone is the two-tone deck with GAIN low and tones of -35 and -30 dBm each. gain_switch_low and gain_switch_full each hold one GAIN edge: the supply ramps, EN rises in full gain, the deck reaches the edge with coarse steps and starts a -40 dBm tone 20 ns before it, and the post reads when the output envelope and the stack current (its mean over whole tone periods) settle within 5% of their final values. The loop bench instantiates noar_core with its coils, opens the bias loop between VG1D and VG1, and injects a voltage and then a current at the break. The model bench is a command (`python3 -m noar.model`) that runs the operating point, AC and noise of benches/model.sp on the extracted core and then on the Verilog-A model in each gain mode, with parameters that it derives at the corner from the operating points, the schematic blocks of M1, M2 and the gain step's switch and the extracted netlist, and prints the difference of the two S21 at 2.44 GHz in each mode. It runs no transient. The model_twotone bench, which no row reads, is the same command with `--two-tone`: it adds the deck's two tones on both views (-45 dBm each in full gain and -35 dBm in low gain), and `make records` runs it. The NOAR datasheet describes both.
+Each deck loads noar_lna through a 50 ohm source and load, places 80 fF of pad at RFIN, feeds the supply from `{vdd}` through 1 ohm and EN and GAIN through 1 kohm each, and saves only the nodes it needs. GAIN is high (full gain) in every deck but the low-gain ones. Every deck that a row reads probes only pins, nets at noar_core's own level and the coils' currents, because the extracted core is flat. The stack current is L1's own current, and the headroom figures are pin voltages (L1A minus RFIN for M1, LD minus L1B for M2, VDD minus VG2 for the VG2 feed). The startup bench ramps the supply in 1 us with EN high, takes EN low at 3 us and high again at 5 us. Settling is timed in both enabled phases against the corner's design current (benches/design_current.csv, the extracted core's stack current written by `make design-current`, within 20%), and power is averaged only while enabled and settled. The function bench ramps the supply, raises EN at 1 us, and applies a -40 dBm tone at 3 us. The twotone bench starts from the operating point with tones of -45 and then -40 dBm each, settles for 20 ns and reads a 100 ns window, at RFOUT and at L1A, whose IM3 reads M1's share of the distortion. The lowgain deck runs S-parameters with GAIN low and then S21 at 2.44 GHz and across the band in full gain, and the step is their difference, at 2.44 GHz and at its lowest and highest across the band; lowgain_noise is the noise deck with GAIN low, and lowgain_twotone is the two-tone deck with GAIN low and tones of -35 and -30 dBm each. gain_switch_low and gain_switch_full each hold one GAIN edge: the supply ramps, EN rises in full gain, the deck reaches the edge with coarse steps and starts a -40 dBm tone 20 ns before it, and the post reads when the output envelope and the stack current (its mean over whole tone periods) settle within 5% of their final values. The loop bench instantiates noar_core with its coils, opens the bias loop between VG1D and VG1, and injects a voltage and then a current at the break. The model bench is a command (`python3 -m noar.model`) that runs the operating point, AC and noise of benches/model.sp on the extracted core and then on the Verilog-A model in each gain mode, with parameters that it derives at the corner from the operating points, the schematic blocks of M1, M2 and the gain step's switch and the extracted netlist, and prints the difference of the two S21 at 2.44 GHz in each mode. It runs no transient. The model_twotone bench, which no row reads, is the same command with `--two-tone`: it adds the deck's two tones on both views (-45 dBm each in full gain and -35 dBm in low gain), and `make records` runs it. The NOAR datasheet describes both.
 
 The noise bench's source and load are noiseless (noisy=0) and the reduction adds 4kT0Rs with T0 = 290 K, so the figure is the standard one at every corner. A test checks that the kit's rppd makes the same noise in .noise as an ideal resistor of equal value.
 
@@ -178,5 +208,7 @@ The noise bench's source and load are noiseless (noisy=0) and the reduction adds
 |---|---|---|
 | tests/faults/ls_decimal_slip.patch | writes LS as 0.29 nH in noar_lna | s11_band in signoff/noar.toml |
 | tests/faults/coil_loss_q.patch | writes the coil's series loss as ωL·Q in place of ωL/Q in noar_coil | model_s21 in signoff/noar.toml, because the model keeps Q = 10 |
-| tests/faults/c1_layout_slip.patch | draws C1 25.8 um by 2.58 um in the layout script | lvs in signoff/noar_core.toml, and s11_band on the extracted core in signoff/noar.toml |
-| tests/faults/gain_step_resistor_short.patch | draws the gain step's shunt 0.5 um long in place of 3.0 um, the shortest rppd the kit's PCell draws (a decade short cannot be drawn) | gain_step in signoff/noar.toml, where the step reads 13.76, 13.75 and 14.43 dB at tt, ss_cold and ff_cold against at most 13 dB, and lowgain_iip3 in its second entry. LVS of the patched core in a scratch run of `signoff extract` reports the shortened body. |
+| tests/faults/c1_layout_slip.patch | draws C1 24.0 um by 2.4 um in the layout script | lvs in signoff/noar_core.toml. Its entry in signoff/noar.toml (s11_band) gives no figure and stands in signoff/pending with a 'tool:' reason: signoff simulates the project's own extracted netlist, which the ESD diodes need, only where it matches the schematic |
+| tests/faults/gain_step_resistor_short.patch | draws the gain step's shunt 0.5 um long in place of 2.6 um, the shortest rppd the kit's PCell draws (a decade short cannot be drawn) | lvs in signoff/noar_core.toml (gain_step_resistor_short_lvs). Its two entries in signoff/noar.toml (gain_step and lowgain_iip3) give no figure for the same reason and stand in signoff/pending |
+| tests/faults/gain_step_shunt_sized_short.patch | sizes the same shunt 0.5 um long in the schematic and in the layout alike, so LVS matches and the extracted netlist is simulated | gain_step in signoff/noar.toml, where a scratch run of the lowgain deck on the patched extraction read 13.72, 12.72, 13.83 and 14.13 dB at tt, ss_hot, ss_cold and ff_cold |
+| tests/faults/esd_diode_missing.patch | leaves diodevss_2kv out of the drawing | lvs in signoff/noar_core.toml, which reports the missing diode and RDAMP, whose VDD route runs through that diode's ring |
