@@ -73,7 +73,7 @@ RFIN is protected by three paths: LS, which holds it at VSS for DC through a few
 Electrical characteristics
 --------------------------
 
-Every figure in these tables is from the extracted core (Magic's netlist of the drawn core with its wiring capacitance and the kit's two ESD diodes, 80 fF of pad at RFIN, and the coils as lumped models), from the clean-clone CI run of ``signoff run signoff/noar.toml`` that ``make test`` made at commit b14f7be, whose spec check met every row. The README's CI table gives the run at the final commit, which reads the same figures. The mismatch column is the worst of 20 fixed-seed samples at the corners the rows name (tt and ss_cold for S21 and S11, tt and ss_hot for NF, tt for power).
+Every figure in these tables is from the extracted core (Magic's netlist of the drawn core with its wiring capacitance and the kit's two ESD diodes, 80 fF of pad at RFIN, and the coils as lumped models), from the clean-clone CI run of ``signoff run signoff/noar.toml`` that ``make test`` made at commit ec8276d, whose spec check met every row. The mismatch column is the worst of 20 fixed-seed samples at the corners the rows name (tt and ss_cold for S21 and S11, tt and ss_hot for NF, tt for power).
 
 Full gain (GAIN high):
 
@@ -181,7 +181,7 @@ Full gain (GAIN high):
    * - Model S21 at 2.44 GHz minus the transistors' (dB)
      - at most 0.5
      - 0.09
-     - 0.08
+     - 0.09
      - 0.09
      - 0.09
      -
@@ -563,4 +563,4 @@ The gain step and the GAIN edge are plotted in Low-gain mode.
 What was run
 ------------
 
-The tables of electrical characteristics in both modes come from the sign-off run in CI at commit b14f7be, on the extracted core with its ESD diodes and 80 fF of pad at the four corners of the lock and over 20 mismatch samples, with the GAIN edges at ss_cold and ff_cold only. The model, linearity and cascade tables come from ``make records``, which ran the model_twotone bench in both modes at the four corners and at nine two-tone levels at tt. The crossings of the specification's ranges that CI does not run were run once on the same core, and the Crossings document holds them, without the two-tone and GAIN-edge benches. ``make rfmode`` ran the sp, noise, lowgain and lowgain_noise benches at the four corners with each of the four combinations of the two devices' MOS models, and S21 over 20 mismatch samples at ss_cold with the default model and with both devices in the RF mode, as a design run that no row reads. Not run: the low-gain intercept and the GAIN edges with the kit's RF mode, the GAIN-edge decks at tt and ss_hot and the startup deck with GAIN low on this core, any discharge through the ESD diodes (see Protection), the coils as drawn inductors (they are lumped models with Q = 10), and any silicon.
+The tables of electrical characteristics in both modes come from the sign-off run in CI at commit ec8276d, on the extracted core with its ESD diodes and 80 fF of pad at the four corners of the lock and over 20 mismatch samples, with the GAIN edges at ss_cold and ff_cold only. The model, linearity and cascade tables come from ``make records``, which ran the model_twotone bench in both modes at the four corners and at nine two-tone levels at tt. The crossings of the specification's ranges that CI does not run were run once on the same core, and the Crossings document holds them, without the two-tone and GAIN-edge benches. ``make rfmode`` ran the sp, noise, lowgain and lowgain_noise benches at the four corners with each of the four combinations of the two devices' MOS models, and S21 over 20 mismatch samples at ss_cold with the default model and with both devices in the RF mode, as a design run that no row reads. Not run: the low-gain intercept and the GAIN edges with the kit's RF mode, the GAIN-edge decks at tt and ss_hot and the startup deck with GAIN low on this core, any discharge through the ESD diodes (see Protection), the coils as drawn inductors (they are lumped models with Q = 10), and any silicon.

@@ -64,7 +64,7 @@ RFIN is protected by LS, which holds it at VSS for DC, by diodevdd_2kv from RFIN
 
 ## Results
 
-Every figure below is from the extracted core (Magic's netlist of build/gds/noar_core.gds with its wiring capacitance and the kit's two ESD diodes, 80 fF of pad at RFIN, and the coils as lumped models), from the run of `signoff run signoff/noar.toml` that `make test` made in .ci/run on a clean clone at commit b14f7be. Its spec check met all 32 rows. Its faults check stopped at the LS slip patch, whose context still held the previous L1, and commit 75d95ae mends that patch; the run at the final commit that the CI table below gives has the same figures. Corners are those of the NOAR specification's lock: tt (1.20 V, 27 C), ss_hot (ss, 1.08 V, 85 C, high rppd and cap_cmim), ss_cold (ss, 1.08 V, -40 C, high) and ff_cold (ff, 1.32 V, -40 C, low).
+Every figure below is from the extracted core (Magic's netlist of build/gds/noar_core.gds with its wiring capacitance and the kit's two ESD diodes, 80 fF of pad at RFIN, and the coils as lumped models), from the run of `signoff run signoff/noar.toml` that `make test` made in .ci/run on a clean clone at commit ec8276d. Its spec check met all 32 rows, and it ended in SIGNOFF OPEN with only the three 'tool:' fault rows of signoff/pending open (Planted faults). Corners are those of the NOAR specification's lock: tt (1.20 V, 27 C), ss_hot (ss, 1.08 V, 85 C, high rppd and cap_cmim), ss_cold (ss, 1.08 V, -40 C, high) and ff_cold (ff, 1.32 V, -40 C, low).
 
 Full gain (GAIN high):
 
@@ -85,7 +85,7 @@ Full gain (GAIN high):
 | Standby current, EN low (uA) | | below 0.01 | 0.03 | below 0.01 | below 0.01 |
 | IIP3 (dBm), IM3 slope 3.25 | stretch, at least -15 | -7.0 | | | |
 | M1's share of IIP3, from the IM3 at L1A (dBm) | | -9.7 | | | |
-| Model S21 at 2.44 GHz minus the transistors' (dB) | at most 0.5 | 0.09 | 0.08 | 0.09 | 0.09 |
+| Model S21 at 2.44 GHz minus the transistors' (dB) | at most 0.5 | 0.09 | 0.09 | 0.09 | 0.09 |
 | Stack current (mA) | | 1.00 | 0.93 | 0.67 | 1.00 |
 | Node X (V) | 0.30 within 80 mV | 0.33 | 0.30 | 0.29 | 0.36 |
 
@@ -164,18 +164,16 @@ The flow needs ngspice-45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python
 | `make records` | runs the model_twotone bench (the model bench with two tones on both views) in both gain modes at the four corners and at nine two-tone levels at tt (-60 to -20 dBm in full gain, 10 dB higher in low gain), and records the band sweeps, IIP3 against input power, the model's parameters and the mixer cascade in doc/records |
 | `make plots` | draws the datasheet's plots into doc/plots from the runs of `make test` (S-parameters and the gain step in both modes, start-up, one GAIN edge at ss_cold) and the records (model against transistors and IIP3 in both modes) |
 
-`make test` is what CI runs (.ci/run). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on signoff/pending. In a clean clone at commit 9286e16 with an empty HOME, .ci/run took 37 min 3 s of wall time on 8 cores and exited 0. Both signoff/noar_core.toml and signoff/noar.toml ended in SIGNOFF PASS, with 30 of 30 rows met and 5 of 5 planted faults caught, and signoff/pending was empty. Its figures equal those of the run at daa9d30 that the tables above cite, value for value.
+`make test` is what CI runs (.ci/run). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on signoff/pending. In a clean clone at commit ec8276d, beside a copy of shared/ and with an empty HOME, .ci/run took 21 min 14 s of wall time on 8 cores and exited 0. signoff/noar_core.toml ended in SIGNOFF PASS with DRC, LVS, pex, LEF, its row and its three layout faults caught. signoff/noar.toml met 32 of 32 rows and caught three of its six planted faults, and ended in SIGNOFF OPEN, because the other three are the layout faults that it cannot simulate with the project's own extracted netlist, each on signoff/pending with a 'tool:' reason and caught by lvs in signoff/noar_core.toml. 288 measurement tests passed.
 
 | Part of .ci/run | Wall time |
 |---|---|
-| spec check of signoff/noar.toml (30 rows, four corners, 20 mismatch samples), as signoff reports it | 1,600 s |
-| faults check of signoff/noar.toml (five planted faults), as signoff reports it | 411 s |
-| the rest: venv, drawing, extraction, LEF and model compile (`make`), the whole of signoff/noar_core.toml, the other checks, Touchstone files, layout rules and 240 measurement tests (the whole run less the two checks above) | 212 s |
-| whole run | 37 min 3 s |
-| one extracted run of an edge deck, gain_switch_low at ss_cold, alone on one core of the same machine | 17 min 44 s |
-| `make tt` after `make`, in the working tree on the same machine | 8 min 47 s |
+| spec check of signoff/noar.toml (32 rows, four corners, 20 mismatch samples), as signoff reports it | 1,044 s |
+| faults check of signoff/noar.toml (six planted faults), as signoff reports it | 48 s |
+| the rest: venv, drawing, extraction, LEF and model compile (`make`), the whole of signoff/noar_core.toml, the other checks, Touchstone files, layout rules and 288 measurement tests (the whole run less the two checks above) | 182 s |
+| whole run | 21 min 14 s |
 
-The run misses the 25 minutes that CI aims at. The model bench that CI runs now takes 16 to 23 s a corner, where each corner had run the transistors' two tones in both modes, and its coil-loss fault takes about 60 s. What remains is the GAIN-edge decks. The low-gain rows are ordered with the edge rows first, so signoff starts their runs as soon as the locked rows leave cores free, about 346 s into the spec check (502 s in the run at daa9d30, before that order, which took 42 min 7 s), and the four runs then take 961 to 1,248 s each. In the faults check the second entry of the gain-step resistor fault runs the low-gain two tones at tt for most of the check, and the four other faults finish within about a minute. The machine of this run is slower than that of the earlier clean-clone runs: the same edge deck took 8 min 6 s alone on one core there and 17 min 44 s here.
+The run meets the 25 minutes that the revision aims at. The spec check is its critical path, with the four GAIN-edge runs in it. The faults check is short because three of its faults stop at signoff's netlist check, and the other three run the sp, model and lowgain benches at four corners.
 
 ## Layout of the project
 
@@ -206,9 +204,9 @@ The noise bench's source and load are noiseless (noisy=0) and the reduction adds
 
 | Patch | What it does | Caught by |
 |---|---|---|
-| tests/faults/ls_decimal_slip.patch | writes LS as 0.29 nH in noar_lna | s11_band in signoff/noar.toml |
+| tests/faults/ls_decimal_slip.patch | writes LS as 0.29 nH in noar_lna | s11_band in signoff/noar.toml (-0.28 dB at every corner in the CI run at commit ec8276d) |
 | tests/faults/coil_loss_q.patch | writes the coil's series loss as ωL·Q in place of ωL/Q in noar_coil | model_s21 in signoff/noar.toml, because the model keeps Q = 10 |
 | tests/faults/c1_layout_slip.patch | draws C1 24.0 um by 2.4 um in the layout script | lvs in signoff/noar_core.toml. Its entry in signoff/noar.toml (s11_band) gives no figure and stands in signoff/pending with a 'tool:' reason: signoff simulates the project's own extracted netlist, which the ESD diodes need, only where it matches the schematic |
 | tests/faults/gain_step_resistor_short.patch | draws the gain step's shunt 0.5 um long in place of 2.6 um, the shortest rppd the kit's PCell draws (a decade short cannot be drawn) | lvs in signoff/noar_core.toml (gain_step_resistor_short_lvs). Its two entries in signoff/noar.toml (gain_step and lowgain_iip3) give no figure for the same reason and stand in signoff/pending |
-| tests/faults/gain_step_shunt_sized_short.patch | sizes the same shunt 0.5 um long in the schematic and in the layout alike, so LVS matches and the extracted netlist is simulated | gain_step in signoff/noar.toml, where a scratch run of the lowgain deck on the patched extraction read 13.72, 12.72, 13.83 and 14.13 dB at tt, ss_hot, ss_cold and ff_cold |
+| tests/faults/gain_step_shunt_sized_short.patch | sizes the same shunt 0.5 um long in the schematic and in the layout alike, so LVS matches and the extracted netlist is simulated | gain_step in signoff/noar.toml: under it the step reads 13.72, 12.72, 13.83 and 14.13 dB at tt, ss_hot, ss_cold and ff_cold (a scratch run of the lowgain deck on the patched extraction), and the faults check of the CI run at commit ec8276d caught it at the same three corners |
 | tests/faults/esd_diode_missing.patch | leaves diodevss_2kv out of the drawing | lvs in signoff/noar_core.toml, which reports the missing diode and RDAMP, whose VDD route runs through that diode's ring |
