@@ -124,8 +124,8 @@ rfmode: all
 	    --out doc/records/rfmode.csv --samples-out doc/records/rfmode_mismatch.csv
 
 # long records on the model beside the transistors in both gain modes, into doc/records: S21, S11 and NF across
-# 2.3 to 2.6 GHz at the corners, and two tones at tt from -60 to -20 dBm each in full gain (peak source voltage of
-# each tone), 10 dB higher in low gain
+# 2.3 to 2.6 GHz and both views' IIP3 at the corners, and two tones at tt from -60 to -20 dBm each in full gain (peak
+# source voltage of each tone), 10 dB higher in low gain
 RECORDS_RUN := build/records
 TONES := 0.63246m,1.1247m,2m,3.5566m,6.3246m,11.247m,20m,35.566m,63.246m
 

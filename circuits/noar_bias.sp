@@ -16,8 +16,9 @@ xmcore_wide3 wide_drain nbias core VSS sg13_lv_nmos w=20u l=0.13u ng=4
 * same cell
 xmcore_wide4 wide_drain nbias core VSS sg13_lv_nmos w=20u l=0.13u ng=4
 + as=5.3p ad=3.8p ps=32.12u pd=21.52u
-* about 19.5 kohm, set for 1.0 mA in the stack at tt, which the gain margin of both mos models allows
-xrcore core VSS VSS rppd w=1u l=76u b=0
+* about 14.4 kohm, set for 1.35 mA in the stack at tt. With 1.0 mA the stack fell to 0.67 mA at ss_cold, where m1's
+* beat current at the tone spacing modulates m2's gain and the low-gain intercept read -6 dBm
+xrcore core VSS VSS rppd w=1u l=56u b=0
 * holds the wide drain off pbias, so dibl does not follow vdd
 xmcore_cascode pbias vcas wide_drain VSS sg13_lv_nmos w=10u l=0.5u ng=2
 + as=3.4p ad=1.9p ps=21.36u pd=10.76u

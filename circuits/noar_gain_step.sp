@@ -15,9 +15,9 @@ xmnor_n_enable lowgain ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * attenuator
 * 2.95 pF, as c4, blocks the 0.8 V of g2 and is 22 ohm at 2.44 GHz in series with the shunt
 xcblock G2 plate cap_cmim w=44.3u l=44.3u
-* about 37 ohm with its heads sets the step near 10.9 dB at tt; a shorter shunt deepens the step but lowers the
-* low-gain intercept, which falls as the step grows whatever carries the shunt current
-xrshunt plate switch VSS rppd w=20u l=2.6u b=0
+* about 32 ohm with its heads sets the step near 10.7 dB at tt; a shorter shunt deepens the step but lowers the
+* low-gain intercept, by about 0.6 dB a decibel at ss_cold
+xrshunt plate switch VSS rppd w=20u l=2.2u b=0
 * about 25 ohm on at 1.08 V; 20 um keeps its off capacitance small, and 30 or 40 um lowered the low-gain intercept
 xmswitch switch lowgain VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 + as=4.2p ad=3.4p ps=26.72u pd=21.36u

@@ -421,17 +421,17 @@ model/noar_lna.va is a small-signal Verilog-A model of the whole amplifier with 
 
 - LS and C1 shunt rfin, and M1's gate g1 is held at RF by CG1 and fed through RG1.
 - Each ESD diode is its junction capacitance in series with its resistance, from rfin to the vdd pin and from ground to rfin, and the pad cpad (80 fF by default) shunts rfin.
-- M1 carries i = gm1·vgs + gmb1·vbs + gds1·vds from l1a to rfin, and its charge is the nine coefficients cxy = dQx/dVy of its gate, drain and source.
+- M1 carries i = gm1·vgs + gmb1·vbs + gds1·vds from l1a to rfin, with the second- and third-order terms of its drain current in vgs, vds and vbs (sixteen coefficients, m1_gg to m1_bbb), and its charge is the nine coefficients cxy = dQx/dVy of its gate, drain and source.
 - L1 runs from l1a to x, and x is a node of the model with C3 and its wiring to ground, so the signal that X carries is kept (12% of L1A's at 2.44 GHz in an AC run of the transistors' deck at tt).
-- C4 couples l1a to M2's gate g2, which RG2 feeds.
-- The gain step hangs from g2: cblock to the plate, rshunt from the plate to the switch net, and rbleed from the switch net to ground. The switch is the resistance r_on from the switch net to ground when gain = 0 and the capacitance c_off when gain = 1.
-- M2 carries i = gm2·vgs + gm3·vgs³ + gmb2·vbs + gds2·vds from ld to x, with its nine charge coefficients.
+- C4 couples l1a to M2's gate g2, which RG2 feeds from the node vg2. At vg2 the bias side is a resistance r_vg2 beside a capacitance c_vg2, taken at the two tones' spacing, where the second-order products of both stages reach M2's gate.
+- The gain step hangs from g2: cblock to the plate, rshunt from the plate to the switch net, and rbleed from the switch net to ground. The switch is the resistance r_on, with square and cube terms (switch_dd, switch_ddd), from the switch net to ground when gain = 0 and the capacitance c_off when gain = 1.
+- M2 carries i = gm2·vgs + gmb2·vbs + gds2·vds from ld to x, with its sixteen second- and third-order terms (m2_gg to m2_bbb) and its nine charge coefficients.
 - Ld runs from the vdd pin to ld with RDAMP across it, with C5 to ground and C2 in series to rfout.
 - The wiring of the drawn core is nineteen capacitances, to ground at each node and between the pairs of nodes that the extraction couples. Each resistor's own capacitance to the substrate is added to the wiring of the nets at its ends.
 
 Each coil has the series loss 2π·f_q·L/q_coil, with q_coil = 10 at f_q = 2.4 GHz as the NOAR specification defines the coils, and each coil is written as the equation of a node that carries its current. Noise comes from the drain noise of M1 and M2 (sid1, sid2), the thermal noise of RG1, RG2, RDAMP, rshunt, rbleed, the diodes' series resistances and, in low gain, r_on, and the three coil losses. The model holds no DC operating point, so the vdd pin is coupled at RF only, through an ideal 1 nF block, and the supply's own impedance then loads Ld as it does in the circuit. It is continuous-time only. A change of gain is a new operating state, not an edge in time: the GAIN-edge response is that of the transistors (Low-gain mode).
 
-The model bench (``model`` in signoff/noar.toml, run by ``python3 -m noar.model``) derives a card at each corner and compares in both modes. It runs the extracted core in benches/model.sp twice, with GAIN high and with GAIN low (operating point, and AC and noise from 2.3 to 2.6 GHz), and takes the operating points from those runs. The model_twotone bench (``python3 -m noar.model --two-tone``), which no row reads and ``make records`` runs, adds the deck's two tones to every run, -45 dBm each in full gain and -35 dBm in low gain, read at RFOUT and at L1A. M1 and M2 are simulated from their schematic blocks at their terminal voltages, driven at one terminal at a time at 2.44 GHz, once for their drain noise, and with two 10 mV tones at M2's gate for gm3. The switch is simulated from its schematic block at the voltages of its gate and drain in each mode's run and driven at its drain at 2.44 GHz: r_on is the inverse of the real part of its admittance with the gate high, and c_off the imaginary part over ω with the gate low. Each device is simulated as the fingers that the layout draws, with pre_layout=0, because the kit's fringe capacitance belongs to each device, and the wiring comes from the extracted netlist instead. The capacitors and resistors of the core are sized from the extracted netlist and simulated at the corner, each resistor driven from each end for its value and its capacitance there, each ESD diode is simulated with its pad pin at RFIN's operating voltage and its VDD pin at the supply's and split into a capacitance and a series resistance at 2.44 GHz, the pad is read from the deck's Cpad line and kept in the transistors' deck while the model carries it, the coils are read from the netlist, and the wiring capacitances are summed from it. The bench then runs the model in the same deck in each mode and prints s21_error_db (full gain) and s21_lowgain_error_db (low gain), the magnitude of the difference of the two S21 at 2.44 GHz, with the step, S11 and NF of both views, and with two tones also the IIP3 of both views and M1's share of the transistors' IIP3. It fails on any ngspice error line, a missing plot or a record short of its stop. The transistors' S21 at 2.44 GHz equals the sp and lowgain benches' at every corner (14.62 and 4.14 dB at tt). signoff labels the model figures as schematic, because the bench lists the schematic blocks of M1, M2 and the gain step among its cells, while the transistors it compares with are the extracted core.
+The model bench (``model`` in signoff/noar.toml, run by ``python3 -m noar.model``) derives a card at each corner and compares in both modes. It runs the extracted core in benches/model.sp twice, with GAIN high and with GAIN low (operating point, and AC and noise from 2.3 to 2.6 GHz), and takes the operating points from those runs. The model_twotone bench (``python3 -m noar.model --two-tone``), which no row reads and ``make records`` runs, adds the deck's two tones to every run, -45 dBm each in full gain and -35 dBm in low gain, read at RFOUT and at L1A. M1 and M2 are simulated from their schematic blocks at their terminal voltages, driven at one terminal at a time at 2.44 GHz, and once for their drain noise. For the distortion terms each device is swept in DC over ±40 mV about its operating point in 5 mV steps of vgs, vds and vbs, and the drain current is fitted to the fifth order, so that the higher terms do not leak into the second and third. vg2's bias side comes from an AC run of the extracted core with a current injected at VG2 at 20 MHz. The switch is simulated from its schematic block at the voltages of its gate and drain in each mode's run and driven at its drain at 2.44 GHz: r_on is the inverse of the real part of its admittance with the gate high, and c_off the imaginary part over ω with the gate low, and its square and cube terms come from a DC sweep of its drain with the gate high. Each device is simulated as the fingers that the layout draws, with pre_layout=0, because the kit's fringe capacitance belongs to each device, and the wiring comes from the extracted netlist instead. The capacitors and resistors of the core are sized from the extracted netlist and simulated at the corner, each resistor driven from each end for its value and its capacitance there, each ESD diode is simulated with its pad pin at RFIN's operating voltage and its VDD pin at the supply's and split into a capacitance and a series resistance at 2.44 GHz, the pad is read from the deck's Cpad line and kept in the transistors' deck while the model carries it, the coils are read from the netlist, and the wiring capacitances are summed from it. The bench then runs the model in the same deck in each mode and prints s21_error_db (full gain) and s21_lowgain_error_db (low gain), the magnitude of the difference of the two S21 at 2.44 GHz, with the step, S11 and NF of both views, and with two tones also the IIP3 of both views and M1's share of the transistors' IIP3. It fails on any ngspice error line, a missing plot or a record short of its stop. The transistors' S21 at 2.44 GHz equals the sp and lowgain benches' at every corner (14.62 and 4.14 dB at tt). signoff labels the model figures as schematic, because the bench lists the schematic blocks of M1, M2 and the gain step among its cells, while the transistors it compares with are the extracted core.
 
 The cards of the four corners are recorded in doc/records/model_parameters.csv. To use the model in a receiver netlist, load build/model/noar_lna.osdi with ``pre_osdi`` and instance it as ``N1 rfin rfout vdd noar_model`` with a card from a model bench run (model_parameters.txt in its run folder), adding ``gain=0`` for low gain. Every parameter that the circuits fix has that value as its default: the coils of noar_lna, and the capacitors, gate feeds and the gain step's block, shunt and bleed as the kit's devices read at tt and 27 C (a test compares them). The device figures of M1, M2 and the switch and the wiring have no useful default, so an instance without a card does not amplify.
 

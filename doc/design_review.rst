@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the NOAR specification in independent readings, each hunting one kind of fault. The table keeps every fault that a reading could show, with its failing case, the fix now in the design and the test or run that covers it. Rows P1 to P10 are from the first round of readings, rows S1 and S2 from a second round that read the plan and the specification again. Rows R11 to R21 are from the review of the first circuit, where R18 to R21 came from a reading of the layout plan and the revised bias by a reviewer who had no part in them. Rows R22 to R26 and R29 are from the review of the drawn core and of the centring and power plan, rows R27, R28, R30 and R31 from the review of the gain-step plan, rows R32 to R35 from the review of the re-centred 1.0 mA core, rows R36 to R38 and R39 to R43 from the review of the gain-step landing and of the plan for the protected input and flat band, and row R44 from the review of the release. Finding 42 of that review, the low-gain intercept at every corner, belongs to the next revision and has no row yet. The last column names what covers each finding, and says so where nothing does yet.
+The plan was read against the NOAR specification in independent readings, each hunting one kind of fault. The table keeps every fault that a reading could show, with its failing case, the fix now in the design and the test or run that covers it. Rows P1 to P10 are from the first round of readings, rows S1 and S2 from a second round that read the plan and the specification again. Rows R11 to R21 are from the review of the first circuit, where R18 to R21 came from a reading of the layout plan and the revised bias by a reviewer who had no part in them. Rows R22 to R26 and R29 are from the review of the drawn core and of the centring and power plan, rows R27, R28, R30 and R31 from the review of the gain-step plan, rows R32 to R35 from the review of the re-centred 1.0 mA core, rows R36 to R43 from the review of the gain-step landing and of the plan for the protected input and flat band, and row R44 from the review of the release. The last column names what covers each finding, and says so where nothing does yet.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +227,11 @@ The plan was read against the NOAR specification in independent readings, each h
      - medium
      - The shunt was sized again on the retuned core, from 3.0 to 2.6 um, for a step near 10.9 dB at tt with the low-gain intercept still at -3 dBm or above.
      - gain_step, gain_step_band_min, gain_step_band_max and gain_step_mismatch at every corner and over mismatch in signoff/noar.toml.
+   * - R42
+     - The low-gain intercept was a row at tt only, with 0.23 dB of margin, and the lowgain_twotone bench on the extracted core read -2.88 dBm at ss_hot, -5.77 dBm at ss_cold and -2.79 dBm at ff_cold against -3 dBm. At ss_cold the stack carried 0.67 mA.
+     - high
+     - M1's current at the tone spacing flows through M2 and modulates its gain, so the step does not attenuate that part of the distortion, and it grows as both devices sink into weak inversion at ss_cold. The constant-gm resistor was shortened from 76 to 56 um, which sets the stack at 1.37 mA at tt and 0.93 mA at ss_cold, the shunt was sized again for the step and RDAMP lowered for K. The attempts that failed are in the Design failures document.
+     - lowgain_iip3 and lowgain_im3_slope at every corner in signoff/noar.toml. M1's share is printed by the same bench (l1a_iip3_dbm).
    * - R43
      - Stability leaned on M2's model: with M1's fingers in the RF mode and M2's in the default model, K fell to 0.79 at tt and 0.68 at ff_cold, and a flattening that brought the tanks together would repeat it with either model.
      - high

@@ -357,3 +357,38 @@ Model transient stalling on the vdd diode
 -----------------------------------------
 
 With the ESD diodes in the model, the first ``make records`` stopped at tt: the model's two-tone transient read "Timestep too small; time = 2.60722e-14 ... trouble with node vdd" (build/records/corners, model_full.log), while ss_hot, ss_cold and ff_cold ran. Removing RDAMP, the vdd diode or the pad from the card let it run, so the stall came from the vdd diode's capacitance sitting on the pin, which the bench feeds through 1 ohm, next to the model's ideal 1 nF block to its RF supply node. The vdd diode now returns to that supply node, as Ld does, which is the same at RF, and the transient at tt then ran to its end.
+
+Low-gain intercept at ss_cold
+-----------------------------
+
+On the protected core (stack 1.0 mA at tt) the low-gain IIP3 read -2.87 dBm at tt, -2.97 dBm at ss_hot, -6.01 dBm at ss_cold and -2.96 dBm at ff_cold against at least -3 dBm, with M1's share read at L1A at +3.98 dBm at ss_cold (``signoff sim signoff/noar.toml lowgain_twotone``). The stack carried 0.67 mA at ss_cold, where the constant-gm bias lowers the current with the temperature and the rppd corner. The attempts are scratch runs of the configured lowgain_twotone deck at ss_cold on copies of the extracted netlist, with the low tone only in attempts 2 to 4 and with the node voltages of G2, X and the switch saved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - IIP3, ss_cold (dBm)
+     - M1's share (dBm)
+   * - 1
+     - M2 narrowed from 120 to 80 um, its replica alike (step 12.0 dB)
+     - -6.12
+     - +3.00
+   * - 2
+     - 10, 30 and 1000 pF added at X
+     - -6.05, -5.80 and -0.52
+     - +3.60, +2.40 and -0.39
+   * - 3
+     - RG2 raised to 10 kohm; the switch and bleed returned to X, with and without it
+     - -5.71; -5.18 and -6.09
+     - +3.67; -2.46 and -4.00
+   * - 4
+     - the error amplifier's reference moved from 0.27 V to 0.20, 0.36 and 0.45 V
+     - -5.75, -6.40 and -10.30
+     - +3.72, +3.97 and +0.07
+   * - 5
+     - constant-gm resistor shortened from 76 um to 68, 60 and 58 um (more stack current)
+     - -4.71, -2.91 and -2.33
+     - +4.17, +4.29 and +4.30
+
+A narrower M2 and a deeper step left the intercept where it was, and only a capacitance of about 1 nF at X, which cannot be drawn, or more current moved it. The distortion that sets it does not pass through the step: M1's current at the 20 MHz tone spacing finds no path at X but M2, so it modulates M2's current and, near weak inversion, its gain. At ss_cold both devices sit deepest in weak inversion, where that modulation is largest. The constant-gm resistor is now 56 um, which sets the stack at 1.37 mA at tt and 0.93 mA at ss_cold. The shunt was shortened to 2.2 um for a step near 10.7 dB at tt, and RDAMP to 6.2 um (about 1.7 kohm), because with the M1 fingers in the RF mode K fell to 1.15 at ss_cold with the higher current and 2.0 kohm. The cost is power, 1.80 mW at tt against 1.31 mW (startup bench), above the 1.3 mW aim. The scratch run of the chosen sizes read -2.18 dBm at ss_cold.

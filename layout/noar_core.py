@@ -929,7 +929,7 @@ def amplifier(core, x, y, lines):
 # longer, inside the 1% that LVS allows.
 DIVIDER_LEG = dict(w=0.5, l=35.455, b=3)
 DIVIDER_PITCH = 3.54
-CORE_RESISTOR = dict(w=1, l=76, b=0)
+CORE_RESISTOR = dict(w=1, l=56, b=0)
 REPLICA_RESISTOR = dict(w=10, l=3.09, b=0)
 
 
@@ -1063,7 +1063,7 @@ def bias(core):
 # gain step: the blocking MIM takes the corner above C3A beside RG2, the free site nearest the M2 gate, which is why
 # C3B sits right of C3A. The shunt, switch and bleed share a ring on its right, and the nor sits above it.
 STEP_MIM = (164.6, 63.3)
-SHUNT_RESISTOR = dict(w=20, l=2.6, b=0)
+SHUNT_RESISTOR = dict(w=20, l=2.2, b=0)
 BLEED_RESISTOR = dict(w=0.5, l=20, b=0)
 SWITCH_RING = (210.0, 62.5, 224.0, 86.78)
 NOR_CORNER = (168.0, 112.0)
@@ -1239,7 +1239,7 @@ def esd(core):
 # straight into the pin. Its VDD head sits on a metal3 bus from the far end of the diodevss outer ring, which runs
 # under the L1A and RFOUT pins.
 LD_X = 166.5
-DAMPING_RESISTOR = dict(width=1.0, length=7.5)
+DAMPING_RESISTOR = dict(width=1.0, length=6.2)
 DAMPING_CORNER = (LD_X - RING - RING_CLEAR - 0.2 - DAMPING_RESISTOR["width"] / 2, BOTTOM + 0.4)
 SUPPLY_BUS = (BOTTOM + 2.0, BOTTOM + 4.0)
 

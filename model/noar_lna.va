@@ -4,7 +4,7 @@
 module noar_lna(rfin, rfout, vdd);
     inout rfin, rfout, vdd;
     electrical rfin, rfout, vdd;
-    electrical g1, l1a, x, g2, ld, supply, plate, switch, esd_vdd, esd_vss;
+    electrical g1, l1a, x, g2, vg2, ld, supply, plate, switch, esd_vdd, esd_vss;
     // the current of each coil, one volt per ampere
     electrical ls_i, l1_i, ld_i;
 
@@ -24,7 +24,7 @@ module noar_lna(rfin, rfout, vdd);
     parameter real rg2 = 2.13e3 from (0:inf);
     parameter real c5 = 33.9e-15 from [0:inf);
     parameter real c2 = 0.568e-12 from [0:inf);
-    parameter real rdamp = 2.00e3 from (0:inf);
+    parameter real rdamp = 1.66e3 from (0:inf);
 
     // the kit's esd diodes at rfin, each a junction capacitance in series with its resistance, taken at the
     // corner's bias; the defaults are the diodes at tt with rfin at 0 V and vdd at 1.2 V
@@ -38,17 +38,20 @@ module noar_lna(rfin, rfout, vdd);
 
     // gain step: a block capacitor from g2 to the plate, the shunt to the switch, the switch and its bleed to ground
     // gain = 1 is full gain (switch off), gain = 0 low gain (switch on)
-    // r_on and c_off are device figures, like m1's and m2's below
+    // r_on, its square and cube terms and c_off are device figures, like m1's and m2's below
     parameter integer gain = 1 from [0:1];
     parameter real cblock = 2.95e-12 from [0:inf);
-    parameter real rshunt = 37.3 from (0:inf);
+    parameter real rshunt = 32.1 from (0:inf);
     parameter real r_on = 1 from (0:inf);
+    parameter real switch_dd = 0, switch_ddd = 0;
     parameter real c_off = 0 from [0:inf);
     parameter real rbleed = 65.1e3 from (0:inf);
 
     // m1, common gate: source rfin, gate g1, drain l1a, bulk at ground
     // the device figures have no useful defaults, so every instance needs its corner's card
     // cxy = dQx/dVy, so cgd and cdg differ where the channel charge splits unevenly
+    // m1_gg to m1_bbb are the second and third order terms of the drain current in vgs, vds and vbs about the
+    // operating point, each named by its voltages (m1_gdb multiplies vgs vds vbs)
     parameter real gm1 = 0 from [0:inf);
     parameter real gmb1 = 0 from [0:inf);
     parameter real gds1 = 0 from [0:inf);
@@ -56,12 +59,23 @@ module noar_lna(rfin, rfout, vdd);
     parameter real cdg1 = 0, cdd1 = 0, cds1 = 0;
     parameter real csg1 = 0, csd1 = 0, css1 = 0;
     parameter real sid1 = 0 from [0:inf);
+    parameter real m1_gg = 0, m1_gd = 0, m1_gb = 0, m1_dd = 0, m1_db = 0, m1_bb = 0;
+    parameter real m1_ggg = 0, m1_ggd = 0, m1_ggb = 0, m1_gdd = 0, m1_gdb = 0, m1_gbb = 0;
+    parameter real m1_ddd = 0, m1_ddb = 0, m1_dbb = 0, m1_bbb = 0;
 
-    // m2, common source on x: source x, gate g2, drain ld, with its cubic term
+    // the bias side of vg2 behind rg2, a resistance beside a capacitance taken at the two tones' spacing, where the
+    // second order products of both stages reach m2's gate. It makes no noise, like the other bias nets, and
+    // r_vg2 = 0 holds vg2 at ground
+    parameter real r_vg2 = 0 from [0:inf);
+    parameter real c_vg2 = 0 from [0:inf);
+
+    // m2, common source on x: source x, gate g2, drain ld, bulk at ground, its terms named as m1's
     parameter real gm2 = 0 from [0:inf);
     parameter real gmb2 = 0 from [0:inf);
     parameter real gds2 = 0 from [0:inf);
-    parameter real gm3 = 0 from (-inf:inf);
+    parameter real m2_gg = 0, m2_gd = 0, m2_gb = 0, m2_dd = 0, m2_db = 0, m2_bb = 0;
+    parameter real m2_ggg = 0, m2_ggd = 0, m2_ggb = 0, m2_gdd = 0, m2_gdb = 0, m2_gbb = 0;
+    parameter real m2_ddd = 0, m2_ddb = 0, m2_dbb = 0, m2_bbb = 0;
     parameter real cgg2 = 0, cgd2 = 0, cgs2 = 0;
     parameter real cdg2 = 0, cdd2 = 0, cds2 = 0;
     parameter real csg2 = 0, csd2 = 0, css2 = 0;
@@ -88,7 +102,15 @@ module noar_lna(rfin, rfout, vdd);
     parameter real w_g2_plate = 0 from [0:inf);
     parameter real w_plate_switch = 0 from [0:inf);
 
-    real r_ls, r_l1, r_ld, vgs2;
+    real r_ls, r_l1, r_ld, vgs1, vds1, vbs1, vgs2, vds2, vbs2, vsw;
+
+    // second and third order terms of a drain current in its vgs, vds and vbs
+    analog function real distortion;
+        input g, d, b, gg, gd, gb, dd, db, bb, ggg, ggd, ggb, gdd, gdb, gbb, ddd, ddb, dbb, bbb;
+        real g, d, b, gg, gd, gb, dd, db, bb, ggg, ggd, ggb, gdd, gdb, gbb, ddd, ddb, dbb, bbb;
+        distortion = g * (g * (gg + ggg * g + ggd * d + ggb * b) + d * (gd + gdd * d + gdb * b) + b * (gb + gbb * b))
+            + d * (d * (dd + ddd * d + ddb * b) + b * (db + dbb * b)) + b * b * (bb + bbb * b);
+    endfunction
 
     // each coil is written as the equation of its current node, v = r i + l di/dt, because ngspice
     // needed about 25 newton iterations a transient step on the form v(a, b) <+ l * ddt(i(a, b))
@@ -116,7 +138,12 @@ module noar_lna(rfin, rfout, vdd);
         I(rfin) <+ cpad * ddt(V(rfin));
 
         // m1
-        I(l1a, rfin) <+ gm1 * V(g1, rfin) - gmb1 * V(rfin) + gds1 * V(l1a, rfin);
+        vgs1 = V(g1, rfin);
+        vds1 = V(l1a, rfin);
+        vbs1 = -V(rfin);
+        I(l1a, rfin) <+ gm1 * vgs1 + gmb1 * vbs1 + gds1 * vds1;
+        I(l1a, rfin) <+ distortion(vgs1, vds1, vbs1, m1_gg, m1_gd, m1_gb, m1_dd, m1_db, m1_bb, m1_ggg, m1_ggd, m1_ggb,
+            m1_gdd, m1_gdb, m1_gbb, m1_ddd, m1_ddb, m1_dbb, m1_bbb);
         I(l1a, rfin) <+ white_noise(sid1, "m1");
         I(g1) <+ ddt(cgg1 * V(g1) + cgd1 * V(l1a) + cgs1 * V(rfin));
         I(l1a) <+ ddt(cdg1 * V(g1) + cdd1 * V(l1a) + cds1 * V(rfin));
@@ -128,8 +155,12 @@ module noar_lna(rfin, rfout, vdd);
         I(l1_i) <+ white_noise(4 * `P_K * $temperature * r_l1, "l1");
         I(x) <+ c3 * ddt(V(x));
         I(l1a, g2) <+ c4 * ddt(V(l1a, g2));
-        I(g2) <+ V(g2) / rg2;
-        I(g2) <+ white_noise(4 * `P_K * $temperature / rg2, "rg2");
+        I(g2, vg2) <+ V(g2, vg2) / rg2;
+        I(g2, vg2) <+ white_noise(4 * `P_K * $temperature / rg2, "rg2");
+        if (r_vg2 > 0)
+            I(vg2) <+ V(vg2) / r_vg2 + c_vg2 * ddt(V(vg2));
+        else
+            V(vg2) <+ 0;
 
         // gain step
         I(g2, plate) <+ cblock * ddt(V(g2, plate));
@@ -138,14 +169,19 @@ module noar_lna(rfin, rfout, vdd);
         I(switch) <+ V(switch) / rbleed;
         I(switch) <+ white_noise(4 * `P_K * $temperature / rbleed, "rbleed");
         if (gain == 0) begin
-            I(switch) <+ V(switch) / r_on;
+            vsw = V(switch);
+            I(switch) <+ vsw / r_on + vsw * vsw * (switch_dd + switch_ddd * vsw);
             I(switch) <+ white_noise(4 * `P_K * $temperature / r_on, "switch");
         end else
             I(switch) <+ c_off * ddt(V(switch));
 
         // m2
         vgs2 = V(g2, x);
-        I(ld, x) <+ gm2 * vgs2 + gm3 * vgs2 * vgs2 * vgs2 - gmb2 * V(x) + gds2 * V(ld, x);
+        vds2 = V(ld, x);
+        vbs2 = -V(x);
+        I(ld, x) <+ gm2 * vgs2 + gmb2 * vbs2 + gds2 * vds2;
+        I(ld, x) <+ distortion(vgs2, vds2, vbs2, m2_gg, m2_gd, m2_gb, m2_dd, m2_db, m2_bb, m2_ggg, m2_ggd, m2_ggb,
+            m2_gdd, m2_gdb, m2_gbb, m2_ddd, m2_ddb, m2_dbb, m2_bbb);
         I(ld, x) <+ white_noise(sid2, "m2");
         I(g2) <+ ddt(cgg2 * V(g2) + cgd2 * V(ld) + cgs2 * V(x));
         I(ld) <+ ddt(cdg2 * V(g2) + cdd2 * V(ld) + cds2 * V(x));

@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import math
 import os
 import re
@@ -24,9 +25,17 @@ TRAN_STOP = 120e-9
 Q_COIL = 10.0
 F_Q = 2.4e9
 
-# m2's cubic term from two tones at its gate, 10 mV each, over a 100 ns window
-CUBIC_TONE = 10e-3
-CUBIC_WINDOW = (10e-9, 110e-9)
+# the polynomial terms of m1, m2 and the switch come from dc sweeps about their operating points, over +-40 mV in
+# 5 mV steps; the fit runs to the fifth order so that the terms above the third do not leak into the third
+GRID_SPAN = 40e-3
+GRID_STEP = 5e-3
+GRID_ORDER = 5
+SWEEP_RELTOL = 1e-7
+SWEEP_VNTOL = 1e-10
+
+# the voltages of each device's polynomial: vgs, vds and vbs for m1 and m2, and vds alone for the switch, whose
+# gate is held high and whose source and bulk are ground; a term is named by its voltages, m2_gdb for vgs vds vbs
+VARIABLES = {"m1": "gdb", "m2": "gdb", "switch": "d"}
 
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?[a-z]*")
@@ -78,6 +87,9 @@ MODES = {"full": 1, "low": 0}
 
 # low-gain tones are 10 dB above full gain's, to lift their IM3 off the transient's floor
 LOWGAIN_TONE_DB = 10.0
+
+# the tones' spacing, where the second order terms of m1 and m2 mix back into the band through vg2's feed
+SPACING = transient.TONES[1] - transient.TONES[0]
 
 # records of each run, read by noar.records and noar.plots
 BAND_COLUMNS = [
@@ -208,6 +220,21 @@ def step_nets(core, nets):
     return {"plate": plate, "switch": switch, "gate": gates.pop()}
 
 
+def feed_net(core, nets):
+    """The bias net behind rg2, the far end of the one resistor from g2 to a net outside the model."""
+    g2 = next(net for net, name in nets.items() if name == "g2")
+    found = set()
+    for words in core["lines"]:
+        nodes, _ = element(words)
+        if words[0][0] in "xX" and nodes[-1] in RESISTOR_MODELS and g2 in nodes[:2]:
+            far = nodes[1] if nodes[0] == g2 else nodes[0]
+            if far not in nets and far not in ("vss", "vdd"):
+                found.add(far)
+    if len(found) != 1:
+        raise ModelError(f"resistors from g2 reach bias nets {sorted(found)}, expected one")
+    return found.pop()
+
+
 def core_parts(core):
     missing = set(PINS) - set(core["ports"])
     if missing:
@@ -262,7 +289,7 @@ def core_parts(core):
         if found.count(name) != 1:
             raise ModelError(f"the core holds {found.count(name)} resistors for {name}, expected one")
     return {"nets": nets, "capacitors": capacitors, "resistors": resistors, "diodes": diodes, "wiring": wiring,
-            "lumped": lumped, "switch_gate": step["gate"]}
+            "lumped": lumped, "switch_gate": step["gate"], "feed": feed_net(core, nets)}
 
 
 def pad_capacitance(text):
@@ -333,15 +360,89 @@ def device_lines(name, instance, bias):
     return lines
 
 
-def cubic_lines(name, instance, bias, tones=transient.TONES, amplitude=CUBIC_TONE):
-    prefix = f"{name}_t"
-    return [
-        f"X{prefix} {prefix}_d {prefix}_g {prefix}_s 0 {instance}",
-        f"V{prefix}_d {prefix}_d 0 dc {bias['d']:.9g}",
-        f"V{prefix}_s {prefix}_s 0 dc {bias['s']:.9g}",
-        f"V{prefix}_g {prefix}_mid 0 dc {bias['g']:.9g} sin({bias['g']:.9g} {amplitude} {tones[0]})",
-        f"V{prefix}_g2 {prefix}_g {prefix}_mid dc 0 sin(0 {amplitude} {tones[1]})",
-    ]
+def term_names(variables):
+    """The second and third order terms in the given voltages, as exponent tuples and names."""
+    terms = {}
+    for order in (2, 3):
+        for combination in itertools.combinations_with_replacement(variables, order):
+            terms[tuple(combination.count(variable) for variable in variables)] = "".join(combination)
+    return terms
+
+
+def grid_lines(name, instance, bias, variables, span=GRID_SPAN, step=GRID_STEP):
+    """The device about its bias, and the dc sweep that moves it over the grid of its polynomial.
+
+    The gate and drain are swept, and for vbs each copy of the device holds its source at its own step."""
+    prefix = f"{name}_p"
+    points = int(round(span / step))
+    offsets = [step * index for index in range(-points, points + 1)] if "b" in variables else [0.0]
+    swept = ("g", "d") if "g" in variables else ("d",)
+    lines = [f"V{prefix}_{terminal} {prefix}_{terminal} 0 dc {bias.get(terminal, 0.0):.9g}" for terminal in "gd"]
+    for index, offset in enumerate(offsets):
+        copy = f"{prefix}{index}"
+        lines.append(f"X{copy} {copy}_d {prefix}_g {copy}_s 0 {instance}")
+        lines.append(f"V{copy}_i {prefix}_d {copy}_d dc 0")
+        lines.append(f"V{copy}_s {copy}_s 0 dc {bias.get('s', 0.0) + offset:.9g}")
+    sweep = " ".join(
+        f"V{prefix}_{terminal} {bias.get(terminal, 0.0) - span:.9g} {bias.get(terminal, 0.0) + span + step / 2:.9g} {step:.9g}"
+        for terminal in swept
+    )
+    vectors = [f"v({prefix}_g)", f"v({prefix}_d)"]
+    for index in range(len(offsets)):
+        vectors += [f"i(v{prefix}{index}_i)", f"v({prefix}{index}_s)"]
+    return lines, [f"dc {sweep}", f"write devices_{name}_dc.raw " + " ".join(vectors)], len(offsets)
+
+
+def polynomial_terms(voltages, current, order=GRID_ORDER, span=GRID_SPAN):
+    """Coefficients of the second and third order terms of a drain current in the given voltages.
+
+    voltages maps g, d and b to the departures of vgs, vds and vbs from the operating point; the fit runs to the
+    given order by least squares, so that the higher terms do not bias the lower ones."""
+    variables = "".join(voltages)
+    current = np.real(np.asarray(current, dtype=complex)).ravel()
+    if not np.all(np.isfinite(current)):
+        raise ModelError("the sweep's current is not finite")
+    columns = []
+    for variable in variables:
+        values = np.real(np.asarray(voltages[variable], dtype=complex)).ravel()
+        if values.shape != current.shape:
+            raise ModelError("the sweep's voltages and current differ in length")
+        if values.min() > -span / 2 or values.max() < span / 2:
+            raise ModelError(f"v{variable}s covers {values.min():.3g} to {values.max():.3g} V, short of +-{span / 2:.3g} V")
+        columns.append(values)
+
+    exponents = [powers for powers in itertools.product(range(order + 1), repeat=len(variables)) if sum(powers) <= order]
+    if current.size < 2 * len(exponents):
+        raise ModelError(f"{current.size} sweep points for {len(exponents)} polynomial terms")
+    matrix = np.column_stack([np.prod([values**power for values, power in zip(columns, powers)], axis=0)
+                              for powers in exponents])
+    coefficients, *_ = np.linalg.lstsq(matrix, current, rcond=None)
+    found = dict(zip(exponents, coefficients))
+    return {name: float(found[powers]) for powers, name in term_names(variables).items()}
+
+
+def sweep_terms(raw, name, bias, copies):
+    """The polynomial terms of one device's dc sweep, named as the model's parameters."""
+    prefix = f"{name}_p"
+    vectors = [f"v({prefix}_g)", f"v({prefix}_d)"]
+    for index in range(copies):
+        vectors += [f"i(v{prefix}{index}_i)", f"v({prefix}{index}_s)"]
+    plot = find_plot(raw, *vectors)
+
+    def vector(key):
+        return np.real(plot.vector(key))
+
+    gate, drain = vector(f"v({prefix}_g)"), vector(f"v({prefix}_d)")
+    source = np.concatenate([vector(f"v({prefix}{index}_s)") for index in range(copies)])
+    gate, drain = np.tile(gate, copies), np.tile(drain, copies)
+    current = np.concatenate([vector(f"i(v{prefix}{index}_i)") for index in range(copies)])
+    departures = {
+        "g": gate - source - (bias.get("g", 0.0) - bias.get("s", 0.0)),
+        "d": drain - source - (bias.get("d", 0.0) - bias.get("s", 0.0)),
+        "b": bias.get("s", 0.0) - source,
+    }
+    terms = polynomial_terms({variable: departures[variable] for variable in VARIABLES[name]}, current)
+    return {f"{name}_{term}": value for term, value in terms.items()}
 
 
 def device_parameters(y, omega):
@@ -353,24 +454,6 @@ def device_parameters(y, omega):
         for drive in "gds":
             parameters[f"c{terminal}{drive}"] = y[(terminal, drive)].imag / omega
     return parameters
-
-
-def sine_component(time, signal, freq, window):
-    start, stop = window
-    time = np.asarray(time, dtype=float)
-    require_stop(time, stop)
-    if time[0] > start:
-        raise RawError(f"record starts at {time[0]:g}, after the window")
-    points = int(np.ceil(64 * freq * (stop - start)))
-    grid = start + (stop - start) * np.arange(points) / points
-    samples = np.interp(grid, time, np.real(signal))
-    return 2 * float(np.dot(samples, np.sin(2 * np.pi * freq * grid))) / points
-
-
-def cubic_term(time, current, amplitude=CUBIC_TONE, tones=transient.TONES, window=CUBIC_WINDOW):
-    # two sines of amplitude a through i = gm v + gm3 v^3 give (3/4) gm3 a^3 sin at 2 f1 - f2
-    product = 2 * tones[0] - tones[1]
-    return 4 * sine_component(time, current, product, window) / (3 * amplitude**3)
 
 
 def check_log(path):
@@ -441,6 +524,48 @@ def bench_tone(tone):
     return {"full": tone, "low": f"{spice_number(tone) * 10 ** (LOWGAIN_TONE_DB / 20):.6g}"}
 
 
+def feed_netlist(text, net, cell="noar_core"):
+    """The netlist with a 1 A ac current into one of the cell's nets."""
+    out, placed = [], 0
+    for line in text.splitlines():
+        out.append(line)
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell:
+            out.append(f"Ifeed 0 {net} dc 0 ac 1")
+            placed += 1
+    if placed != 1:
+        raise ModelError(f"{placed} subcircuits {cell} in the netlist, expected one")
+    return "\n".join(out) + "\n"
+
+
+def feed_text(header, includes, feed, gate):
+    """The bench with the transistors in full gain, driven only by the current into the feed net at the spacing."""
+    lines = BENCH.read_text().splitlines()
+    end = next((index for index, line in enumerate(lines) if line.strip().lower() == ".control"), None)
+    if end is None:
+        raise ModelError(f"{BENCH.name}: no control section")
+    sources = [line.split()[0] for line in lines[1:end]
+               if line[:1].lower() in ("v", "i") and " ac " in f" {line.lower()} "]
+    body = [f".include {path}" for path in [header] + list(includes)]
+    control = [".control", "set num_threads=1", "op"]
+    control += [f"alter {source} acmag=0" for source in sources]
+    control += [f"ac lin 1 {SPACING:g} {SPACING:g}", f"write feed_ac.raw v(xdut.xcore.{feed}) v(xdut.xcore.{gate})",
+                ".endc", ".end"]
+    return "\n".join([lines[0]] + body + lines[1:end] + control) + "\n"
+
+
+def feed_parameters(feed, gate, rg2, omega):
+    """The bias side of the feed net as a resistance and a capacitance, from its voltage and g2's for 1 A into it.
+
+    rg2 carries (feed - gate) / rg2 of the ampere to g2, and the bias side the rest."""
+    if feed == 0:
+        raise ModelError("no voltage at the feed net")
+    admittance = (1 - (feed - gate) / rg2) / feed
+    if admittance.real <= 0 or admittance.imag < 0:
+        raise ModelError(f"the feed's admittance {admittance:.4g} S is no resistance beside a capacitance")
+    return {"r_vg2": 1 / admittance.real, "c_vg2": admittance.imag / omega}
+
+
 def bench_results(folder, prefix, two_tone=False):
     op = find_plot(read_raw(folder / f"{prefix}_op.raw"), "rfout")
     ac = find_plot(read_raw(folder / f"{prefix}_ac.raw"), "source", "port1", "rfout", scale="frequency")
@@ -509,8 +634,15 @@ def block_parameters(folder, header, cells, core, bias):
     lines = [f".include {header}"]
     for name in devices:
         lines += device_lines(name, instances[name], bias[name])
-    lines += cubic_lines("m2", instances["m2"], bias["m2"])
     lines += switch_lines(instances["switch"], bias["switch"])
+
+    # each device's sweep about its operating point, the switch's with its gate high as in low gain
+    grid_bias = {"m1": bias["m1"], "m2": bias["m2"], "switch": bias["switch"]["low"]}
+    sweeps, copies = [], {}
+    for name, variables in VARIABLES.items():
+        instance_lines, commands, copies[name] = grid_lines(name, instances[name], grid_bias[name], variables)
+        lines += instance_lines
+        sweeps += commands
 
     # each esd diode with its pad at rfin's operating voltage and its vdd pin at the supply's
     for index, (_, kind, parameters) in enumerate(core["diodes"]):
@@ -547,9 +679,10 @@ def block_parameters(folder, header, cells, core, bias):
         "write devices_noise_m1.raw",
         f"noise v(m2_n_sense) vm2_n_g lin 1 {CENTRE:g} {CENTRE:g}",
         "write devices_noise_m2.raw",
-        f"tran 5p {CUBIC_WINDOW[1]:g}",
-        "let im2 = -i(vm2_t_d)",
-        "write devices_tran.raw time im2",
+        # at ngspice's default tolerances some sweep points left the switch's current out by 1e-3 of itself, which
+        # swamps its cubic term, so the sweeps run at far tighter ones
+        f"option reltol={SWEEP_RELTOL:g} vntol={SWEEP_VNTOL:g}",
+        *sweeps,
         ".endc",
     ]
     run_ngspice(folder, "devices", "NOAR model bench, device blocks at the corner's operating point\n"
@@ -592,8 +725,8 @@ def block_parameters(folder, header, cells, core, bias):
                 capacitance = (-complex(ac_plot.vector(f"i(vres{index}{end})")[0])).imag / omega
                 ends[net] = ends.get(net, 0.0) + capacitance
 
-    tran = find_plot(read_raw(folder / "devices_tran.raw"), "im2", scale="time")
-    parameters["gm3"] = cubic_term(tran.scale_vector, tran.vector("im2"))
+    for name in VARIABLES:
+        parameters.update(sweep_terms(read_raw(folder / f"devices_{name}_dc.raw"), name, grid_bias[name], copies[name]))
     return parameters, ends
 
 
@@ -638,6 +771,15 @@ def run(folder, header, netlist, tone=None, two_tone=False):
         "esd": {"vdd": voltage("vdd"), "pad": voltage("rfin")},
     }
     parameters, ends = block_parameters(folder, header, cells, core, bias)
+
+    # vg2's bias side at the tones' spacing, from a current into it on the transistors
+    netlist_copy = folder / "feed_netlist.spice"
+    netlist_copy.write_text(feed_netlist(Path(netlist).read_text(), core["feed"]))
+    run_ngspice(folder, "feed", feed_text(header, [netlist_copy] + includes[1:], core["feed"], nets["g2"]))
+    feed = find_plot(read_raw(folder / "feed_ac.raw"), f"v(xdut.xcore.{core['feed']})", scale="frequency")
+    parameters.update(feed_parameters(complex(feed.vector(f"v(xdut.xcore.{core['feed']})")[0]),
+                                      complex(feed.vector(f"v(xdut.xcore.{nets['g2']})")[0]),
+                                      parameters["rg2"], 2 * math.pi * SPACING))
     for key, value in core["wiring"].items():
         parameters[WIRING[key]] = value
 

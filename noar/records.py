@@ -76,6 +76,38 @@ def corner_records(folder):
     return band, gain, parameters, failed
 
 
+def corner_intercepts(folder):
+    """Both views' IIP3 at every corner in each mode, from the two-tone record of each corner's run."""
+    rows, failed = [], []
+    for corner in CORNERS:
+        run = Path(folder) / corner
+        if not (run / "model_tones.csv").is_file():
+            failed.append((f"two tones at {corner}", failure(run)))
+            continue
+        table = read_table(run / "model_tones.csv", ["mode", "view"] + TONE_COLUMNS)
+        for mode in MODES:
+            views = {row["view"]: row for row in table if row["mode"] == mode}
+            missing = {"transistors", "model"} - set(views)
+            if missing:
+                raise ValueError(f"{run}: no {', '.join(sorted(missing))} two-tone row in {mode} gain")
+            transistors, model = (float(views[view]["iip3_dbm"]) for view in ("transistors", "model"))
+            rows.append(
+                {
+                    "mode": mode,
+                    "corner": corner,
+                    "pin_dbm": f"{float(views['transistors']['pin_dbm']):.2f}",
+                    "iip3_transistors_dbm": f"{transistors:.2f}",
+                    "iip3_model_dbm": f"{model:.2f}",
+                    "difference_db": f"{model - transistors:.2f}",
+                }
+            )
+    if "two tones at tt" in [name for name, _ in failed]:
+        raise ValueError("no two-tone record at tt")
+    order = list(MODES)
+    rows.sort(key=lambda row: order.index(row["mode"]))
+    return rows, failed
+
+
 def tone_records(folder):
     rows, failed = [], []
     runs = sorted(Path(folder).glob("tt_tone_*"))
@@ -110,6 +142,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         band, gain, parameters, failed = corner_records(options.corners)
+        intercepts, intercept_failures = corner_intercepts(options.corners)
         tones, tone_failures = tone_records(options.tones)
     except (ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -120,13 +153,14 @@ def main(argv=None):
     write_table(out / "band.csv", ["mode", "corner"] + BAND_COLUMNS, band)
     write_table(out / "gain_noise.csv", list(gain[0]), gain)
     write_table(out / "iip3.csv", ["mode", "view"] + TONE_COLUMNS, tones)
+    write_table(out / "iip3_corners.csv", list(intercepts[0]), intercepts)
     names = sorted({name for values in parameters.values() for name in values})
     write_table(
         out / "model_parameters.csv",
         ["parameter"] + list(parameters),
         [{"parameter": name, **{corner: f"{values[name]:.6g}" for corner, values in parameters.items()}} for name in names],
     )
-    lines = [f"{what}: {reason}" for what, reason in failed + tone_failures]
+    lines = [f"{what}: {reason}" for what, reason in failed + intercept_failures + tone_failures]
     (out / "failures.txt").write_text("\n".join(lines or ["every run wrote its record"]) + "\n")
     for line in lines:
         print(f"failed: {line}")

@@ -176,19 +176,167 @@ def test_device_parameters_from_y():
         assert found[f"c{terminal}{drive}"] == pytest.approx(value, abs=1e-18)
 
 
-@pytest.mark.parametrize("gm3", [0.13, -0.08])
-def test_cubic_term_from_two_tones(gm3):
-    time = uneven_time(model.CUBIC_WINDOW[1])
-    amplitude = model.CUBIC_TONE
-    voltage = sum(amplitude * np.sin(2 * np.pi * freq * time) for freq in model.transient.TONES)
-    current = 15e-3 * voltage + gm3 * voltage**3 + 1e-3
-    assert model.cubic_term(time, current) == pytest.approx(gm3, rel=1e-3)
+# a drain current with terms of every order to the fifth, so a fit that stopped at the third would show
+def known_current(terms, voltages, linear=(0.025, 0.002, 0.003), higher=0.8):
+    current = 1e-3 + sum(gain * voltages[variable] for gain, variable in zip(linear, voltages))
+    for name, value in terms.items():
+        current = current + value * np.prod([voltages[variable] for variable in name], axis=0)
+    for variable in voltages:
+        current = current + higher * voltages[variable] ** 4 - 3 * higher * voltages[variable] ** 5
+    return current
 
 
-def test_cubic_term_of_a_short_record_fails():
-    time = uneven_time(0.6 * model.CUBIC_WINDOW[1])
-    with pytest.raises(RawError, match="short"):
-        model.cubic_term(time, np.zeros_like(time))
+M1_TERMS = {
+    "gg": 0.2, "gd": 0.034, "gb": 0.046, "dd": 9e-5, "db": 0.003, "bb": 0.0032, "ggg": 0.78, "ggd": 0.19, "ggb": 0.27,
+    "gdd": -0.0021, "gdb": 0.03, "gbb": 0.045, "ddd": -8e-4, "ddb": -7.7e-4, "dbb": 2.5e-4, "bbb": 0.0044,
+}
+
+
+def test_term_names():
+    names = model.term_names("gdb")
+    assert len(names) == 16
+    assert names[(1, 1, 1)] == "gdb" and names[(0, 3, 0)] == "ddd" and names[(2, 0, 1)] == "ggb"
+    assert model.term_names("d") == {(2,): "dd", (3,): "ddd"}
+
+
+def test_polynomial_terms_of_three_voltages():
+    axis = np.arange(-8, 9) * model.GRID_STEP
+    vgs, vds, vbs = (values.ravel() for values in np.meshgrid(axis, axis, axis, indexing="ij"))
+    voltages = {"g": vgs, "d": vds, "b": vbs}
+    found = model.polynomial_terms(voltages, known_current(M1_TERMS, voltages))
+    assert set(found) == set(M1_TERMS)
+    for name, value in M1_TERMS.items():
+        assert found[name] == pytest.approx(value, rel=1e-6, abs=1e-9), name
+
+
+def test_polynomial_terms_of_the_drain_alone():
+    vds = np.arange(-8, 9) * model.GRID_STEP
+    terms = {"dd": -0.0215, "ddd": -0.105}
+    found = model.polynomial_terms({"d": vds}, known_current(terms, {"d": vds}, linear=(0.032,)))
+    assert found == {"dd": pytest.approx(-0.0215, rel=1e-6), "ddd": pytest.approx(-0.105, rel=1e-6)}
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda v, i: ({"d": v / 4}, i), "short of"),
+        (lambda v, i: ({"d": v}, np.where(v > 0.03, np.nan, i)), "not finite"),
+        (lambda v, i: ({"d": v}, i[:-1]), "differ in length"),
+        (lambda v, i: ({"d": v[::4]}, i[::4]), "sweep points"),
+    ],
+)
+def test_garbled_sweep_fails(change, message):
+    vds = np.arange(-8, 9) * model.GRID_STEP
+    voltages, current = change(vds, 0.03 * vds)
+    with pytest.raises(model.ModelError, match=message):
+        model.polynomial_terms(voltages, current)
+
+
+def sweep_raw(path, name, bias, terms, copies):
+    """A dc sweep as grid_lines asks ngspice for it, with the drain current of the given polynomial terms."""
+    prefix = f"{name}_p"
+    steps = np.arange(-8, 9) * model.GRID_STEP
+    if copies > 1:
+        gate, drain = (values.ravel() for values in np.meshgrid(bias["g"] + steps, bias["d"] + steps, indexing="ij"))
+    else:
+        drain = bias["d"] + steps
+        gate = np.full_like(drain, bias["g"])
+    sources = bias.get("s", 0.0) + (steps if copies > 1 else np.zeros(1))
+    vectors = {f"v({prefix}_g)": gate, f"v({prefix}_d)": drain}
+    for index, source in enumerate(sources):
+        voltages = {"g": gate - source - (bias["g"] - bias.get("s", 0.0)), "d": drain - source - (bias["d"] - bias.get("s", 0.0)),
+                    "b": np.full_like(gate, bias.get("s", 0.0) - source)}
+        voltages = {variable: voltages[variable] for variable in model.VARIABLES[name]}
+        vectors[f"i(v{prefix}{index}_i)"] = known_current(terms, voltages)
+        vectors[f"v({prefix}{index}_s)"] = np.full_like(gate, source)
+    write_raw(path, [("DC transfer characteristic", "real", vectors)])
+    return path
+
+
+def test_sweep_terms_of_m1(tmp_path):
+    bias = {"d": 0.32, "g": 0.42, "s": 0.0044}
+    raw = model.read_raw(sweep_raw(tmp_path / "m1.raw", "m1", bias, M1_TERMS, 17))
+    found = model.sweep_terms(raw, "m1", bias, 17)
+    assert len(found) == 16
+    for name, value in M1_TERMS.items():
+        assert found[f"m1_{name}"] == pytest.approx(value, rel=1e-6, abs=1e-9), name
+
+
+def test_sweep_terms_of_the_switch(tmp_path):
+    bias = {"d": 1e-8, "g": 1.2}
+    raw = model.read_raw(sweep_raw(tmp_path / "switch.raw", "switch", bias, {"dd": -0.02, "ddd": -0.1}, 1))
+    assert model.sweep_terms(raw, "switch", bias, 1) == {"switch_dd": pytest.approx(-0.02, rel=1e-6),
+                                                         "switch_ddd": pytest.approx(-0.1, rel=1e-6)}
+
+
+def test_grid_lines_step_the_source_for_vbs():
+    lines, commands, copies = model.grid_lines("m2", "sg13_lv_nmos w=5e-06 l=0.13u m=24", {"d": 1.19, "g": 0.85, "s": 0.33}, "gdb")
+    assert copies == 17
+    assert "Xm2_p0 m2_p0_d m2_p_g m2_p0_s 0 sg13_lv_nmos w=5e-06 l=0.13u m=24" in lines
+    assert "Vm2_p0_s m2_p0_s 0 dc 0.29" in lines and "Vm2_p16_s m2_p16_s 0 dc 0.37" in lines
+    assert commands[0] == "dc Vm2_p_g 0.81 0.8925 0.005 Vm2_p_d 1.15 1.2325 0.005"
+    assert commands[1].split()[:4] == ["write", "devices_m2_dc.raw", "v(m2_p_g)", "v(m2_p_d)"]
+
+    lines, commands, copies = model.grid_lines("switch", "sg13_lv_nmos w=5e-06 l=0.13u m=4", {"d": 0.0, "g": 1.2}, "d")
+    assert copies == 1 and commands[0] == "dc Vswitch_p_d -0.04 0.0425 0.005"
+    assert "Vswitch_p_g switch_p_g 0 dc 1.2" in lines
+
+
+def feed_voltages(resistance, capacitance, rg2, ratio, omega):
+    """Feed and gate voltages for 1 A into a feed of the given bias side, with g2 at ratio times the feed."""
+    admittance = 1 / resistance + 1j * omega * capacitance + (1 - ratio) / rg2
+    feed = 1 / admittance
+    return feed, ratio * feed
+
+
+def test_feed_parameters():
+    omega = 2 * math.pi * model.SPACING
+    feed, gate = feed_voltages(3330, 3.9e-12, 2125, 0.55 - 0.1j, omega)
+    found = model.feed_parameters(feed, gate, 2125, omega)
+    assert found == {"r_vg2": pytest.approx(3330, rel=1e-9), "c_vg2": pytest.approx(3.9e-12, rel=1e-9)}
+    assert model.SPACING == pytest.approx(20e6)
+
+
+@pytest.mark.parametrize("resistance, capacitance", [(-3330, 3.9e-12), (3330, -3.9e-12)])
+def test_feed_that_is_no_resistance_and_capacitance_fails(resistance, capacitance):
+    omega = 2 * math.pi * model.SPACING
+    feed, gate = feed_voltages(resistance, capacitance, 2125, 0.5, omega)
+    with pytest.raises(model.ModelError, match="feed's admittance"):
+        model.feed_parameters(feed, gate, 2125, omega)
+
+
+def test_feed_net_is_behind_rg2(core):
+    assert model.core_parts(core)["feed"] == "vg2"
+
+
+# a second resistor from g2 to another bias net, or rg2 returned to ground
+@pytest.mark.parametrize(
+    "old, new", [("X14 xbias_core VSS VSS rppd", "X14 xbias_core xgain_g2 VSS rppd"), ("X13 vg2 xgain_g2", "X13 VSS xgain_g2")]
+)
+def test_feed_that_is_not_one_net_fails(core, old, new):
+    nets = model.core_parts(core)["nets"]
+    text = (CASES / "model_core.spice").read_text().replace(old, new)
+    with pytest.raises(model.ModelError, match="bias nets"):
+        model.feed_net(model.subcircuits(text)["noar_core"], nets)
+
+
+def test_feed_netlist_drives_the_core():
+    text = (CASES / "model_core.spice").read_text()
+    lines = model.feed_netlist(text, "vg2").splitlines()
+    index = lines.index(".subckt noar_core RFIN RFOUT EN GAIN L1A L1B LD VG1D VG1 VDD VSS")
+    assert lines[index + 1] == "Ifeed 0 vg2 dc 0 ac 1"
+    assert sum(line.startswith("Ifeed") for line in lines) == 1
+    with pytest.raises(model.ModelError, match="subcircuits"):
+        model.feed_netlist(text.replace(".subckt noar_core", ".subckt other_core"), "vg2")
+
+
+def test_feed_text_silences_the_tones():
+    lines = model.feed_text("header.spice", ["feed_netlist.spice"], "vg2", "g2").splitlines()
+    assert "alter Vtone1 acmag=0" in lines
+    assert not any(line.startswith("alter") and "Vtone2" in line for line in lines)
+    assert "ac lin 1 2e+07 2e+07" in lines
+    assert "write feed_ac.raw v(xdut.xcore.vg2) v(xdut.xcore.g2)" in lines
+    assert not any(line.startswith("tran") or line.startswith("noise") for line in lines)
 
 
 def test_log_with_error_line_fails(tmp_path):

@@ -18,12 +18,23 @@ def band_text(modes=("full", "low")):
     return "\n".join(lines) + "\n"
 
 
-def tone_text(pin):
+def tone_text(pin, intercepts=None):
+    """Two-tone rows of both views in both modes; intercepts maps (mode, view) to an IIP3 in place of pin + 3."""
     lines = ["mode,view," + ",".join(TONE_COLUMNS)]
     for mode, offset in (("full", 0), ("low", 10)):
         for view in ("transistors", "model"):
-            lines.append(f"{mode},{view},{pin + offset},{pin + offset + 14},{3 * (pin + offset) + 20},{pin + offset + 3}")
+            iip3 = (intercepts or {}).get((mode, view), pin + offset + 3)
+            lines.append(f"{mode},{view},{pin + offset},{pin + offset + 14},{3 * (pin + offset) + 20},{iip3}")
     return "\n".join(lines) + "\n"
+
+
+# both views' IIP3 at each corner, full gain then low gain
+INTERCEPTS = {
+    "tt": {("full", "transistors"): -6.96, ("full", "model"): -7.03, ("low", "transistors"): -2.87, ("low", "model"): -2.6},
+    "ss_hot": {("full", "transistors"): -6.93, ("full", "model"): -7.32, ("low", "transistors"): -2.97, ("low", "model"): -2.73},
+    "ss_cold": {("full", "transistors"): -10.79, ("full", "model"): -11.0, ("low", "transistors"): -6.01, ("low", "model"): -5.91},
+    "ff_cold": {("full", "transistors"): -9.64, ("full", "model"): -8.82, ("low", "transistors"): -2.96, ("low", "model"): -2.88},
+}
 
 
 @pytest.fixture
@@ -34,6 +45,7 @@ def runs(tmp_path):
         folder.mkdir(parents=True)
         (folder / "model_band.csv").write_text(band_text())
         (folder / "model_parameters.txt").write_text(CARD)
+        (folder / "model_tones.csv").write_text(tone_text(-45.0, INTERCEPTS[corner]))
     for level, pin in (("2m", -50.0), ("20m", -30.0)):
         folder = tones / f"tt_tone_{level}"
         folder.mkdir(parents=True)
@@ -90,3 +102,39 @@ def test_band_without_both_modes_fails(runs, text, message):
     result = records(runs)
     assert result.returncode != 0
     assert message in result.stderr
+
+
+def test_intercepts_at_every_corner(runs):
+    result = records(runs)
+    assert result.returncode == 0, result.stderr
+    table = rows(runs["out"] / "iip3_corners.csv")
+    assert list(table[0]) == ["mode", "corner", "pin_dbm", "iip3_transistors_dbm", "iip3_model_dbm", "difference_db"]
+    assert [(row["mode"], row["corner"]) for row in table] == [(mode, corner) for mode in ("full", "low") for corner in CORNERS]
+    found = {(row["mode"], row["corner"]): row for row in table}
+    assert float(found[("full", "ff_cold")]["difference_db"]) == pytest.approx(0.82)
+    assert float(found[("low", "tt")]["iip3_model_dbm"]) == pytest.approx(-2.6)
+    assert float(found[("low", "ss_hot")]["pin_dbm"]) == pytest.approx(-35.0)
+    assert float(found[("full", "ss_cold")]["difference_db"]) == pytest.approx(-0.21)
+
+
+def test_corner_without_two_tones_listed(runs):
+    (runs["corners"] / "ff_cold" / "model_tones.csv").unlink()
+    result = records(runs)
+    assert result.returncode == 0, result.stderr
+    assert "two tones at ff_cold: no command log" in (runs["out"] / "failures.txt").read_text()
+    assert "ff_cold" not in {row["corner"] for row in rows(runs["out"] / "iip3_corners.csv")}
+
+
+def test_typical_corner_without_two_tones_fails(runs):
+    (runs["corners"] / "tt" / "model_tones.csv").unlink()
+    result = records(runs)
+    assert result.returncode != 0
+    assert "no two-tone record at tt" in result.stderr
+
+
+def test_two_tones_without_a_view_fails(runs):
+    text = "\n".join(line for line in tone_text(-45.0).splitlines() if not line.startswith("low,model")) + "\n"
+    (runs["corners"] / "ss_cold" / "model_tones.csv").write_text(text)
+    result = records(runs)
+    assert result.returncode != 0
+    assert "no model two-tone row in low gain" in result.stderr

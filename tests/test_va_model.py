@@ -51,3 +51,16 @@ def test_model_noise_matches_its_resistors(folder, suffix):
     _, plain = noise_spectrum(read_raw(folder / f"va_noise_plain{suffix}.raw"))
     assert plain[0] > 0
     np.testing.assert_allclose(model, plain, rtol=1e-4)
+
+
+# model, plain elements and the model without its polynomial terms in each gain mode
+TRANSIENT = {"full": ("v(rfout1)", "v(rfout)", "v(rfout5)"), "low": ("v(rfout3)", "v(rfout4)", "v(rfout6)")}
+
+
+@pytest.mark.parametrize("mode", TRANSIENT)
+def test_model_distortion_matches_its_equations(folder, mode):
+    model, plain, linear = TRANSIENT[mode]
+    plot = find_plot(read_raw(folder / "va_tran.raw"), model, plain, linear, scale="time")
+    output, distortion = np.real(plot.vector(model)), np.real(plot.vector(model) - plot.vector(linear))
+    assert np.max(np.abs(distortion)) > 0.02 * np.max(np.abs(output))
+    assert np.max(np.abs(output - np.real(plot.vector(plain)))) < 1e-3 * np.max(np.abs(distortion))

@@ -16,6 +16,8 @@ These tables are written by ``make records`` (noar/records.py and noar/cascade.p
      - the model in front of a mixer of 10 dB NF and 0 dB gain on a 50 ohm input, in both modes
    * - iip3.csv
      - output power of one tone and of one third-order product, and IIP3, against input power per tone at tt, from -60 to -20 dBm in full gain and from -50 to -10 dBm in low gain
+   * - iip3_corners.csv
+     - both views' IIP3 and their difference at each corner in both modes, at the deck's own tones (-45 dBm each in full gain, -35 dBm in low gain)
    * - model_parameters.csv
      - the model card of each corner, as the model bench derived it (gain is set on the card for each mode and is not listed)
    * - rfmode.csv
