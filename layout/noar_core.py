@@ -60,7 +60,7 @@ STRIPE_GAP = 1.5
 
 M1_ARRAY = dict(name="m1", origin=(66.0, 37.78), half=20, finger=5.0, replica=2, replica_finger=5.0,
                 rows=[False, True, False, True], stripes=2, source_below=True,
-                lines={"VG1": ["gate"], "replica_source": ["source"], "replica_x": ["drain"]})
+                lines={"replica_gate": ["gate"], "replica_source": ["source"], "replica_x": ["drain"]})
 M2_ARRAY = dict(name="m2", origin=(143.0, 33.58), half=12, finger=5.0, replica=2, replica_finger=3.0,
                 rows=[True], stripes=2, source_below=False,
                 lines={"VG2": ["gate", "drain"], "replica_x": ["source"]})
@@ -80,7 +80,7 @@ CHANNEL_X = (64.0, 171.0)
 CHANNEL = {"VG1": 67.0, "replica_source": 68.2, "replica_x": 69.4, "VG2": 70.6, "ENB": 71.8}
 
 # the bias block taps the channel lines below it, the vdd rail and the VG1D stub above it, and the EN line on
-# its left; the VG2 capacitor sits over its right half, with the bottom plate joined to the vss ring at the top
+# its left; a grounded metal5 plane over its right half holds the VG2 capacitor and joins the vss ring at the top
 BIAS_REGION = (84.0, 73.5, 164.0, HEIGHT - 5.7)
 VDD_RAIL = (63.0, HEIGHT - 5.1, 171.0, HEIGHT - 3.6)
 
@@ -487,11 +487,12 @@ def channel(core, lines):
 # pmos mirror bank: two row pairs of 4 um by 0.5 um fingers, the upper halves of the split-length cells on the
 # supply side of a shared gate bar and the lower halves under them
 BANK_TOP = [
-    [("feed_mid", 30), ("diode_mid", 3), ("mirror_mid", 15), ("tail", 4)],
-    [("feed_mid", 30), ("diode_mid", 3), ("mirror_mid", 15), ("vcas", 1), ("slew_node", 1)],
+    [("feed_mid", 30), ("diode_mid", 3), ("mirror_mid", 8), ("tail", 3)],
+    [("feed_mid", 30), ("diode_mid", 3), ("mirror_mid", 7), ("vcas", 1), ("slew_node", 1)],
 ]
-BANK_BOTTOM = [("feed_mid", "VG2", 20), ("diode_mid", "pbias", 2), ("mirror_mid", "nbias", 10)]
+BANK_BOTTOM = [("feed_mid", "VG2", 20), ("diode_mid", "pbias", 2), ("mirror_mid", "nbias", 5)]
 BANK_LINES = [["VG2", "nbias", "pbias", "tail"], ["VG2", "nbias", "pbias", "vcas", "slew_node"]]
+BANK_RISERS = 54.42  # from the bank's left edge, clear of the nmos block's taps
 LOWER, UPPER = bus_zones(4.0)
 STUB = 0.5
 LINE_PITCH = 1.1
@@ -523,8 +524,11 @@ def row_pair(core, x, y, top, width, lines):
     yb = y + len(lines) * LINE_PITCH + 0.5
     yt = yb + 5.0
     upper = pmos_row(core, x, yt, top)
-    bottom_width = sum(count * 0.88 + 0.3 for *_, count in BANK_BOTTOM) + 2 * 1.18 + 4 * 0.5
-    lower = pmos_row(core, x + snap((width - bottom_width) / 2), yb, [(net, count) for _, net, count in BANK_BOTTOM])
+
+    # the lower row is placed with its diode half centred under the upper one
+    feed_width, diode_width = (BANK_BOTTOM[k][2] * 0.88 + 0.3 for k in (0, 1))
+    start = upper[2].x + (upper[2].width - diode_width) / 2 - feed_width - 1.18 - 2 * 0.5
+    lower = pmos_row(core, snap(start), yb, [(net, count) for _, net, count in BANK_BOTTOM])
     tap = x + 2.28
     reach, drops = {net: [] for net in lines}, [(tap, line_y["pbias"])]
     for row in (upper, lower):
@@ -630,7 +634,7 @@ def pmos_bank(core, x, y):
         core.cuts("m2", sx, upper["yb"] + UPPER[0], sx + STUB, upper["yb"] + UPPER[1])
 
     # the upper pair's lines join the lower pair's on the right
-    right = x + width + 2.6
+    right = x + BANK_RISERS
     for net, ly in upper["lines"].items():
         if net not in lower["lines"]:
             core.box("m4", x - 1.8, ly, max(upper["reach"][net]) + STUB, ly + LINE)
@@ -639,7 +643,7 @@ def pmos_bank(core, x, y):
         riser(core, right, lower["lines"][net], ly + LINE)
         right += STUB + 0.5
     for net, ly in lower["lines"].items():
-        core.box("m4", x - 1.8, ly, max(right, x + width + 2.6 + STUB), ly + LINE)
+        core.box("m4", x - 1.8, ly, max(right, x + BANK_RISERS + STUB), ly + LINE)
     return dict(lines=lower["lines"], upper_lines=upper["lines"], drops=lower["drops"], supply=supply[1])
 
 
@@ -648,7 +652,7 @@ def pmos_bank(core, x, y):
 SPLIT = (0.15, 1.45), (1.85, 3.15), (3.55, 4.85)
 NMOS_ROW = [("off", 0.5, 0.13, 1, 0.4), ("clear", 0.5, 0.13, 1, 0.6), ("kick", 1.0, 1.0, 1, 0.6),
             ("sense", 5.0, 0.13, 1, 0.4), ("dummy_left", 5.0, 0.13, 1, 0.4)]
-NMOS_ROW += [(name, 5.0, 0.13, 4, 0.4) for name in ("wide1", "wide2", "unit", "wide3", "wide4")]
+NMOS_ROW += [(name, 5.0, 0.13, 2 if name == "unit" else 4, 0.4) for name in ("wide1", "wide2", "unit", "wide3", "wide4")]
 NMOS_ROW += [("dummy_right", 5.0, 0.13, 1, 0.6), ("cascode", 5.0, 0.5, 2, 0.6), ("copy", 5.0, 0.5, 1, 0.6),
              ("level", 5.0, 0.13, 1, 0.0)]
 
@@ -676,7 +680,7 @@ def nmos_block(core, x, y, lines, drops):
 
     # gates
     for cell in wide + [d["unit"]]:
-        bar = cell.gate([0, 1, 2, 3])
+        bar = cell.gate(list(range(cell.ng)))
     core.box("poly", d["wide1"].poly(0)[0], yr - 0.66, d["wide4"].poly(3)[1], yr - 0.18)
     core.box("m1", d["wide1"].poly(0)[0], bar[1], d["wide4"].poly(3)[1], bar[3])
     sense = d["sense"].gate([0])
@@ -695,7 +699,7 @@ def nmos_block(core, x, y, lines, drops):
     for name in ("dummy_left", "dummy_right"):
         d[name].gate([0])
         core.box("m1", d[name].x + 0.07, yr - 0.6, d[name].x + 0.74, top + 0.1)
-    for k in (0, 2, 4):
+    for k in (0, 2):
         up(d["unit"], k, yr + 5.0)
     for name in ("sense", "level"):
         up(d[name], 0, yr + 5.0)
@@ -706,9 +710,8 @@ def nmos_block(core, x, y, lines, drops):
     for cell in wide:
         cell.vias((0, 2, 4), *low, bus=False)
         cell.vias((1, 3), *middle, bus=False)
-    d["unit"].vias((1, 3), *high)
-    for k in (1, 3):
-        down(d["unit"], k)
+    d["unit"].vias((1,), *high)
+    down(d["unit"], 1)
     core.box("m2", wide[0].strip(0) - 0.15, yr + low[0], wide[3].strip(4) + 0.15, yr + low[1])
     d["cascode"].vias((0, 2), *middle, bus=False)
     core.box("m2", wide[0].strip(1) - 0.15, yr + middle[0], d["cascode"].strip(2) + 0.15, yr + middle[1])
@@ -746,7 +749,7 @@ def nmos_block(core, x, y, lines, drops):
             x1 += 0.2
         return x1
 
-    taps = [("nbias", d["unit"].strip(2) - 0.25, yr + high[0]), ("pbias", d["cascode"].strip(1) - 0.25, yr + high[0]),
+    taps = [("nbias", d["unit"].strip(1) - 0.25, yr + high[0]), ("pbias", d["cascode"].strip(1) - 0.25, yr + high[0]),
             ("vcas", d["copy"].strip(1) - 0.25, yr + high[0])]
     d["cascode"].vias((1,), *high, bus=False)
     d["copy"].vias((1,), *high, bus=False)
@@ -787,8 +790,8 @@ def amplifier(core, x, y, lines):
     inputs = Fingers(core, "pmos", snap(centre - 1.91), py, 5.0, 0.5, 4)
     dummies = [Fingers(core, "pmos", inputs.x - 1.68, py, 5.0, 0.5, 1), Fingers(core, "pmos", inputs.x + 4.32, py, 5.0, 0.5, 1)]
     diode_p = Fingers(core, "pmos", dummies[1].x + 1.78, py, 4.0, 0.5, 1)
-    tail_p = Fingers(core, "pmos", diode_p.x + 1.78, py, 4.0, 0.5, 2)
-    off = Fingers(core, "pmos", tail_p.x + 2.66, py, 1.0, 0.13, 1)
+    tail_p = Fingers(core, "pmos", diode_p.x + 1.78, py, 4.0, 0.5, 1)
+    off = Fingers(core, "pmos", diode_p.x + 4.44, py, 1.0, 0.13, 1)
     core.box("psd", dummies[0].x - 0.18, py - 0.3, off.x + off.width + 0.18, py + 5.3)
     core.box("nwell", x - 0.24, py - 1.0, off.x + off.width + 1.0, py + 6.6)
     core.pcell("ntap1", x, py, w="1u", l="5u")
@@ -847,11 +850,11 @@ def amplifier(core, x, y, lines):
 
     # slew mirror on the pmos side, tail drain to the tail line
     slew_p = diode_p.gate([0])
-    tail_p.gate([0, 1])
-    core.box("poly", diode_p.poly(0)[0], py - 0.66, tail_p.poly(1)[1], py - 0.18)
-    core.box("m1", slew_p[0], slew_p[1], tail_p.poly(1)[1], slew_p[3])
+    tail_p.gate([0])
+    core.box("poly", diode_p.poly(0)[0], py - 0.66, tail_p.poly(0)[1], py - 0.18)
+    core.box("m1", slew_p[0], slew_p[1], tail_p.poly(0)[1], slew_p[3])
     core.box("m1", diode_p.strip(1) - 0.08, slew_p[1], diode_p.strip(1) + 0.08, py + 0.1)
-    for device, k in ((diode_p, 0), (tail_p, 0), (tail_p, 2), (off, 1)):
+    for device, k in ((diode_p, 0), (tail_p, 0), (off, 1)):
         core.box("m1", device.strip(k) - 0.08, device.y + device.finger - 0.1, device.strip(k) + 0.08, vdd[1])
     tail_x = tail_p.strip(1) - 0.25
     tail_p.vias((1,), *LOWER, bus=False)
@@ -941,7 +944,7 @@ def resistor(core, x, y, transform, w, l, b, kind="rppd"):
 
 
 def divider(core, x, y, ring_bottom, reference, divider_low, supply_x):
-    legs = [resistor(core, x + k * DIVIDER_PITCH, y, db.Trans.M0, **DIVIDER_LEG) for k in range(6)]
+    legs = [resistor(core, x + k * DIVIDER_PITCH, y, db.Trans.M0, **DIVIDER_LEG, kind="rhigh") for k in range(6)]
     for heads in (legs[0], legs[5]):
         core.box("m1", heads[0][0], heads[0][1], heads[1][2], heads[1][3])
         core.box("m1", heads[0][0], heads[0][1], heads[0][2], ring_bottom + 0.2)
@@ -972,6 +975,43 @@ def divider(core, x, y, ring_bottom, reference, divider_low, supply_x):
     core.cuts("m1", low[0], low[1], low[2], low[3])
     core.box("m2", low[0], low[1], low[2], sy + 0.5)
     core.box("m2", sx - 0.15, sy, low[2], sy + 0.5)
+
+
+# VG2 capacitor: lower left corner and side
+VG2_MIM = (136.8, 25.8)
+
+# replica gate filter: one bent leg of the divider's form and a MIM, left of the divider above the power-down
+# block. The M1 replica's gate leaves the array on its metal4 riser, passes the channel without a via and jogs
+# right of the power-down exits to the filter.
+FILTER_RESISTOR_CORNER = (74.0, 82.0)
+FILTER_MIM = (70.0, 85.5, 12.0, 36.0)
+FILTER_RISER = (80.1, 72.4)
+
+
+def replica_gate_filter(core, riser):
+    x1, x2, low = riser
+    rx, ry = FILTER_RISER
+    core.box("m4", x1, low, x2, ry + LINE)
+    core.box("m4", x1, ry, rx + LINE, ry + LINE)
+    core.box("m4", rx, ry, rx + LINE, 83.8)
+
+    # VG1 end of the leg on a metal3 line to the VG1 pin riser, filter end on metal2 to the gate riser
+    first, second = resistor(core, *FILTER_RESISTOR_CORNER, db.Trans.R0, **DIVIDER_LEG)
+    core.box("m1", first[0], 80.3, first[2], first[3])
+    core.stack(first[0], 80.3, first[2], 80.8, "m1", "m3")
+    core.box("m3", first[0], 80.3, PIN_X["VG1"] + LINE, 80.8)
+    core.cuts("m3", PIN_X["VG1"], 80.3, PIN_X["VG1"] + LINE, 80.8)
+    core.box("m1", second[0], 81.1, second[2], second[3])
+    core.cuts("m1", second[0], 81.1, second[2], 81.6)
+    core.box("m2", second[0], 81.1, rx + LINE, 81.6)
+    core.stack(rx, 81.1, rx + LINE, 81.7, "m2", "m4")
+
+    # the MIM's top plate from a stack on the riser, its bottom plate up to the vss ring
+    x, y, width, length = FILTER_MIM
+    core.pcell("cmim", x, y, model="cap_cmim", w=f"{width}u", l=f"{length}u")
+    core.stack(rx - 0.6, 82.0, rx + LINE + 0.6, 83.8, "m4", "tm1")
+    core.box("tm1", rx - 0.6, 82.0, rx + LINE + 1.04, y + OVERLAP)
+    core.box("m5", x + 1.0, y + length, x + 3.0, HEIGHT - EDGE)
 
 
 def rails(core, plate):
@@ -1043,15 +1083,18 @@ def bias(core):
     core.box("m2", cx, 75.6, core_end[2] + 0.15, 76.1)
     core.cuts("m2", cx, 75.6, cx + STUB, 76.1)
 
-    # vss: the nmos ring into the mim bottom plate, the amplifier ring up to the top edge
+    # vss: the nmos ring into the plane over the bank, the amplifier ring up to the top edge
     ring = nmos["ring"]
     core.stack(ring[2] - RING, ring[1] + 1.0, ring[2], ring[3] - 1.0, "m1", "m5")
     ring = amp["ring"]
     core.stack(ring[2] - RING, ring[3] - 1.76, ring[2], ring[3], "m1", "m5")
     core.box("m5", ring[2] - RING, ring[3] - 1.76, ring[2], HEIGHT - EDGE)
 
-    # VG2: the mim top plate and the bank's line meet over the channel
-    core.pcell("cmim", 111.0, mim_y, model="cap_cmim", w="51.6u", l="51.6u")
+    # grounded metal5 plane over the bank, up to the vss ring
+    core.box("m5", 110.4, mim_y - 0.6, 163.2, HEIGHT - EDGE)
+
+    # VG2: the mim at the lower right of the plane, its top plate and the bank's line meeting over the channel
+    core.pcell("cmim", VG2_MIM[0], mim_y, model="cap_cmim", w=f"{VG2_MIM[1]}u", l=f"{VG2_MIM[1]}u")
     core.stack(156.0, 73.0, 159.6, 75.6, "m3", "tm1")
     core.box("tm1", 156.0, 73.0, 159.6, mim_y + OVERLAP)
     core.box("m3", 156.0, 73.0, 163.42, 75.6)
@@ -1336,6 +1379,7 @@ def main():
         core.cuts("m1", *end)
         core.stack(centre - half, end[1], centre + half, end[3], "m2", "m4")
         lines.append((net, centre - LINE / 2, centre + LINE / 2, end[1] if net == "VG1" else end[3]))
+    replica_gate_filter(core, m1["lines"].pop("replica_gate"))
     for array in (m1, m2):
         lines += [(net, x1, x2, low) for net, (x1, x2, low) in array["lines"].items()]
     lines += [(net, *exits[net]) for net in ("VG1", "VG2", "ENB")]
