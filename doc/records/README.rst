@@ -1,7 +1,7 @@
 Records
 =======
 
-These tables are written by ``make records`` (noar/records.py and noar/cascade.py) from the model_twotone bench of signoff/noar.toml (the model bench with two tones on both views), run by ``signoff sim`` at the four corners and, at tt, at nine two-tone levels. Each run simulates the extracted core and the model in the same deck, in full gain (GAIN high, gain = 1 on the model) and in low gain (GAIN low, gain = 0), and the mode column names which. They are generated files, so they are remade, never edited. The present tables come from ``make records`` at commit 32ab25d (the core with its ESD diodes, RDAMP and the pad), run with CORES=6 while other runs shared the machine; it took about 21 minutes, and every run wrote its record. rfmode.csv and rfmode_mismatch.csv come from ``make rfmode`` at commit b14f7be, whose core is the same.
+These tables are written by ``make records`` (noar/records.py and noar/cascade.py) from the model_twotone bench of signoff/noar.toml (the model bench with two tones on both views), run by ``signoff sim`` at the four corners and, at tt, at nine two-tone levels. Each run simulates the extracted core and the model in the same deck, in full gain (GAIN high, gain = 1 on the model) and in low gain (GAIN low, gain = 0), and the mode column names which. They are generated files, so they are remade, never edited. The present tables come from ``make records`` at commit 2b03c32 (the core with its ESD diodes, RDAMP, the pad, the stack at 1.37 mA at tt and the bias of the faster wake-up), run while other runs shared the machine; it took about 15 minutes, and every run wrote its record. rfmode.csv and rfmode_mismatch.csv come from ``make rfmode`` at commit 2b03c32, whose core is the same.
 
 .. list-table::
    :header-rows: 1
