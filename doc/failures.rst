@@ -392,3 +392,79 @@ On the protected core (stack 1.0 mA at tt) the low-gain IIP3 read -2.87 dBm at t
      - +4.17, +4.29 and +4.30
 
 A narrower M2 and a deeper step left the intercept where it was, and only a capacitance of about 1 nF at X, which cannot be drawn, or more current moved it. The distortion that sets it does not pass through the step: M1's current at the 20 MHz tone spacing finds no path at X but M2, so it modulates M2's current and, near weak inversion, its gain. At ss_cold both devices sit deepest in weak inversion, where that modulation is largest. The constant-gm resistor is now 56 um, which sets the stack at 1.37 mA at tt and 0.93 mA at ss_cold. The shunt was shortened to 2.2 um for a step near 10.7 dB at tt, and RDAMP to 6.2 um (about 1.7 kohm), because with the M1 fingers in the RF mode K fell to 1.15 at ss_cold with the higher current and 2.0 kohm. The cost is power, 1.80 mW at tt against 1.31 mW (startup bench), above the 1.3 mW aim. The scratch run of the chosen sizes read -2.18 dBm at ss_cold.
+
+Wake-up budgets counted from the ramp's start
+---------------------------------------------
+
+The budgets are the stack current settled to 1% of its final value within 0.5 us at tt and within 1.0 us at every corner, after the supply ramp and after EN's rise, with one rise through half its final value and a bias loop phase margin of 45 degrees or more. With the stack raised to 1.37 mA (commit 8353a5a) the startup bench read the times below. The loop drove VG1 and judged the replica, whose gate sat on VG1, while M1's gate followed behind RG1 and CG1 (about 50 ns). The replica therefore reached its balance first, and the loop eased off while M1 still lagged. The 4 pF on VG2 also held M2's gate low after enable, and the gain step's blocking capacitor then charged through its bleed out of the replica feed.
+
+The replica's gate now follows VG1 through one divider leg of rppd (73 kohm) and about 0.7 pF, the lag of G1, so the loop keeps driving until M1 itself is at its value. VG2's capacitor was cut to 1 pF, so VG2 reaches the supply soon after enable and M2 charges C3 and the blocking capacitor before the replica conducts. The slew aid's tail was halved (at most four load currents), which keeps VG2 at the supply for longer. The filter capacitor was set for the fastest settling at tt. The figures are from ``signoff sim signoff/noar.toml startup loop`` at the four corners on each commit's extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (us)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - From the ramp's start, commit 8353a5a
+     - 1.35
+     - 1.58
+     - 1.78
+     - 0.97
+   * - From EN's rise, commit 8353a5a
+     - 0.70
+     - 0.86
+     - 1.08
+     - 0.56
+   * - From the ramp's start, commit 2b03c32
+     - 1.21
+     - 1.37
+     - 1.53
+     - 1.10
+   * - From the ramp's end, commit 2b03c32
+     - 0.21
+     - 0.37
+     - 0.53
+     - 0.10
+   * - From EN's rise, commit 2b03c32
+     - 0.48
+     - 0.65
+     - 0.80
+     - 0.35
+
+The current rises once at every corner in both phases, and the loop's phase margin is 60.4 degrees or more (ff_cold). The budgets after EN's rise are met. Counted from the ramp's end they are met as well, but counted from its start they cannot be. The bench ramps VDD in 1 us, and the final stack current moves by about 2% for 0.12 V of supply, so it cannot lie within 1% of its final value before about 0.95 us, whatever the bias does. The 0.5 us budget at tt and the 1.0 us budget at the slow corners, read from the ramp's start, stay missed, with 1.21 us at tt and 1.53 us at ss_cold. ff_cold settles later than before from the ramp (1.10 against 0.97 us), and the cause of that was not separated.
+
+Bias draw and stack current spread
+----------------------------------
+
+The budgets are a draw of at most 0.08 mA for the bias, the replicas and the gain step's nor, and a stack current spread of at most 5% (one sigma over the 20 fixed-seed mismatch samples of the startup bench at tt). When the stack was raised to 1.37 mA the bias drew 0.131 mA at tt (supply 1.504 mA against a 1.372 mA stack, the current bench at commit 8353a5a), because the replica feed, one twentieth of the stack, rose to 69 uA. The spread on that core read 3.50%. The attempts are below. The first is the design and was run on the extracted core (``make design-current`` and the startup bench with 20 samples). The others are schematic runs of the startup, current and loop benches on copies, with the spread compared against 5.75% for the design on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Draw at tt (mA)
+     - Spread at tt
+   * - 1
+     - the constant-gm unit from four 5 um fingers to two and its mirror from ten cells to five, the error amplifier's tail from four fingers to three, the divider legs from rppd to rhigh (4 uA to 0.6 uA)
+     - 0.1075
+     - 5.03% (extracted)
+   * - 2
+     - replica at 1:40 (ten feed cells, replica M1 of four fingers, replica M2 of 3 um, replica LS of 174 ohm), the tail at two fingers and the slew aid's sense doubled so the aid stays off at balance
+     - 0.0711
+     - 6.11% (schematic)
+   * - 3
+     - replica at 1:26.7 (six fingers, fifteen cells) with the trims of attempt 2
+     - 0.0879
+     - 5.88% (schematic)
+   * - 4
+     - the unit and its mirror of attempt 1 back at four fingers and ten cells
+     - 0.123 (estimated from the mirror cells)
+     - 5.73% (schematic)
+
+A run with one device's mismatch shifted by one sigma at a time, on a copy of the kit's mismatch parameters, gave the stack current's change per device on the schematic: 2.76% for the replica M1's threshold (3.91% at 1:40), 2.82% for the constant-gm unit's threshold, 1.22% for the PMOS diode, and 3.76% and 3.66% for the channel length of M1 and of its replica. The kit draws one length shift for each instance. The extracted netlist holds one instance for each finger, which averages the length terms, so the extracted core reads less than the schematic, about 4.8% by the same sensitivities. The spread of 3.50% on the previous core and 5.03% on the present one come from different draws for a changed device list, and 20 samples resolve a sigma only to about 16%. On the schematic the two biases read 5.76% and 5.75% over the same 20 samples, so the change is not one of the circuit.
+
+From these sensitivities the spread needs a replica ratio of about 1:19.5 or lower, and the draw needs about 1:32 or higher even with the trims, so the replica ratio cannot meet both budgets. The rest would have to come out of the constant-gm unit, and a larger unit at M1's current density costs about 24 uA for twice the area. More wide cells, a larger voltage across the core resistor, cost no current but move the corner currents and gm tracking, and that re-sizing was not tried. The design keeps the 1:20 replica and misses both budgets, with 0.1075 mA and 5.03%.
