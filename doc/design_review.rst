@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the NOAR specification in independent readings, each hunting one kind of fault. The table keeps every fault that a reading could show, with its failing case, the fix now in the design and the test or run that covers it. Rows P1 to P10 are from the first round of readings, rows S1 and S2 from a second round that read the plan and the specification again. Rows R11 to R21 are from the review of the first circuit, where R18 to R21 came from a reading of the layout plan and the revised bias by a reviewer who had no part in them. Rows R22 to R26 and R29 are from the review of the drawn core and of the centring and power plan, rows R27, R28, R30 and R31 from the review of the gain-step plan, rows R32 to R35 from the review of the re-centred 1.0 mA core, rows R36 to R43 from the review of the gain-step landing and of the plan for the protected input and flat band, and row R44 from the review of the release. The last column names what covers each finding, and says so where nothing does yet.
+The plan was read against the NOAR specification in independent readings, each hunting one kind of fault. The table keeps every fault that a reading could show, with its failing case, the fix now in the design and the test or run that covers it. Rows P1 to P10 are from the first round of readings, rows S1 and S2 from a second round that read the plan and the specification again. Rows R11 to R21 are from the review of the first circuit, where R18 to R21 came from a reading of the layout plan and the revised bias by a reviewer who had no part in them. Rows R22 to R26 and R29 are from the review of the drawn core and of the centring and power plan, rows R27, R28, R30 and R31 from the review of the gain-step plan, rows R32 to R35 from the review of the re-centred 1.0 mA core, rows R36 to R43 from the review of the gain-step landing and of the plan for the protected input and flat band, and rows R44 and R45 from the review of the release. The last column names what covers each finding, and says so where nothing does yet.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,8 @@ The plan was read against the NOAR specification in independent readings, each h
      - medium
      - gain_step_band_min_mismatch and gain_step_band_max_mismatch hold the step's lowest and highest values across the band over the 20 mismatch samples at tt and ss_hot, on the runs of gain_step_mismatch, and the shorter shunt lifts the step.
      - The two rows in signoff/noar.toml.
+   * - R45
+     - The GAIN-edge decks are the critical path of CI, and loosening their integration (the default reltol and trtol) lost the tone at about seven points a period, so the deck read a step of -39 dB and never settled.
+     - low
+     - The edge decks keep their tolerances and run at ss_cold and ff_cold only, the two corners that bound the switch and the bias.
+     - The README's CI table, from the clean-clone run: gain_switch_full at ss_cold ran 502 s and set the spec check's 642 s at commit 601e25b.
