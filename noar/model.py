@@ -387,10 +387,16 @@ def grid_lines(name, instance, bias, variables, span=GRID_SPAN, step=GRID_STEP):
         f"V{prefix}_{terminal} {bias.get(terminal, 0.0) - span:.9g} {bias.get(terminal, 0.0) + span + step / 2:.9g} {step:.9g}"
         for terminal in swept
     )
-    vectors = [f"v({prefix}_g)", f"v({prefix}_d)"]
-    for index in range(len(offsets)):
-        vectors += [f"i(v{prefix}{index}_i)", f"v({prefix}{index}_s)"]
+    vectors = sweep_vectors(prefix, len(offsets))
     return lines, [f"dc {sweep}", f"write devices_{name}_dc.raw " + " ".join(vectors)], len(offsets)
+
+
+def sweep_vectors(prefix, copies):
+    """The vectors of one device's sweep: its gate and drain, and each copy's current and source."""
+    vectors = [f"v({prefix}_g)", f"v({prefix}_d)"]
+    for index in range(copies):
+        vectors += [f"i(v{prefix}{index}_i)", f"v({prefix}{index}_s)"]
+    return vectors
 
 
 def polynomial_terms(voltages, current, order=GRID_ORDER, span=GRID_SPAN):
@@ -424,10 +430,7 @@ def polynomial_terms(voltages, current, order=GRID_ORDER, span=GRID_SPAN):
 def sweep_terms(raw, name, bias, copies):
     """The polynomial terms of one device's dc sweep, named as the model's parameters."""
     prefix = f"{name}_p"
-    vectors = [f"v({prefix}_g)", f"v({prefix}_d)"]
-    for index in range(copies):
-        vectors += [f"i(v{prefix}{index}_i)", f"v({prefix}{index}_s)"]
-    plot = find_plot(raw, *vectors)
+    plot = find_plot(raw, *sweep_vectors(prefix, copies))
 
     def vector(key):
         return np.real(plot.vector(key))
