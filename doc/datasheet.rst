@@ -57,7 +57,7 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - Source and load
-     - 50 ohm, the input DC-blocked by 1 nF
+     - 50 ohm, both returned to VSS with no inductance between them, the input DC-blocked by 1 nF. A ground inductance common to VSS and both ports couples the output to the input, and no bench includes one.
    * - Pad at RFIN
      - 80 fF to ground, placed in every bench; the match is centred with it
    * - Coils
